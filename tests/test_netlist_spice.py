@@ -1,0 +1,100 @@
+# Gate netlist to SPICE tests
+
+import copy
+import json
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import netlist_spice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "netlist"
+
+
+@pytest.fixture
+def netlist():
+    return json.loads((CASES / "two_cells.json").read_text())
+
+
+@pytest.fixture
+def cell_pins():
+    return netlist_spice.read_cell_pins((CASES / "cells.spice").read_text())
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line.startswith("x")]
+
+
+def test_continuation_lines_are_joined(cell_pins):
+    assert cell_pins["sky130_fd_sc_hd__nand2_1"] == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_pins_follow_kit_order(netlist, cell_pins):
+    text = netlist_spice.convert(netlist, cell_pins, "pair")
+    assert ".subckt pair a b y vdd vss" in text
+    rows = {row[-1]: row for row in instances(text)}
+    assert rows["sky130_fd_sc_hd__nand2_1"][1:-1] == ["a", "b", "vss", "vss", "vdd", "vdd", "middle"]
+    assert rows["sky130_fd_sc_hd__inv_1"][1:-1] == ["middle", "vss", "vss", "vdd", "vdd", "y"]
+
+
+def test_open_output_gets_own_node(netlist, cell_pins):
+    text = netlist_spice.convert(netlist, cell_pins, "pair")
+    rows = {row[-1]: row for row in instances(text)}
+    tie = rows["sky130_fd_sc_hd__conb_1"]
+    assert tie[5] == "n6"
+    assert tie[6].startswith("open_")
+
+
+def test_swapped_pins_change_nodes(netlist, cell_pins):
+    swapped = copy.deepcopy(netlist)
+    nand = swapped["modules"]["pair"]["cells"]["$abc$1"]["connections"]
+    nand["A"], nand["B"] = nand["B"], nand["A"]
+    rows = {row[-1]: row for row in instances(netlist_spice.convert(swapped, cell_pins, "pair"))}
+    assert rows["sky130_fd_sc_hd__nand2_1"][1:3] == ["b", "a"]
+
+
+def test_unknown_cell_fails(netlist, cell_pins):
+    netlist["modules"]["pair"]["cells"]["$abc$2"]["type"] = "sky130_fd_sc_hd__buf_8"
+    with pytest.raises(netlist_spice.NetlistError, match="not in the kit library"):
+        netlist_spice.convert(netlist, cell_pins, "pair")
+
+
+def test_open_input_fails(netlist, cell_pins):
+    del netlist["modules"]["pair"]["cells"]["$abc$1"]["connections"]["B"]
+    with pytest.raises(netlist_spice.NetlistError, match="not connected"):
+        netlist_spice.convert(netlist, cell_pins, "pair")
+
+
+def test_constant_input_fails(netlist, cell_pins):
+    netlist["modules"]["pair"]["cells"]["$abc$1"]["connections"]["B"] = ["1"]
+    with pytest.raises(netlist_spice.NetlistError, match="constant"):
+        netlist_spice.convert(netlist, cell_pins, "pair")
+
+
+def test_ports_sharing_a_net_fail(netlist, cell_pins):
+    netlist["modules"]["pair"]["ports"]["z"] = {"direction": "output", "bits": [4]}
+    with pytest.raises(netlist_spice.NetlistError, match="share one net"):
+        netlist_spice.convert(netlist, cell_pins, "pair")
+
+
+def test_missing_top_fails(netlist, cell_pins):
+    with pytest.raises(netlist_spice.NetlistError, match="not in the netlist"):
+        netlist_spice.convert(netlist, cell_pins, "nokit_top")
+
+
+def test_garbled_input_fails(tmp_path):
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"modules": {"pair": ')
+    out = tmp_path / "out.spice"
+    code = netlist_spice.main([str(broken), str(CASES / "cells.spice"), str(out), "--top", "pair"])
+    assert code == 1
+    assert not out.exists()
+
+
+def test_empty_library_fails():
+    with pytest.raises(netlist_spice.NetlistError, match="no .subckt"):
+        netlist_spice.read_cell_pins("* nothing here\n")
