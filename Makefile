@@ -6,9 +6,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic test signoff clean
+.PHONY: all xschem logic probes test system signoff clean
 
-all: xschem logic
+all: xschem logic probes
 
 # netlist each leaf cell as a subcircuit
 xschem: $(NETLISTS)
@@ -29,9 +29,34 @@ build/logic/boadex_seq.json: logic/boadex_seq.sv logic/synth.tcl
 build/logic/boadex_seq.spice: build/logic/boadex_seq.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@ --top boadex_seq
 
+# loop-probe copies for the stability bench
+PROBES := build/probe/probe_csa.spice build/probe/probe_shaper.spice build/probe/probe_amp.spice
+probes: $(PROBES)
+
+build/probe/probe_csa.spice: build/xschem/boadex_csa.spice scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_csa --name probe_csa --move XM1=gate
+
+build/probe/probe_shaper.spice: build/xschem/boadex_shaper.spice scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_shaper --name probe_shaper \
+	    --move XMI1B=gate1 --move XMI3B=gate3
+
+build/probe/probe_amp.spice: build/xschem/boadex_amp.spice scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_amp --name probe_amp --move XM3=gate --expose n
+
 # run the unit tests
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# run the whole macro at typical
+system: all
+	signoff sim signoff/boadex.toml system --corner tt --out build/system
+
+# sign off every configuration
+signoff: all
+	signoff run signoff/boadex.toml
 
 clean:
 	rm -rf build

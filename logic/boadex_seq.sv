@@ -3,9 +3,9 @@
 `timescale 1ns / 1ps
 
 module boadex_seq #(
-    parameter int CSA_RELEASE = 3,
-    parameter int AMP_RELEASE = 18,
-    parameter int UNMASK_AT = 23
+    parameter int CSA_RELEASE = 18,
+    parameter int AMP_RELEASE = 28,
+    parameter int UNMASK_AT = 33
 ) (
     input  logic clk,
     input  logic en,
@@ -39,7 +39,9 @@ module boadex_seq #(
     );
 
     // step through the wake-up
-    logic [4:0] count;
+    localparam int WIDTH = $clog2(UNMASK_AT + 1);
+
+    logic [WIDTH-1:0] count;
 
     always_ff @(posedge gated_clk or negedge enabled)
         if (!enabled) begin
@@ -49,10 +51,10 @@ module boadex_seq #(
             unmask <= 1'b0;
             ready <= 1'b0;
         end else begin
-            count <= count + 5'd1;
-            if (count == 5'(CSA_RELEASE)) rst_csa <= 1'b0;
-            if (count == 5'(AMP_RELEASE)) rst_amp <= 1'b0;
-            if (count == 5'(UNMASK_AT)) unmask <= 1'b1;
+            count <= count + 1'b1;
+            if (count == WIDTH'(CSA_RELEASE)) rst_csa <= 1'b0;
+            if (count == WIDTH'(AMP_RELEASE)) rst_amp <= 1'b0;
+            if (count == WIDTH'(UNMASK_AT)) unmask <= 1'b1;
             if (unmask) ready <= 1'b1;
         end
 

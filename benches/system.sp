@@ -1,0 +1,451 @@
+Boadex whole macro with its sequencer
+
+.include spice/boadex_channel.spice
+.include spice/boadex_analog.spice
+.include spice/boadex.spice
+
+.param qe = 4.1081e-12
+.param ten = 1u
+
+* supplies
+vdut vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* detector inputs: 3 pF, dark current from the detector bias
+.model ddark600 d is=600p cjo=0 tnom=27
+.model ddark100 d is=100p cjo=0 tnom=27
+vdet0 det0 0 -1
+vdet1 det1 0 -1
+vdet2 det2 0 -1
+vdet3 det3 0 -1
+ddark0 det0 in0 ddark600 temp=27
+ddark1 det1 in1 ddark100 temp=27
+ddark2 det2 in2 ddark600 temp=27
+ddark3 det3 in3 ddark100 temp=27
+cdet0 in0 0 3p
+cdet1 in1 0 3p
+cdet2 in2 0 3p
+cdet3 in3 0 3p
+
+* events with the LSO decay
+iwake0 in0 0 exp(0 {3000*qe} 11.2u 1n 11.2u 40n)
+ifun1 in1 0 exp(0 {5000*qe} 53u 1n 53u 40n)
+ifun2a in2 0 exp(0 {3000*qe} 56u 1n 56u 40n)
+ifun2b in3 0 exp(0 {2400*qe} 56u 1n 56u 40n)
+ifun3 in3 0 exp(0 {750*qe} 59u 1n 59u 40n)
+ifun4a in0 0 exp(0 {1500*qe} 62u 1n 62u 40n)
+ifun4b in1 0 exp(0 {4000*qe} 62.1u 1n 62.1u 40n)
+ifun5a in0 0 exp(0 {4000*qe} 65u 1n 65u 40n)
+ifun5b in2 0 exp(0 {3000*qe} 65u 1n 65u 40n)
+
+* reference current
+iiref 0 iref 10u
+ciref iref 0 1p
+
+* digital inputs through kit inverters
+ven_b en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 68u 0 68.001u {vdd})
+vclk_src clk_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+vclk_run clk_run 0 pwl(0 {vdd} 8.02u {vdd} 8.021u 0)
+vclear_b clear_b 0 pwl(0 0
++ 11.22u 0 11.221u {vdd} 13.2u {vdd} 13.201u 0
++ 53.02u 0 53.021u {vdd} 55u {vdd} 55.001u 0
++ 56.02u 0 56.021u {vdd} 58u {vdd} 58.001u 0
++ 59.02u 0 59.021u {vdd} 61u {vdd} 61.001u 0
++ 62.02u 0 62.021u {vdd} 64u {vdd} 64.001u 0
++ 65.02u 0 65.021u {vdd} 67u {vdd} 67.001u 0)
+xdrv_en en_b 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
+* The clock runs through power-down and wake-up and stops high at 8 us, long
+* after ready. The count clock is gated by then, and each clock edge costs the
+* whole macro several small time steps.
+xdrv_clk clk_src clk_run 0 0 vdrv vdrv clk sky130_fd_sc_hd__nand2_1
+xdrv_clear clear_b 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
+
+* macro
+xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle ready en clk clear iref vdd 0 boadex
+cpeak peak_out 0 2p
+
+* digital outputs into kit inverters
+xld_hit0 hit0 0 0 vdrv vdrv hit0_b sky130_fd_sc_hd__inv_1
+xld_hit1 hit1 0 0 vdrv vdrv hit1_b sky130_fd_sc_hd__inv_1
+xld_hit2 hit2 0 0 vdrv vdrv hit2_b sky130_fd_sc_hd__inv_1
+xld_hit3 hit3 0 0 vdrv vdrv hit3_b sky130_fd_sc_hd__inv_1
+xld_idle idle 0 0 vdrv vdrv idle_b sky130_fd_sc_hd__inv_1
+xld_ready ready 0 0 vdrv vdrv ready_b sky130_fd_sc_hd__inv_1
+cld_hit0 hit0 0 20f
+cld_hit1 hit1 0 20f
+cld_hit2 hit2 0 20f
+cld_hit3 hit3 0 20f
+cld_idle idle 0 20f
+cld_ready ready 0 20f
+
+* Reference: bias, a 600 pA and a 100 pA channel and the dummy on a supply of
+* their own, enabled with every restore open from the start. Its operating
+* point is the final baseline that the macro must reach after wake-up.
+vrsup rvdd 0 {vdd}
+vrdet0 rdet0 0 -1
+vrdet1 rdet1 0 -1
+drdark0 rdet0 rin0 ddark600 temp=27
+drdark1 rdet1 rin1 ddark100 temp=27
+crdet0 rin0 0 3p
+crdet1 rin1 0 3p
+iriref 0 riref 10u
+criref riref 0 1p
+xrdrv_en 0 0 0 rvdd rvdd ren sky130_fd_sc_hd__inv_1
+xrdrv_rst rvdd 0 0 rvdd rvdd rrst sky130_fd_sc_hd__inv_1
+xrbias riref ren rvref_s rvbl rvref_pdh rvgmf rib_csa0 rib_csa1 rib_csa2 rib_csa3
++ rib_shp0 rib_shp1 rib_shp2 rib_shp3 rib_amp0 rib_amp1 rib_amp2 rib_amp3 rib_ls rib_wta rib_pdh rvdd 0 boadex_bias
+xrch0 rin0 rout0 rrst rrst rvref_s rvbl rvgmf rib_csa0 rib_shp0 rib_amp0 rvdd 0 boadex_channel
+xrch1 rin1 rout1 rrst rrst rvref_s rvbl rvgmf rib_csa1 rib_shp1 rib_amp1 rvdd 0 boadex_channel
+xrls rdummy rrst rvbl rib_ls rvdd 0 boadex_level_shift
+crout0 rout0 0 60f
+crout1 rout1 0 60f
+crdummy rdummy 0 60f
+
+* Unused reference branches end in diodes like the blocks that they feed
+xrl_csa2 rib_csa2 rib_csa2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl_csa3 rib_csa3 rib_csa3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl_shp2 rib_shp2 rib_shp2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl_shp3 rib_shp3 rib_shp3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl_amp2 rib_amp2 rib_amp2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl_amp3 rib_amp3 rib_amp3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl_wta rib_wta rib_wta 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl_pdh rib_pdh rib_pdh 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.save i(vdut) i(vdet0) i(vdet1) i(vdet2) i(vdet3)
+.save v(vdd) v(en) v(ready) v(hit0) v(hit1) v(hit2) v(hit3) v(idle) v(peak_out)
+.save v(xdut.xana.out0) v(xdut.xana.out1) v(xdut.xana.out2) v(xdut.xana.out3) v(xdut.xana.dummy)
+.save v(xdut.xana.hold) v(xdut.xana.vref_s) v(xdut.xana.vbl) v(xdut.xana.vref_pdh) v(xdut.xana.vgmf)
+.save v(xdut.xana.xch0.csa) v(xdut.xana.xch1.csa) v(xdut.xana.xch2.csa) v(xdut.xana.xch3.csa)
+.save v(in0) v(in1) v(in2) v(in3) v(xdut.xana.xch0.x) v(xdut.xana.xch0.y) v(xdut.rst_amp) v(xdut.rst_csa) v(xdut.unmask)
+.save v(rout0) v(rout1) v(rdummy)
+
+.tran 10n 69u 0 20n
+
+.control
+run
+set half = 0.9
+
+* dark currents
+meas tran idark0 find i(vdet0) at=0.9u
+meas tran idark1 find i(vdet1) at=0.9u
+meas tran idark2 find i(vdet2) at=0.9u
+meas tran idark3 find i(vdet3) at=0.9u
+let ipa0 = idark0*1e12
+let ipa1 = idark1*1e12
+let ipa2 = idark2*1e12
+let ipa3 = idark3*1e12
+echo "idark_pa0 = $&ipa0"
+echo "idark_pa1 = $&ipa1"
+echo "idark_pa2 = $&ipa2"
+echo "idark_pa3 = $&ipa3"
+
+* power-down and active supply
+meas tran ipd avg i(vdut) from=0.2u to=0.95u
+meas tran iact avg i(vdut) from=30u to=50u
+let pd_ua = -ipd*1e6
+meas tran vsup find v(vdd) at=1u
+let active_mw = -iact*vsup*1e3
+echo "pd_ua = $&pd_ua"
+echo "active_mw = $&active_mw"
+
+* wake-up timing
+meas tran t_ready when v(ready)=0.9 rise=1
+let ready_at_us = (t_ready - 1u)*1e6
+echo "ready_at_us = $&ready_at_us"
+meas tran t_amp_release when v(xdut.rst_amp)=0.9 fall=1
+meas tran t_csa_release when v(xdut.rst_csa)=0.9 fall=1
+meas tran t_unmask when v(xdut.unmask)=0.9 rise=1
+let csa_release_us = (t_csa_release - 1u)*1e6
+let amp_release_us = (t_amp_release - 1u)*1e6
+let unmask_us = (t_unmask - 1u)*1e6
+echo "csa_release_us = $&csa_release_us"
+echo "amp_release_us = $&amp_release_us"
+echo "unmask_us = $&unmask_us"
+
+* baselines against the reference's final value, 10 us after enable
+meas tran b0 find v(xdut.xana.out0) at=11u
+meas tran b1 find v(xdut.xana.out1) at=11u
+meas tran b2 find v(xdut.xana.out2) at=11u
+meas tran b3 find v(xdut.xana.out3) at=11u
+meas tran bd find v(xdut.xana.dummy) at=11u
+meas tran f0 find v(rout0) at=11u
+meas tran f1 find v(rout1) at=11u
+meas tran fd find v(rdummy) at=11u
+let e0 = abs(b0 - f0)*1e3
+let e1 = abs(b1 - f1)*1e3
+let e2 = abs(b2 - f0)*1e3
+let e3 = abs(b3 - f1)*1e3
+let settle_mv = e0
+if e1 > settle_mv
+  let settle_mv = e1
+end
+if e2 > settle_mv
+  let settle_mv = e2
+end
+if e3 > settle_mv
+  let settle_mv = e3
+end
+let dummy_settle_mv = abs(bd - fd)*1e3
+echo "settle_mv = $&settle_mv"
+echo "dummy_settle_mv = $&dummy_settle_mv"
+let final_vbl_mv = f0*1e3
+echo "final_baseline0_mv = $&final_vbl_mv"
+
+* last moment each baseline was more than 10 mV from its final value
+let dev0 = abs(v(xdut.xana.out0) - f0)
+let dev1 = abs(v(xdut.xana.out1) - f1)
+let dev2 = abs(v(xdut.xana.out2) - f0)
+let dev3 = abs(v(xdut.xana.out3) - f1)
+meas tran s0 when dev0=0.01 fall=last from=1u to=11u
+meas tran s1 when dev1=0.01 fall=last from=1u to=11u
+meas tran s2 when dev2=0.01 fall=last from=1u to=11u
+meas tran s3 when dev3=0.01 fall=last from=1u to=11u
+let t_settled = s0
+if s1 > t_settled
+  let t_settled = s1
+end
+if s2 > t_settled
+  let t_settled = s2
+end
+if s3 > t_settled
+  let t_settled = s3
+end
+if settle_mv > 10
+  let t_settled = 11u
+end
+
+* dummy winning with no input, 10 us after enable
+meas tran idle_at find v(idle) at=11u
+meas tran h0_at find v(hit0) at=11u
+meas tran h1_at find v(hit1) at=11u
+meas tran h2_at find v(hit2) at=11u
+meas tran h3_at find v(hit3) at=11u
+let dummy_wins = 0
+if idle_at > 0.9 & h0_at < 0.9 & h1_at < 0.9 & h2_at < 0.9 & h3_at < 0.9
+  let dummy_wins = 1
+end
+echo "dummy_wins = $&dummy_wins"
+meas tran t_idle when v(idle)=0.9 rise=1
+let ready_us = t_ready
+if t_settled > ready_us
+  let ready_us = t_settled
+end
+if t_idle > ready_us
+  let ready_us = t_idle
+end
+let ready_us = (ready_us - 1u)*1e6
+echo "ready_us = $&ready_us"
+
+* bias nodes within 1 mV of their own value 10 us after enable
+meas tran fvs find v(xdut.xana.vref_s) at=11u
+meas tran fvb find v(xdut.xana.vbl) at=11u
+meas tran fvp find v(xdut.xana.vref_pdh) at=11u
+meas tran fvg find v(xdut.xana.vgmf) at=11u
+let dvs = abs(v(xdut.xana.vref_s) - fvs)
+let dvb = abs(v(xdut.xana.vbl) - fvb)
+let dvp = abs(v(xdut.xana.vref_pdh) - fvp)
+let dvg = abs(v(xdut.xana.vgmf) - fvg)
+meas tran tvs when dvs=1m fall=last from=1u to=11u
+meas tran tvb when dvb=1m fall=last from=1u to=11u
+meas tran tvp when dvp=1m fall=last from=1u to=11u
+meas tran tvg when dvg=1m fall=last from=1u to=11u
+let us_vs = (tvs - 1u)*1e6
+let us_vb = (tvb - 1u)*1e6
+let us_vp = (tvp - 1u)*1e6
+let us_vg = (tvg - 1u)*1e6
+echo "settle_vref_s_us = $&us_vs"
+echo "settle_vbl_us = $&us_vb"
+echo "settle_vref_pdh_us = $&us_vp"
+echo "settle_vgmf_us = $&us_vg"
+
+* shaper and amplifier nodes at the amplifier release and 10 us after enable
+meas tran x_rel find v(xdut.xana.xch0.x) at=$&t_amp_release
+meas tran y_rel find v(xdut.xana.xch0.y) at=$&t_amp_release
+meas tran o_rel find v(xdut.xana.out0) at=$&t_amp_release
+meas tran x_end find v(xdut.xana.xch0.x) at=11u
+meas tran y_end find v(xdut.xana.xch0.y) at=11u
+echo "x0_release_v = $&x_rel"
+echo "y0_release_v = $&y_rel"
+echo "out0_release_v = $&o_rel"
+echo "x0_10us_v = $&x_end"
+echo "y0_10us_v = $&y_end"
+echo "out0_10us_v = $&b0"
+
+* CSA output above its input through the quiet stretch
+let m0 = v(xdut.xana.xch0.csa) - v(in0)
+let m1 = v(xdut.xana.xch1.csa) - v(in1)
+let m2 = v(xdut.xana.xch2.csa) - v(in2)
+let m3 = v(xdut.xana.xch3.csa) - v(in3)
+meas tran m0lo min m0 from=13u to=53u
+meas tran m1lo min m1 from=13u to=53u
+meas tran m2lo min m2 from=13u to=53u
+meas tran m3lo min m3 from=13u to=53u
+meas tran m0hi max m0 from=13u to=53u
+meas tran m1hi max m1 from=13u to=53u
+meas tran m2hi max m2 from=13u to=53u
+meas tran m3hi max m3 from=13u to=53u
+let csa_lo = m0lo
+if m1lo < csa_lo
+  let csa_lo = m1lo
+end
+if m2lo < csa_lo
+  let csa_lo = m2lo
+end
+if m3lo < csa_lo
+  let csa_lo = m3lo
+end
+let csa_hi = m0hi
+if m1hi > csa_hi
+  let csa_hi = m1hi
+end
+if m2hi > csa_hi
+  let csa_hi = m2hi
+end
+if m3hi > csa_hi
+  let csa_hi = m3hi
+end
+let csa_lo_mv = csa_lo*1e3
+let csa_hi_mv = csa_hi*1e3
+echo "csa_above_in_min_mv = $&csa_lo_mv"
+echo "csa_above_in_max_mv = $&csa_hi_mv"
+
+* no hit through the quiet stretch
+meas tran q0 max v(hit0) from=13u to=53u
+meas tran q1 max v(hit1) from=13u to=53u
+meas tran q2 max v(hit2) from=13u to=53u
+meas tran q3 max v(hit3) from=13u to=53u
+let quiet_hits = 0
+if q0 > 0.9 | q1 > 0.9 | q2 > 0.9 | q3 > 0.9
+  let quiet_hits = 1
+end
+echo "quiet_hits = $&quiet_hits"
+
+* events: hit sampled 280 ns after the winner's onset, hold 1.5 us after it
+* and compared with the clear level just before the release
+let misses = 0
+let event_selects = 0
+let onsets = vector(6)
+let onsets[0] = 11.2e-6
+let onsets[1] = 53e-6
+let onsets[2] = 56e-6
+let onsets[3] = 59e-6
+let onsets[4] = 62.1e-6
+let onsets[5] = 65e-6
+let releases = vector(6)
+let releases[0] = 11.22e-6
+let releases[1] = 53.02e-6
+let releases[2] = 56.02e-6
+let releases[3] = 59.02e-6
+let releases[4] = 62.02e-6
+let releases[5] = 65.02e-6
+foreach ev 0 1 2 3 4 5
+  let n = $ev
+  let ts = onsets[n] + 280e-9
+  let th = onsets[n] + 1.5e-6
+  let tc = releases[n] - 10e-9
+  meas tran eh0 find v(hit0) at=$&ts
+  meas tran eh1 find v(hit1) at=$&ts
+  meas tran eh2 find v(hit2) at=$&ts
+  meas tran eh3 find v(hit3) at=$&ts
+  meas tran eid find v(idle) at=$&ts
+  meas tran hold_end find v(xdut.xana.hold) at=$&th
+  meas tran hold_clr find v(xdut.xana.hold) at=$&tc
+  meas tran pk_end find v(peak_out) at=$&th
+  meas tran pk_clr find v(peak_out) at=$&tc
+  meas tran top0 max v(xdut.xana.out0) from=$&tc to=$&th
+  meas tran top1 max v(xdut.xana.out1) from=$&tc to=$&th
+  meas tran top2 max v(xdut.xana.out2) from=$&tc to=$&th
+  meas tran top3 max v(xdut.xana.out3) from=$&tc to=$&th
+  let want = vector(4)*0
+  let top = top0
+  if n = 0 | n = 5
+    let want[0] = 1
+    let top = top0
+  end
+  if n = 1 | n = 4
+    let want[1] = 1
+    let top = top1
+  end
+  if n = 2
+    let want[2] = 1
+    let top = top2
+  end
+  if n = 3
+    let want[3] = 1
+    let top = top3
+  end
+  let got = vector(4)*0
+  let got[0] = eh0 gt 0.9
+  let got[1] = eh1 gt 0.9
+  let got[2] = eh2 gt 0.9
+  let got[3] = eh3 gt 0.9
+  let winner = -1
+  let count = got[0] + got[1] + got[2] + got[3] + (eid gt 0.9)
+  if count > 1
+    let winner = -2
+  else
+    let k = 0
+    while k < 4
+      if got[k] > 0.5
+        let winner = k
+      end
+      let k = k + 1
+    end
+    if eid > 0.9
+      let winner = 4
+    end
+  end
+  echo "winner_event$ev = $&winner"
+  let named = 1
+  if eid > 0.9
+    let named = 0
+  end
+  let k = 0
+  while k < 4
+    if got[k] <> want[k]
+      let named = 0
+    end
+    let k = k + 1
+  end
+  let herr = (hold_end - top)*1e3
+  let prise = pk_end - pk_clr
+  let hrise = hold_end - hold_clr
+  let held = 1
+  if abs(herr) > 10
+    let held = 0
+  end
+  if prise < 0.5*hrise
+    let held = 0
+  end
+  if n = 0
+    let event_selects = named
+  end
+  if named = 0 | held = 0
+    let misses = misses + 1
+  end
+  let amp_mv = (hold_end - hold_clr)*1e3
+  let herr_s = herr
+  echo "named_event$ev = $&named"
+  echo "held_event$ev = $&held"
+  let pk_mv = pk_end*1e3
+  echo "peak_out_mv_event$ev = $&pk_mv"
+  echo "hold_rise_mv_event$ev = $&amp_mv"
+  echo "hold_error_mv_event$ev = $&herr_s"
+end
+echo "event_selects = $&event_selects"
+
+* hits and idle stay low once en falls
+meas tran z0 max v(hit0) from=68.01u to=69u
+meas tran z1 max v(hit1) from=68.01u to=69u
+meas tran z2 max v(hit2) from=68.01u to=69u
+meas tran z3 max v(hit3) from=68.01u to=69u
+meas tran zi max v(idle) from=68.01u to=69u
+let off_hits = 0
+if z0 > 0.9 | z1 > 0.9 | z2 > 0.9 | z3 > 0.9 | zi > 0.9
+  let off_hits = 1
+end
+echo "powerdown_hits = $&off_hits"
+let misses = misses + off_hits
+echo "misses = $&misses"
+.endc
+.end
