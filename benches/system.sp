@@ -44,8 +44,7 @@ ciref iref 0 1p
 
 * digital inputs through kit inverters
 ven_b en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 68u 0 68.001u {vdd})
-vclk_src clk_src 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-vclk_run clk_run 0 pwl(0 {vdd} 8.02u {vdd} 8.021u 0)
+vclk_b clk_b 0 pulse(0 {vdd} 20n 1n 1n 49n 100n 80)
 vclear_b clear_b 0 pwl(0 0
 + 11.22u 0 11.221u {vdd} 13.2u {vdd} 13.201u 0
 + 53.02u 0 53.021u {vdd} 55u {vdd} 55.001u 0
@@ -54,10 +53,10 @@ vclear_b clear_b 0 pwl(0 0
 + 62.02u 0 62.021u {vdd} 64u {vdd} 64.001u 0
 + 65.02u 0 65.021u {vdd} 67u {vdd} 67.001u 0)
 xdrv_en en_b 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
-* The clock runs through power-down and wake-up and stops high at 8 us, long
-* after ready. The count clock is gated by then, and each clock edge costs the
-* whole macro several small time steps.
-xdrv_clk clk_src clk_run 0 0 vdrv vdrv clk sky130_fd_sc_hd__nand2_1
+* The clock runs for 80 periods, through power-down and wake-up, and stops high
+* at 8 us, long after ready. The count clock is gated by then, and every source
+* edge costs the whole macro several small time steps.
+xdrv_clk clk_b 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1
 xdrv_clear clear_b 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
 
 * macro

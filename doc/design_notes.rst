@@ -3,6 +3,69 @@ Design notes
 
 Each design failure met on the way to the first cut, with its cause and fix. Figures name the bench and corner that showed them.
 
+Channel
+-------
+
+Gain four times too low
+   The first channel gave a quarter of the planned gain, because X is not a virtual ground and Cz (0.37 pF) adds to the capacitance of X. The separate X capacitor was removed and the OTA transconductances and the amplifier gain were set again.
+
+No model for a 40 um pfet_01v8_lvt
+   The kit's pfet_01v8_lvt has no model beyond L = 20 um. The amplifier's DC feedback device is L = 20 um, with a wider replica setting its gate.
+
+Restores unstable with a low-resistance switch
+   The switch resistance with the input capacitance formed a lag-lead in the feedback path, and the closed restore lost its margin. A series poly resistor of 0.8 MOhm (CSA) and 2 MOhm (amplifier) gives at least 52 degrees with the restore closed.
+
+ENC of 1176 e-
+   The first noise run gave 1176 e-, because the noise of the ib reference was multiplied 28 times in the fold sink, and M2 at L = 0.5 um had a high 1/f corner. The sink gate now has an RC filter, bypassed during the restore, and M2 is an L = 4 um lvt device.
+
+OTA mirror and tail noise
+   The shaper's undegenerated mirror had five times the OTA's gm, and split tails put their noise at the output. The mirrors are degenerated, and each OTA has one tail at the midpoint of its degeneration resistor.
+
+Noise from VREF_S and VBL
+   Both references reach out_k amplified about 35 times. Each shaper and amplifier filters its reference locally with an RC that is bypassed while its restore is closed.
+
+Peaking time over temperature
+   tpeak moved from 227 to 311 ns between 0 and 70 C, because the OTA degeneration was too small against 1/gm. The pairs are now wide and in weak inversion, with a degeneration resistor 1.5 to 3 times 1/gm.
+
+Negative saturation margins at fast
+   The shaper pair's mirror side and the fold sink left saturation at fast. The mirrors are lvt nfets and the cascode bias diode is L = 4 um. At L = 8 um the cascode starved while the CSA restore holds the output at in_k.
+
+CSA hung after restore release
+   With a diode-only restore, in_k could be left above its balance point, Mf then conducted backwards and only the dark current moved the input. The restore has a resistor in parallel with the diode.
+
+Gain lower in the macro (open)
+   In the analog top the channel gives about 54 mV per 1000 e- at out_k at tt (linearity testbench, full scale at peak_out over the follower gain of 0.87), against 65 mV in the peaking testbench, whose out_k carries only a 0.3 pF wire estimate. The WTA cell's V-to-I resistor loads out_k. This is not fixed yet. The dummy offset is then about 520 e- instead of 430 e-.
+
+Winner-take-all
+---------------
+
+Operating point lost in transient
+   The first core left its operating point within 0.3 us, and all cells lost with the hits toggling, because long WTA devices loaded the common node. The cells were resized (WTA device 64/2, V-to-I resistor about 9 kOhm, larger mirrors).
+
+Dummy 160 mV above VBL
+   The first level shifter set its level by junction leakage against a pseudo-resistor with its restore open. It is now a replica of the channel amplifier with a real DC feedback path.
+
+Level shifter offset
+   An exact copy of the amplifier gave 4.98 mV sigma of dummy offset. The pair (20/2) and loads (8/2) are larger than the amplifier's, with a four-unit Miller capacitor for the slower mirror pole. Loads of 4/4 oscillated at slow. The spread is 2.2 to 2.8 mV, over the 1.5 mV planned.
+
+Mismatch depends on the netlist order
+   The same core gave 2.5 mV of offset sigma in a small testbench and 4.3 to 4.6 mV once other cells were placed before it, because each sample draws its mismatch in netlist order. Only figures from the full threshold testbench are quoted.
+
+Slow threshold sweep
+   A DC sweep through the bias block falls back to a transient operating point at every step, about 0.4 s a point. The threshold testbench ramps channel 0 in a transient instead, at 2 to 3 s a sample.
+
+Wake-up
+-------
+
+Channels ran to the rail after power-down
+   In the whole macro, out_k and the dummy ran to the supply after the amplifier restore opened. VBL was loaded through the filter bypasses by about 25 pF and was still 70 mV low at the release, and the amplifier's weak-inversion DC feedback could not slew its input node after the filtered VBL. The bias now buffers VBL and VREF_S with current-mirror amplifiers whose output current grows with the error, and the amplifier's bypass pfet is four times wider.
+
+VREF_S offset of 22 mV
+   The first VREF_S buffer's output mirrors (L = 0.5 um) ran at a different Vds from their diodes. L = 1 um pfet and L = 2 um nfet mirrors left 8 mV, and the reference resistor was trimmed.
+
+VREF_S disturbed by the CSA at wake-up
+   The CSA wakes late and its output overshoots to 1.5 V, so Mz drives tens of uA into X and through the shaper's clamp into VREF_S, which rises 35 to 50 mV. It recovers before the CSA restore opens at 2 us.
+
 Peak-detect-and-hold
 --------------------
 
@@ -35,6 +98,9 @@ Sequencer and benches
 
 Wrong counts in the gate netlist
    The synthesised sequencer counted wrongly in ngspice with a 1 ns step ceiling at the default tolerance. At a 20 ns ceiling, or with reltol = 1e-4, the release times are right. The system bench prints the release times of rst_csa, rst_amp and unmask, so that a wrong count shows.
+
+System testbench over its time share
+   The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 80 periods (PULSE with a pulse count), well after ready.
 
 Comparisons in control scripts
    A comparison written with > in an ngspice let command is taken as output redirection and writes a file instead of a value. The benches use gt and lt in let commands.

@@ -102,7 +102,7 @@ T {filter corner far below 1/tau} 30 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l61 lab=pbf}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l62 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 340 0 0 {name=MSPB L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {filter bypass, lvt pfet near vdd - 1 V} 250 290 0 0 0.15 0.15 {}
+T {bypass, lvt pfet half for high pb at ff} 250 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 240 370 0 0 {name=l63 lab=pb}
 C {devices/lab_pin.sym} 200 340 0 0 {name=l64 lab=rstb}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l65 lab=pbf}
@@ -323,6 +323,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1190 0 0 {name=CZ15 model=cap_mim_m3_1 W=3
 T {Cz, copy 15 of Cf} 690 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 1160 0 0 {name=l197 lab=out}
 C {devices/lab_pin.sym} 660 1220 0 0 {name=l198 lab=x}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1190 0 0 {name=MSPBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bypass, nfet half, pb near 0.47 V at ss} 910 1140 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 900 1160 0 0 {name=l207 lab=pb}
+C {devices/lab_pin.sym} 860 1190 0 0 {name=l208 lab=rst}
+C {devices/lab_pin.sym} 900 1220 0 0 {name=l209 lab=pbf}
+C {devices/lab_pin.sym} 900 1190 0 0 {name=l210 lab=vss}
 C {devices/iopin.sym} -400 0 0 0 {name=l199 lab=in}
 C {devices/opin.sym} -400 40 0 0 {name=l200 lab=out}
 C {devices/opin.sym} -400 80 0 0 {name=l201 lab=x}
