@@ -5,6 +5,10 @@ Boadex whole macro with its sequencer
 .include spice/boadex.spice
 
 .param qe = 4.1081e-12
+
+* The sequencer's kit cells miscount at the default tolerance, so the run
+* starts tight and relaxes once the clock has stopped.
+.option reltol=1e-4
 .param ten = 1u
 
 * supplies
@@ -121,8 +125,10 @@ xrl_pdh rib_pdh rib_pdh 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58
 .tran 10n 69u 0 20n
 
 .control
+stop when time = 9u
 run
-set half = 0.9
+option reltol=1e-3
+resume
 
 * dark currents
 meas tran idark0 find i(vdet0) at=0.9u

@@ -33,8 +33,8 @@ Negative saturation margins at fast
 CSA hung after restore release
    With a diode-only restore, in_k could be left above its balance point, Mf then conducted backwards and only the dark current moved the input. The restore has a resistor in parallel with the diode.
 
-Gain lower in the macro (open)
-   In the analog top the channel gives about 54 mV per 1000 e- at out_k at tt (linearity testbench, full scale at peak_out over the follower gain of 0.87), against 65 mV in the peaking testbench, whose out_k carries only a 0.3 pF wire estimate. The WTA cell's V-to-I resistor loads out_k. This is not fixed yet. The dummy offset is then about 520 e- instead of 430 e-.
+Gain lower in the macro
+   In the analog top the channel gave about 54 mV per 1000 e- at out_k at tt (linearity testbench, full scale at peak_out over the follower gain of 0.87), against 65 mV in the peaking testbench, whose out_k carries only a 0.3 pF wire estimate. The WTA cell draws its input current from out_k, and the amplifier's loop gain at the pulse frequencies is too low to hold its output against it. In the system testbench a 750 e- event 3 us after a 2400 e- event on the same channel then led the dummy by only 4 mV at its peak and lost to it. The amplifier and the level shifter now have 42 Cin units instead of 34, which gives about 59 mV per 1000 e- in the macro and 77 mV in the peaking testbench. The peaking testbench does not yet load out_k with the WTA core.
 
 Winner-take-all
 ---------------
@@ -97,7 +97,7 @@ Sequencer and benches
 ---------------------
 
 Wrong counts in the gate netlist
-   The synthesised sequencer counted wrongly in ngspice with a 1 ns step ceiling at the default tolerance. At a 20 ns ceiling, or with reltol = 1e-4, the release times are right. The system bench prints the release times of rst_csa, rst_amp and unmask, so that a wrong count shows.
+   The synthesised sequencer counted wrongly in ngspice at the default tolerance. With the whole macro, the CSA restore opened 0.4 us late at slow, and in one run at tt ready never rose and every hit stayed masked. At reltol = 1e-4 the release times are right at every corner. The system testbench runs at that tolerance until the clock source stops at 9 us and relaxes it afterwards, and it prints the release times of rst_csa, rst_amp and unmask, so that a wrong count shows.
 
 System testbench over its time share
    The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 80 periods (PULSE with a pulse count), well after ready.

@@ -277,3 +277,35 @@ C {devices/ipin.sym} -400 120 0 0 {name=l155 lab=vbl}
 C {devices/ipin.sym} -400 160 0 0 {name=l156 lab=ib}
 C {devices/iopin.sym} -400 200 0 0 {name=l157 lab=vdd}
 C {devices/iopin.sym} -400 240 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1360 0 0 {name=CIN35 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 35, gain from the unit count} 30 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=lcin35a lab=y}
+C {devices/lab_pin.sym} 0 1390 0 0 {name=lcin35b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1360 0 0 {name=CIN36 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 36, gain from the unit count} 250 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 1330 0 0 {name=lcin36a lab=y}
+C {devices/lab_pin.sym} 220 1390 0 0 {name=lcin36b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1360 0 0 {name=CIN37 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 37, gain from the unit count} 470 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 440 1330 0 0 {name=lcin37a lab=y}
+C {devices/lab_pin.sym} 440 1390 0 0 {name=lcin37b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1360 0 0 {name=CIN38 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 38, gain from the unit count} 690 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 660 1330 0 0 {name=lcin38a lab=y}
+C {devices/lab_pin.sym} 660 1390 0 0 {name=lcin38b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1360 0 0 {name=CIN39 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 39, gain from the unit count} 910 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 880 1330 0 0 {name=lcin39a lab=y}
+C {devices/lab_pin.sym} 880 1390 0 0 {name=lcin39b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1360 0 0 {name=CIN40 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 40, gain from the unit count} 1130 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1100 1330 0 0 {name=lcin40a lab=y}
+C {devices/lab_pin.sym} 1100 1390 0 0 {name=lcin40b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1360 0 0 {name=CIN41 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 41, gain from the unit count} 1350 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1320 1330 0 0 {name=lcin41a lab=y}
+C {devices/lab_pin.sym} 1320 1390 0 0 {name=lcin41b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1360 0 0 {name=CIN42 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 42, gain from the unit count} 1570 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1540 1330 0 0 {name=lcin42a lab=y}
+C {devices/lab_pin.sym} 1540 1390 0 0 {name=lcin42b lab=n}
