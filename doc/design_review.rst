@@ -18,94 +18,94 @@ The plan was reviewed before design by reviewers who had only the specification 
      - With both shaper time constants at 215 ns, the LSO decay, the CSA rise and the amplifier pole push the peaking time to 320 to 410 ns, over the 330 ns limit at slow.
      - Shaper time constants near 150 ns, so the whole chain peaks near 250 ns at typical. PMOS-input shaper OTAs, whose gm moves less with temperature.
      - peaking bench at every corner and at 0 and 70 C, printing the CSA rise time and the amplifier bandwidth beside tpeak_ns.
-     - STATUS_DR1
+     - Met: 216 to 317 ns over the corners and temperatures.
    * - DR-2
      - high
      - The kit's pfet_01v8 puts in_k at 0.5 to 0.9 V, so a shaper reference high enough for NMOS-input OTAs leaves no drain-source voltage for Mz and the pole-zero current stops.
      - VREF_S at 0.40 V, shaper OTAs with degenerated pfet_01v8_lvt pairs, Mz keeping at least 0.15 V of Vsd at slow.
      - stability bench at every corner: Vsd of Mf and Mz and I(Mz)/(N I(Mf)).
-     - STATUS_DR2
+     - Partly open: Mz keeps 0.43 V at slow, but I(Mz)/(N I(Mf)) is 1.05 to 1.15 and in_k reaches 0.93 V at fast.
    * - DR-3
      - high
      - A kit junction diode sized for 600 pA has hundreds of pF and a current that changes 1600 times from 0 to 70 C, so noise and the Mf operating point would be wrong.
      - A bench diode model with zero junction capacitance and IS equal to the dark current, evaluated at its nominal temperature, beside a separate 3 pF capacitor.
      - Every bench prints idark_pa of its inputs.
-     - STATUS_DR3
+     - Met: every input prints 601 or 101 pA, and the noise testbench finds the source at 2qI.
    * - DR-4
      - high
      - Discharging the hold capacitor into VBL steps VBL, which every channel amplifier multiplies by its gain while the dummy moves once, so a false winner is held.
      - Clear returns the hold node to a reference buffer of its own inside the hold block, the charging device is off during clear, and the dummy is a replica of the channel amplifier on the same VBL.
      - decision bench: clear at the held peak of a 5000 e- event and a 1 us clear at rest, printing clear_step_mv, clear_hits and the hold error.
-     - STATUS_DR4
+     - Partly open: no hit fires and the hold ends within 2.8 mV of its reference, but out_k moves 2.4 mV during a clear at slow, over the 2 mV target (1.6 mV at tt, 1.9 mV at fast).
    * - DR-5
      - high
      - The Mf and Mz gate line on a nanoamp replica settles in 1 to 27 us after power-down, and the 600 pA CSA output runs out of headroom.
      - The gate line is driven by a follower of the replica, biased with a few uA and enabled with the bias.
      - system bench: settling time of each bias node and the CSA output against its input through a quiet stretch of 40 us.
-     - STATUS_DR5
+     - Partly open: the gate line settles in 0.93 to 1.08 us, not 0.5 us. The CSA outputs stay in range through the quiet stretch.
    * - DR-6
      - medium
      - With no bias, the dark current pulls in_k down, and at enable Cz passes many times a full-scale charge into X, leaving residue at out_k at 10 us.
      - A switch holds X at VREF_S while the CSA restore is closed.
      - system bench: X, Y and out_k at the amplifier release and 10 us after enable, with settle_mv.
-     - STATUS_DR6
+     - Open at slow: X is at VREF_S at the release, but the baseline is 37.5 mV off at 10 us at slow.
    * - DR-7
      - medium
      - A synchronised en masks the hits only 200 to 300 ns after en falls, and a short low pulse can be missed.
      - en is an asynchronous reset of the sequencer that masks the hits and closes the restores at once. Its release passes two flops on the free-running clock.
      - system bench: en falls at the end and hits and idle must stay low (counted in misses). The logic bench with random en phases and the Icarus reset test are not built yet.
-     - STATUS_DR7
+     - Met in the system testbench. The logic bench is not built yet.
    * - DR-8
      - medium
      - The threshold bench holds two cells and the level shifter in each sample, so 3 mV a cell gives 4.5 to 4.9 mV against the 5 mV limit.
      - At most 2.2 mV sigma a cell and 1.5 mV for the dummy's offset source.
      - threshold bench, 30 samples at each corner, printing the cell and level-shifter parts.
-     - STATUS_DR8
+     - Row met (3.3 to 3.6 mV sigma); the level shifter part is 2.2 to 2.8 mV, over its 1.5 mV share.
    * - DR-9
      - medium
      - Noise lets a quiet channel beat a 25 mV dummy, and an uncleared peak detector climbs to noise peaks.
      - Dummy offset set in electrons (about 430 e-), gain spread within 15%, clear released at the PMT timing trigger. The model reports the false-win rate.
      - The model's false-win and misidentification records (the model is not built yet) and the linearity bench's 750 e- point.
-     - STATUS_DR9
+     - Open: the model is not built yet.
    * - DR-10
      - medium
      - Near 0.9 V at slow, an NMOS switch has almost no drive and a pfet_01v8 is off, so small switches reach megaohms and the hold's NMOS pair loses its margin.
      - pfet_01v8_lvt halves in the mux gates, the clear switch and the amplifier restore, and an nfet_01v8_lvt pair in the hold amplifier.
      - switch bench (ron_max_kohm from 0.9 to 1.3 V) and the linearity bench's held error at slow.
-     - STATUS_DR10
+     - Met: at most 7.6 kOhm at slow, held error within 2.3 mV at slow.
    * - DR-11
      - medium
      - At rest the charging device carries only leakage, so a loop gain taken there reads 90 degrees whatever the design.
      - The hold loop gain is taken with 0.1, 1 and 8 uA drawn from the hold node, and the worst margin is reported.
      - stability bench (pdh_pm_deg) and the linearity bench's overshoot.
-     - STATUS_DR11
+     - Met: 72 to 78 degrees, overshoot at most 6 mV.
    * - DR-12
      - medium
      - 3 uA a channel caps C2 near 0.55 pF, and the RC section alone then gives 44 to 81 e-.
      - 10 uA a channel for the shaper and C2 of at least 1 pF.
      - noise bench, printing the part of each block.
-     - STATUS_DR12
+     - Fix built in (12 uA, C2 about 1 pF). The shaper part is 87 to 110 e-, over the 40 e- share, though the ENC row is met.
    * - R2-1
      - medium
      - nl_pct divided the largest deviation by the fitted line's value at 5000 e-, which includes the DC level of peak_out and roughly halves the error.
      - Full scale is the fitted slope times 5000 e-, with no intercept.
      - linearity bench (nl_pct and full_scale_mv of each channel).
-     - STATUS_R21
+     - Fixed.
    * - R2-2
      - medium
      - The hits stay live while the peak is held, so a later, smaller pulse can raise another channel's hit beside a held peak that is not its own.
      - Not fixed yet. The winner is to be latched with the held peak until clear.
      - decision bench: held_channel_named for a 2400 e- pulse 400 ns after a 3000 e- pulse, a row of the project's own configuration.
-     - STATUS_R22
+     - Open, on the pending list.
    * - R2-3
      - medium
      - A final baseline taken after a 40 us quiet stretch has not settled either when the amplifier's DC feedback is slow, so settle_mv passes while the baseline is still far from its end value.
      - The final baseline is the operating point of a reference copy of the bias, a 600 pA and a 100 pA channel and the dummy, enabled with both restores open from the start.
      - system bench (settle_mv, dummy_settle_mv).
-     - STATUS_R23
+     - Fixed.
    * - R2-4
      - medium
      - The power-down current is taken from the synthesised sequencer, without the clock buffers that the layout flow inserts on the free-running clock.
      - Not fixed yet. The routed sequencer netlist is to stand in the system bench, with buffering restricted on the ungated clock.
      - system bench (pd_ua), once the flow exists.
-     - STATUS_R24
+     - Open, on the pending list until the flow exists.

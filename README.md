@@ -15,7 +15,30 @@ The CSA resets continuously through Mf, a long PMOS that runs saturated on the d
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the run `signoff run signoff/boadex.toml` of 2026-12-22 on the schematic netlists (no block is drawn yet), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Rows marked open are on the pending list.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Peaking time | 190 to 330 ns | 256 to 267 | 302 to 317 | 216 to 231 | met |
+| ENC, estimate from .noise | at most 300 e- | 223 to 259 | 218 to 250 | 242 to 273 | met |
+| ENC at typical (stretch) | at most 200 e- | 240 | | | missed |
+| Held-peak nonlinearity | at most 2% of full scale | 0.73 | 2.74 | 1.56 | open |
+| Decision time, schematic | at most 60 ns | 35 | 14 | 151 | open (the core is not drawn, and it oscillates at fast) |
+| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.3 to 3.6 at the three corners | | | met |
+| Dummy wins at rest, 20 samples | every sample | 20 of 20 | | | met |
+| Baseline 10 us after enable | at most 10 mV | 3.5 | 37.5 | no value | open |
+| Dummy wins 10 us after enable | yes | yes | no | no value | open |
+| 3000 e- event 10 us after enable | selects its channel | yes | yes | no value | open |
+| Wake-up time (stretch) | at most 3 us | 5.4 | | | missed |
+| Active power | at most 5 mW | 3.12 | | | met |
+| Power-down current | at most 2 uA | 0.36 | | | met |
+| Function at typical (misses) | 0 | 0 | | | met |
+| Function at every corner (misses) | 0 | 0 | 1 | no value | open |
+| Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 96, 61, 94, 85, 66, 76 | 94, 95, 93, 86, 71, 78 | 98, 53, 95, 85, 62, 73 | met |
+| Hit names the channel whose peak is held | yes | no | yes | no | open |
+| Model agreement, logic bench, logic reset, flow | | | | | open (not built yet) |
+
+"No value" at fast means that the system testbench ran past its 20-minute limit there, because the WTA core oscillates at rest at that corner. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
