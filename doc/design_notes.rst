@@ -42,6 +42,9 @@ Winner-take-all
 Operating point lost in transient
    The first core left its operating point within 0.3 us, and all cells lost with the hits toggling, because long WTA devices loaded the common node. The cells were resized (WTA device 64/2, V-to-I resistor about 9 kOhm, larger mirrors).
 
+Core oscillated at fast
+   At ff, 1.9 V and 70 C the core rang at rest: the loser node v0 swung 258 mV and the common node vc 60 mV, the mux output followed by 33 mV, the decision took 169 ns and the system testbench ran past its time limit. The winner's loop (v_k through MW_k to vc and back through the MA gates) had too little damping there. A 2 pF MIM capacitor from vc to vdd (CC) damps it, and the decision at fast takes 33 ns. A 200 fF capacitor on each v_k also stopped the ringing but slowed the decision to 75 to 96 ns, because the winner's v_k swings about 0.65 V on about 2 uA.
+
 Dummy 160 mV above VBL
    The first level shifter set its level by junction leakage against a pseudo-resistor with its restore open. It is now a replica of the channel amplifier with a real DC feedback path.
 

@@ -36,7 +36,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Discharging the hold capacitor into VBL steps VBL, which every channel amplifier multiplies by its gain while the dummy moves once, so a false winner is held.
      - Clear returns the hold node to a reference buffer of its own inside the hold block, the charging device is off during clear, and the dummy is a replica of the channel amplifier on the same VBL.
      - decision bench: clear at the held peak of a 5000 e- event and a 1 us clear at rest, printing clear_step_mv, clear_hits and the hold error.
-     - Partly open: no hit fires and the hold ends within 2.8 mV of its reference, but out_k moves 2.4 mV during a clear at slow, over the 2 mV target (1.6 mV at tt, 1.9 mV at fast).
+     - Partly open: no hit fires and the hold ends within 2.8 mV of its reference, but out_k moves 2.4 mV during a clear at slow, over the 2 mV target (1.6 mV at tt).
    * - DR-5
      - high
      - The Mf and Mz gate line on a nanoamp replica settles in 1 to 27 us after power-down, and the 600 pA CSA output runs out of headroom.

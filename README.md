@@ -15,30 +15,32 @@ The CSA resets continuously through Mf, a long PMOS that runs saturated on the d
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/boadex.toml` of 2026-12-22 on the schematic netlists (no block is drawn yet), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Rows marked open are on the pending list.
+Every figure below was printed by `signoff run signoff/boadex.toml` or `signoff sim` on 2026-12-22, from the schematic netlists of this revision (no block is drawn yet), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Rows marked open are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Peaking time | 190 to 330 ns | 256 to 267 | 302 to 317 | 216 to 231 | met |
 | ENC, estimate from .noise | at most 300 e- | 223 to 259 | 218 to 250 | 242 to 273 | met |
 | ENC at typical (stretch) | at most 200 e- | 240 | | | missed |
-| Held-peak nonlinearity | at most 2% of full scale | 0.73 | 2.74 | 1.56 | open |
-| Decision time, schematic | at most 60 ns | 35 | 14 | 151 | open (the core is not drawn, and it oscillates at fast) |
-| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.3 to 3.6 at the three corners | | | met |
+| Held-peak nonlinearity | at most 2% of full scale | 0.65 | 2.73 | 0.62 | open |
+| Decision time | at most 60 ns | 37 | 13 | 33 | met on the schematic, the core is not drawn yet |
+| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.3 to 3.6 over the three corners | | | met |
 | Dummy wins at rest, 20 samples | every sample | 20 of 20 | | | met |
-| Baseline 10 us after enable | at most 10 mV | 3.5 | 37.5 | no value | open |
-| Dummy wins 10 us after enable | yes | yes | no | no value | open |
-| 3000 e- event 10 us after enable | selects its channel | yes | yes | no value | open |
+| Baseline 10 us after enable | at most 10 mV | 3.5 | 37.5 | 3.9 | open |
+| Dummy wins 10 us after enable | yes | yes | no | yes | open |
+| 3000 e- event 10 us after enable | selects its channel | yes | yes | yes | met |
 | Wake-up time (stretch) | at most 3 us | 5.4 | | | missed |
 | Active power | at most 5 mW | 3.12 | | | met |
 | Power-down current | at most 2 uA | 0.36 | | | met |
 | Function at typical (misses) | 0 | 0 | | | met |
-| Function at every corner (misses) | 0 | 0 | 1 | no value | open |
+| Function at every corner (misses) | 0 | 0 | 1 | 1 | open |
 | Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 96, 61, 94, 85, 66, 76 | 94, 95, 93, 86, 71, 78 | 98, 53, 95, 85, 62, 73 | met |
 | Hit names the channel whose peak is held | yes | no | yes | no | open |
+| Hold pedestal, clear time, droop | 5 mV, 200 ns, 1 mV | 1.8, 128, 0.14 | 1.9, 129, 0.14 | 3.2, 122, 0.16 | met |
+| Multiplexer on-resistance | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
 | Model agreement, logic bench, logic reset, flow | | | | | open (not built yet) |
 
-"No value" at fast means that the system testbench ran past its 20-minute limit there, because the WTA core oscillates at rest at that corner. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
+The miss at slow and fast is a 750 e- event 3 us after a 2400 e- event on the same channel, which leads the dummy by only a few mV at its peak. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
