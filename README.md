@@ -36,7 +36,7 @@ Every figure below was printed by `signoff run signoff/boadex.toml` or `signoff 
 | Function at every corner (misses) | 0 | 0 | 1 | 1 | open |
 | Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 96, 61, 94, 85, 66, 76 | 94, 95, 93, 86, 71, 78 | 98, 53, 95, 85, 62, 73 | met |
 | Hit names the channel whose peak is held | yes | no | yes | no | open |
-| Hold pedestal, clear time, droop | 5 mV, 200 ns, 1 mV | 1.8, 128, 0.14 | 1.9, 129, 0.14 | 3.2, 122, 0.16 | met |
+| Hold pedestal, clear time, droop | 5 mV, 200 ns, 1 mV | 1.8, 127, 0.14 | 1.9, 129, 0.14 | 3.2, 122, 0.16 | met |
 | Multiplexer on-resistance | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
 | Model agreement, logic bench, logic reset, flow | | | | | open (not built yet) |
 
