@@ -63,7 +63,7 @@ echo "idark_pa1 = $&ipa1"
 echo "idark_pa2 = $&ipa2"
 echo "idark_pa3 = $&ipa3"
 
-* largest of the other inputs, for the lead of channels 0 and 2
+* largest of the other inputs, for the margin of channels 0 and 2
 let o0 = v(xdut.out0)
 let o1 = v(xdut.out1)
 let o2 = v(xdut.out2)

@@ -70,10 +70,10 @@ meas tran tcross when v(hit0)=v(hit4) cross=1 from=1u
 meas tran v0 find v(in0) at=tcross
 meas tran v4 find v(in4) at=tcross
 meas tran vbl_v find v(vbl) at=tcross
-let lead = v0 - vbl_v
+let excess = v0 - vbl_v
 let shift = v4 - vbl_v
-let offset_mv = 1000*(lead - 28m)
-let offset_cell_mv = 1000*(lead - shift)
+let offset_mv = 1000*(excess - 28m)
+let offset_cell_mv = 1000*(excess - shift)
 let offset_ls_mv = 1000*(shift - 28m)
 
 echo "vbl_v = $&vbl_v"

@@ -63,6 +63,9 @@ Wake-up
 Channels ran to the rail after power-down
    In the whole macro, out_k and the dummy ran to the supply after the amplifier restore opened. VBL was loaded through the filter bypasses by about 25 pF and was still 70 mV low at the release, and the amplifier's weak-inversion DC feedback could not slew its input node after the filtered VBL. The bias now buffers VBL and VREF_S with current-mirror amplifiers whose output current grows with the error, and the amplifier's bypass pfet is four times wider.
 
+Channel lost after a 0.5 us CSA release
+   With the CSA restore opened 0.5 us after enable, as first planned, the bias chain and the input were not settled, and after the release the CSA output fell below in_k and stayed there, moved only by the dark current. The sequencer now opens the CSA restore and the X switch at 2.0 us, the amplifier restore at 3.0 us and unmasks the hits at 3.5 us. The 3 us wake-up stretch goal is then missed.
+
 VREF_S offset of 22 mV
    The first VREF_S buffer's output mirrors (L = 0.5 um) ran at a different Vds from their diodes. L = 1 um pfet and L = 2 um nfet mirrors left 8 mV, and the reference resistor was trimmed.
 
