@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic probes test system signoff clean
+.PHONY: all xschem logic probes test system signoff crossings clean
 
 all: xschem logic probes
 
@@ -60,3 +60,16 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# run each block's shortest bench at the crossing corners, outside CI
+CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_rc_low ff_rc_high
+CROSS_BENCHES := peaking stability hold switch idle threshold
+crossings: all
+	@mkdir -p build/crossings
+	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim crossings/boadex_crossings.toml $$bench --corner $$corner \
+	        --out build/crossings/$$bench@$$corner > build/crossings/$$bench@$$corner.log 2>&1 || true; \
+	done; done
+	$(PYTHON) scripts/crossings_table.py build/crossings/*@*.log --out doc/crossings.rst \
+	    --run "make crossings on revision $$(git rev-parse --short HEAD)"

@@ -20,20 +20,7 @@ ciref iref 0 1p
 xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
 + ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
 
-* other channels' bias outputs end in diodes as they would in the macro
-xl_csa1 ib_csa1 ib_csa1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_csa2 ib_csa2 ib_csa2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_csa3 ib_csa3 ib_csa3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_shp1 ib_shp1 ib_shp1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_shp2 ib_shp2 ib_shp2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_shp3 ib_shp3 ib_shp3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_amp1 ib_amp1 ib_amp1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_amp2 ib_amp2 ib_amp2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_amp3 ib_amp3 ib_amp3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_ls ib_ls ib_ls 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_wta ib_wta ib_wta 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl_pdh ib_pdh ib_pdh 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cl_refs vref_pdh 0 0.1p
+.include benches/channel_load.inc
 
 * detector 0: 3 pF, 600 pA dark current, 3000 e- with the LSO decay at 12 us
 .model ddark600 d(is=600p cjo=0 n=1 tnom=27)
@@ -45,8 +32,6 @@ isig0 in0 0 dc 0 exp(0 12.32n 12u 1n 12u 40n) ac 1
 
 * channel 0 and its load
 xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd 0 boadex_channel
-* wire estimate: WTA input, mux switch and routing on out0
-cwire0 out0 0 0.3p
 
 .control
 save out0 in0 xch.csa xch.x xch.y vdk0#branch

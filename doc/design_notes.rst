@@ -36,6 +36,18 @@ CSA hung after restore release
 Gain lower in the macro
    In the analog top the channel gave about 54 mV per 1000 e- at out_k at tt (linearity testbench, full scale at peak_out over the follower gain of 0.87), against 65 mV in the peaking testbench, whose out_k carries only a 0.3 pF wire estimate. The WTA cell draws its input current from out_k, and the amplifier's loop gain at the pulse frequencies is too low to hold its output against it. In the system testbench a 750 e- event 3 us after a 2400 e- event on the same channel then led the dummy by only 4 mV at its peak and lost to it. The amplifier and the level shifter now have 42 Cin units instead of 34, which gives about 59 mV per 1000 e- in the macro and 77 mV in the peaking testbench. The peaking testbench does not yet load out_k with the WTA core.
 
+Gain under the macro's load
+   With out_k loaded by a WTA input, a mux switch and the hold (peaking testbench), the amplifier with a 20 uA output stage gave 58 to 69 mV per 1000 e- over the corners, against 77 mV with a 0.3 pF load. The 9 kOhm V-to-I resistor left the second stage a gain of about 4, so the loop gain at the pulse frequencies was only a few. The output stage now runs at 60 uA (M7 W = 24 um, M8 at 12 x ib, RZ L = 2 um for the higher gm7), and the amplifier and level shifter have 40 Cin units. The peaking testbench gives 64 to 75 mV per 1000 e- with 42 units, which is why two units were removed.
+
+Baseline drift after wake-up at slow
+   At slow the baseline was 37.5 mV off its final value 10 us after enable. Printing X and I(Mz)/(N I(Mf)) after the CSA release showed that Mf carried only femtoamps for more than 10 us: the CSA output must climb about 0.3 V at Idark/Cf (about 20 mV/us at 600 pA) before Mf conducts. During that climb the CSA output sat below the fold node (0.53 V against an output near 0.58 V), so the fold cascode M3 was in triode and the CSA gain low. The input then drifted, part of the dark current charged the 3 pF detector instead of Cf, and Cz passed less than N Idark into X, which drifted 2.2 mV and moved out_k by about 30 mV. The fold cascode bias diode M12 is now W = 0.8 um, which puts the fold node near 0.35 V, and X drifts 0.24 mV. Mf, Mz and the replica are now L = 8 um, which brings I(Mz)/(N I(Mf)) from 1.05 to 1.01 at slow. The system testbench at slow gives 3.3 mV.
+
+Nonlinearity at slow
+   The held-peak nonlinearity at slow fell from 2.7% to 0.73% of full scale with the longer Mf and Mz, because the ratio error had made X receive a share of Mf's nonlinear discharge.
+
+ENC with the real load
+   With out_k under its real load, the noise testbench gave 304 e- at fast and 70 C. The CSA's bias filter resistors (RPB, RIB, RVC) contributed 105, 86 and 53 e-, because their corners (0.2 to 0.5 MHz) sat close to the pulse band. CPB and CVC are now 40 x 40 um and CIB 60 x 60 um, and together with the stronger output stage the ENC at fast and 70 C is 258 e-.
+
 Winner-take-all
 ---------------
 

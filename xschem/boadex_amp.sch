@@ -62,14 +62,14 @@ C {devices/lab_pin.sym} 240 200 0 0 {name=l34 lab=o1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l35 lab=d1}
 C {devices/lab_pin.sym} 240 140 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l37 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 170 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {output stage, 20 uA} 470 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 170 0 0 {name=M7 L=0.5 W=24 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {output stage, 60 uA, holds the gain against the WTA input} 470 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l38 lab=out}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l39 lab=o1}
 C {devices/lab_pin.sym} 460 140 0 0 {name=l40 lab=vdd}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l41 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M8 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {output sink, 4 x ib} 690 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M8 L=1 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+T {output sink, 12 x ib} 690 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 140 0 0 {name=l42 lab=out}
 C {devices/lab_pin.sym} 640 170 0 0 {name=l43 lab=ib}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l44 lab=vss}
@@ -78,7 +78,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 170 0 0 {name=CC model=cap_mim_m3_1 W=5 L=
 T {Miller cap, sets GBW} 910 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 880 140 0 0 {name=l46 lab=o1}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l47 lab=cz}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 170 0 0 {name=RZ L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 170 0 0 {name=RZ L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {nulling resistor, near 1/gm7} 1130 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l48 lab=cz}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=l49 lab=out}
@@ -301,11 +301,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1360 0 0 {name=CIN40 model=cap_mim_m3_1 W
 T {Cin unit 40, gain from the unit count} 1130 1310 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1100 1330 0 0 {name=lcin40a lab=y}
 C {devices/lab_pin.sym} 1100 1390 0 0 {name=lcin40b lab=n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1360 0 0 {name=CIN41 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 41, gain from the unit count} 1350 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 1330 0 0 {name=lcin41a lab=y}
-C {devices/lab_pin.sym} 1320 1390 0 0 {name=lcin41b lab=n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1360 0 0 {name=CIN42 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 42, gain from the unit count} 1570 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 1330 0 0 {name=lcin42a lab=y}
-C {devices/lab_pin.sym} 1540 1390 0 0 {name=lcin42b lab=n}

@@ -445,73 +445,73 @@ C {devices/lab_pin.sym} 820 1170 0 0 {name=l324 lab=s_rep}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l325 lab=enb}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l326 lab=s_mf}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l327 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MFR0 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MFR0 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 1 of 12, 1.7 nA, body on vdd like Mf} 1025 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 1170 0 0 {name=l328 lab=s_mf}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l329 lab=g_rep}
 C {devices/lab_pin.sym} 1020 1230 0 0 {name=l330 lab=g_rep}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l331 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MFR1 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MFR1 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 2 of 12} 1225 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l332 lab=s_mf}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l333 lab=g_rep}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l334 lab=g_rep}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l335 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MFR2 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MFR2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 3 of 12} 1425 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l336 lab=s_mf}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l337 lab=g_rep}
 C {devices/lab_pin.sym} 1420 1230 0 0 {name=l338 lab=g_rep}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l339 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MFR3 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MFR3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 4 of 12} 1625 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l340 lab=s_mf}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l341 lab=g_rep}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l342 lab=g_rep}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l343 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MFR4 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MFR4 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 5 of 12} 1825 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l344 lab=s_mf}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l345 lab=g_rep}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l346 lab=g_rep}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l347 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1350 0 0 {name=MFR5 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1350 0 0 {name=MFR5 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 6 of 12} 25 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l348 lab=s_mf}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l349 lab=g_rep}
 C {devices/lab_pin.sym} 20 1380 0 0 {name=l350 lab=g_rep}
 C {devices/lab_pin.sym} 20 1350 0 0 {name=l351 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1350 0 0 {name=MFR6 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1350 0 0 {name=MFR6 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 7 of 12} 225 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 1320 0 0 {name=l352 lab=s_mf}
 C {devices/lab_pin.sym} 180 1350 0 0 {name=l353 lab=g_rep}
 C {devices/lab_pin.sym} 220 1380 0 0 {name=l354 lab=g_rep}
 C {devices/lab_pin.sym} 220 1350 0 0 {name=l355 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1350 0 0 {name=MFR7 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1350 0 0 {name=MFR7 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 8 of 12} 425 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1320 0 0 {name=l356 lab=s_mf}
 C {devices/lab_pin.sym} 380 1350 0 0 {name=l357 lab=g_rep}
 C {devices/lab_pin.sym} 420 1380 0 0 {name=l358 lab=g_rep}
 C {devices/lab_pin.sym} 420 1350 0 0 {name=l359 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1350 0 0 {name=MFR8 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1350 0 0 {name=MFR8 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 9 of 12} 625 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 1320 0 0 {name=l360 lab=s_mf}
 C {devices/lab_pin.sym} 580 1350 0 0 {name=l361 lab=g_rep}
 C {devices/lab_pin.sym} 620 1380 0 0 {name=l362 lab=g_rep}
 C {devices/lab_pin.sym} 620 1350 0 0 {name=l363 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1350 0 0 {name=MFR9 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1350 0 0 {name=MFR9 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 10 of 12} 825 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1320 0 0 {name=l364 lab=s_mf}
 C {devices/lab_pin.sym} 780 1350 0 0 {name=l365 lab=g_rep}
 C {devices/lab_pin.sym} 820 1380 0 0 {name=l366 lab=g_rep}
 C {devices/lab_pin.sym} 820 1350 0 0 {name=l367 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1350 0 0 {name=MFR10 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1350 0 0 {name=MFR10 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 11 of 12} 1025 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 1320 0 0 {name=l368 lab=s_mf}
 C {devices/lab_pin.sym} 980 1350 0 0 {name=l369 lab=g_rep}
 C {devices/lab_pin.sym} 1020 1380 0 0 {name=l370 lab=g_rep}
 C {devices/lab_pin.sym} 1020 1350 0 0 {name=l371 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1350 0 0 {name=MFR11 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1350 0 0 {name=MFR11 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 12 of 12} 1225 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1320 0 0 {name=l372 lab=s_mf}
 C {devices/lab_pin.sym} 1180 1350 0 0 {name=l373 lab=g_rep}

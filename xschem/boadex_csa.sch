@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 460 200 0 0 {name=l41 lab=vcn}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l42 lab=pbf}
 C {devices/lab_pin.sym} 460 140 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M12 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {weak diode, sets fold level} 690 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M12 L=4 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {diode, fold near 0.35 V keeps M3 saturated from the restore level up} 690 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 140 0 0 {name=l45 lab=vcn}
 C {devices/lab_pin.sym} 640 170 0 0 {name=l46 lab=vcn}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l47 lab=vss}
@@ -82,8 +82,8 @@ T {sink gate filter, ib noise x 28} 910 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 880 140 0 0 {name=l49 lab=ib}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l50 lab=ibf}
 C {devices/lab_pin.sym} 860 170 0 0 {name=l51 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 170 0 0 {name=CIB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-T {filter corner far below 1/tau} 1130 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 170 0 0 {name=CIB model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+T {corner near 25 kHz, its R noise falls as 1/C in the pulse band} 1130 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l52 lab=ibf}
 C {devices/lab_pin.sym} 1100 200 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 170 0 0 {name=MSIB L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -97,8 +97,8 @@ T {load gate filter} 1570 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1540 140 0 0 {name=l58 lab=pb}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l59 lab=pbf}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 340 0 0 {name=CPB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {filter corner far below 1/tau} 30 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 340 0 0 {name=CPB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {corner near 60 kHz, its R noise falls as 1/C in the pulse band} 30 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l61 lab=pbf}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l62 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 340 0 0 {name=MSPB L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -112,8 +112,8 @@ T {cascode gate filter} 470 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 310 0 0 {name=l67 lab=vcn}
 C {devices/lab_pin.sym} 440 370 0 0 {name=l68 lab=vcnf}
 C {devices/lab_pin.sym} 420 340 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 340 0 0 {name=CVC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {filter corner far below 1/tau} 690 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 340 0 0 {name=CVC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {corner near 60 kHz, its R noise falls as 1/C in the pulse band} 690 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 310 0 0 {name=l70 lab=vcnf}
 C {devices/lab_pin.sym} 660 370 0 0 {name=l71 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 340 0 0 {name=MSVC L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -132,8 +132,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 340 0 0 {name=CF model=cap_mim_m3_1 W=3.5
 T {Cf, one 3.5 um unit} 1350 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1320 310 0 0 {name=l80 lab=in}
 C {devices/lab_pin.sym} 1320 370 0 0 {name=l81 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 340 0 0 {name=MF L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {Mf, saturated on dark current} 1570 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 340 0 0 {name=MF L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {Mf, saturated on dark current, L = 8 for a Mz ratio within 2%} 1570 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1560 370 0 0 {name=l82 lab=in}
 C {devices/lab_pin.sym} 1520 340 0 0 {name=l83 lab=vgmf}
 C {devices/lab_pin.sym} 1560 310 0 0 {name=l84 lab=out}
@@ -173,91 +173,91 @@ C {devices/lab_pin.sym} 1120 480 0 0 {name=l105 lab=rstb}
 C {devices/lab_pin.sym} 1080 510 0 0 {name=l106 lab=rst}
 C {devices/lab_pin.sym} 1120 540 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1120 510 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 510 0 0 {name=MZ1 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 510 0 0 {name=MZ1 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 1 of Mf} 1350 460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1340 540 0 0 {name=l109 lab=x}
 C {devices/lab_pin.sym} 1300 510 0 0 {name=l110 lab=vgmf}
 C {devices/lab_pin.sym} 1340 480 0 0 {name=l111 lab=out}
 C {devices/lab_pin.sym} 1340 510 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 510 0 0 {name=MZ2 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 510 0 0 {name=MZ2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 2 of Mf} 1570 460 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1560 540 0 0 {name=l113 lab=x}
 C {devices/lab_pin.sym} 1520 510 0 0 {name=l114 lab=vgmf}
 C {devices/lab_pin.sym} 1560 480 0 0 {name=l115 lab=out}
 C {devices/lab_pin.sym} 1560 510 0 0 {name=l116 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 680 0 0 {name=MZ3 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 680 0 0 {name=MZ3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 3 of Mf} 30 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 710 0 0 {name=l117 lab=x}
 C {devices/lab_pin.sym} -20 680 0 0 {name=l118 lab=vgmf}
 C {devices/lab_pin.sym} 20 650 0 0 {name=l119 lab=out}
 C {devices/lab_pin.sym} 20 680 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 680 0 0 {name=MZ4 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 680 0 0 {name=MZ4 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 4 of Mf} 250 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 240 710 0 0 {name=l121 lab=x}
 C {devices/lab_pin.sym} 200 680 0 0 {name=l122 lab=vgmf}
 C {devices/lab_pin.sym} 240 650 0 0 {name=l123 lab=out}
 C {devices/lab_pin.sym} 240 680 0 0 {name=l124 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 680 0 0 {name=MZ5 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 680 0 0 {name=MZ5 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 5 of Mf} 470 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 710 0 0 {name=l125 lab=x}
 C {devices/lab_pin.sym} 420 680 0 0 {name=l126 lab=vgmf}
 C {devices/lab_pin.sym} 460 650 0 0 {name=l127 lab=out}
 C {devices/lab_pin.sym} 460 680 0 0 {name=l128 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 680 0 0 {name=MZ6 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 680 0 0 {name=MZ6 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 6 of Mf} 690 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 710 0 0 {name=l129 lab=x}
 C {devices/lab_pin.sym} 640 680 0 0 {name=l130 lab=vgmf}
 C {devices/lab_pin.sym} 680 650 0 0 {name=l131 lab=out}
 C {devices/lab_pin.sym} 680 680 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 680 0 0 {name=MZ7 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 680 0 0 {name=MZ7 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 7 of Mf} 910 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 900 710 0 0 {name=l133 lab=x}
 C {devices/lab_pin.sym} 860 680 0 0 {name=l134 lab=vgmf}
 C {devices/lab_pin.sym} 900 650 0 0 {name=l135 lab=out}
 C {devices/lab_pin.sym} 900 680 0 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 680 0 0 {name=MZ8 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 680 0 0 {name=MZ8 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 8 of Mf} 1130 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1120 710 0 0 {name=l137 lab=x}
 C {devices/lab_pin.sym} 1080 680 0 0 {name=l138 lab=vgmf}
 C {devices/lab_pin.sym} 1120 650 0 0 {name=l139 lab=out}
 C {devices/lab_pin.sym} 1120 680 0 0 {name=l140 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 680 0 0 {name=MZ9 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 680 0 0 {name=MZ9 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 9 of Mf} 1350 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1340 710 0 0 {name=l141 lab=x}
 C {devices/lab_pin.sym} 1300 680 0 0 {name=l142 lab=vgmf}
 C {devices/lab_pin.sym} 1340 650 0 0 {name=l143 lab=out}
 C {devices/lab_pin.sym} 1340 680 0 0 {name=l144 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 680 0 0 {name=MZ10 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 680 0 0 {name=MZ10 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 10 of Mf} 1570 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1560 710 0 0 {name=l145 lab=x}
 C {devices/lab_pin.sym} 1520 680 0 0 {name=l146 lab=vgmf}
 C {devices/lab_pin.sym} 1560 650 0 0 {name=l147 lab=out}
 C {devices/lab_pin.sym} 1560 680 0 0 {name=l148 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 850 0 0 {name=MZ11 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 850 0 0 {name=MZ11 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 11 of Mf} 30 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l149 lab=x}
 C {devices/lab_pin.sym} -20 850 0 0 {name=l150 lab=vgmf}
 C {devices/lab_pin.sym} 20 820 0 0 {name=l151 lab=out}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l152 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 850 0 0 {name=MZ12 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 850 0 0 {name=MZ12 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 12 of Mf} 250 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 240 880 0 0 {name=l153 lab=x}
 C {devices/lab_pin.sym} 200 850 0 0 {name=l154 lab=vgmf}
 C {devices/lab_pin.sym} 240 820 0 0 {name=l155 lab=out}
 C {devices/lab_pin.sym} 240 850 0 0 {name=l156 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 850 0 0 {name=MZ13 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 850 0 0 {name=MZ13 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 13 of Mf} 470 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 880 0 0 {name=l157 lab=x}
 C {devices/lab_pin.sym} 420 850 0 0 {name=l158 lab=vgmf}
 C {devices/lab_pin.sym} 460 820 0 0 {name=l159 lab=out}
 C {devices/lab_pin.sym} 460 850 0 0 {name=l160 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 850 0 0 {name=MZ14 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 850 0 0 {name=MZ14 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 14 of Mf} 690 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 880 0 0 {name=l161 lab=x}
 C {devices/lab_pin.sym} 640 850 0 0 {name=l162 lab=vgmf}
 C {devices/lab_pin.sym} 680 820 0 0 {name=l163 lab=out}
 C {devices/lab_pin.sym} 680 850 0 0 {name=l164 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 850 0 0 {name=MZ15 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 850 0 0 {name=MZ15 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mz, copy 15 of Mf} 910 800 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 900 880 0 0 {name=l165 lab=x}
 C {devices/lab_pin.sym} 860 850 0 0 {name=l166 lab=vgmf}

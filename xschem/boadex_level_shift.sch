@@ -67,13 +67,13 @@ C {devices/lab_pin.sym} 240 140 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l38 lab=o1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l39 lab=d1}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 170 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 170 0 0 {name=M7 L=0.5 W=24 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {output stage, amplifier copy} 470 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 140 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l42 lab=out}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l43 lab=o1}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M8 L=1 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M8 L=1 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 T {output sink, amplifier copy} 690 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 140 0 0 {name=l45 lab=out}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l46 lab=vss}
@@ -326,11 +326,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1360 0 0 {name=CIN40 model=cap_mim_m3_1 W
 T {Cin unit 40, returned to vss} 1130 1310 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1100 1330 0 0 {name=lcin40a lab=n}
 C {devices/lab_pin.sym} 1100 1390 0 0 {name=lcin40b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1360 0 0 {name=CIN41 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 41, returned to vss} 1350 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 1330 0 0 {name=lcin41a lab=n}
-C {devices/lab_pin.sym} 1320 1390 0 0 {name=lcin41b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1360 0 0 {name=CIN42 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 42, returned to vss} 1570 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 1330 0 0 {name=lcin42a lab=n}
-C {devices/lab_pin.sym} 1540 1390 0 0 {name=lcin42b lab=vss}
