@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 1340 140 0 0 {name=l54 lab=ib}
 C {devices/lab_pin.sym} 1300 170 0 0 {name=l55 lab=rst}
 C {devices/lab_pin.sym} 1340 200 0 0 {name=l56 lab=ibf}
 C {devices/lab_pin.sym} 1340 170 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1540 170 0 0 {name=RPB L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {load gate filter} 1570 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1540 170 0 0 {name=RPB L=4000 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {load gate filter, 3.6 MOhm: its noise falls as 1/sqrt(R) in the pulse band} 1570 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1540 140 0 0 {name=l58 lab=pb}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l59 lab=pbf}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 340 0 0 {name=CPB model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-T {corner near 60 kHz, its R noise falls as 1/C in the pulse band} 30 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 340 0 0 {name=CPB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.8 pF, larger slows the wake-up until the CSA hangs} 30 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l61 lab=pbf}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l62 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 340 0 0 {name=MSPB L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -107,13 +107,13 @@ C {devices/lab_pin.sym} 240 370 0 0 {name=l63 lab=pb}
 C {devices/lab_pin.sym} 200 340 0 0 {name=l64 lab=rstb}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l65 lab=pbf}
 C {devices/lab_pin.sym} 240 340 0 0 {name=l66 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 440 340 0 0 {name=RVC L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {cascode gate filter} 470 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 440 340 0 0 {name=RVC L=4000 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {cascode gate filter, 3.6 MOhm: its noise falls as 1/sqrt(R) in the pulse band} 470 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 440 310 0 0 {name=l67 lab=vcn}
 C {devices/lab_pin.sym} 440 370 0 0 {name=l68 lab=vcnf}
 C {devices/lab_pin.sym} 420 340 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 340 0 0 {name=CVC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-T {corner near 60 kHz, its R noise falls as 1/C in the pulse band} 690 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 340 0 0 {name=CVC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {0.8 pF, larger slows the wake-up until the CSA hangs} 690 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 310 0 0 {name=l70 lab=vcnf}
 C {devices/lab_pin.sym} 660 370 0 0 {name=l71 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 340 0 0 {name=MSVC L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
