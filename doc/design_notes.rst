@@ -46,7 +46,24 @@ Nonlinearity at slow
    The held-peak nonlinearity at slow fell from 2.7% to 0.73% of full scale with the longer Mf and Mz, because the ratio error had made X receive a share of Mf's nonlinear discharge.
 
 ENC with the real load
-   With out_k under its real load, the noise testbench gave 304 e- at fast and 70 C. The CSA's bias filter resistors (RPB, RIB, RVC) contributed 105, 86 and 53 e-, because their corners (0.2 to 0.5 MHz) sat close to the pulse band. CPB and CVC are now 40 x 40 um and CIB 60 x 60 um, and together with the stronger output stage the ENC at fast and 70 C is 258 e-.
+   With out_k under its real load, the noise testbench gave 304 e- at fast and 70 C. The CSA's bias filter resistors (RPB, RIB, RVC) contributed 105, 86 and 53 e-, because their corners (0.2 to 0.5 MHz) sat close to the pulse band. Above its corner a filter resistor's noise at the gate falls as 1/(sqrt(R) C). CIB is now 60 x 60 um, and RPB and RVC are 4000 um long (3.6 MOhm).
+
+CSA hung at wake-up with larger filter capacitors
+   The first try gave CPB and CVC 40 x 40 um. In the whole macro at slow, the CSA output then stayed 0.9 V below its input after the restore opened, and every event was lost. The load and cascode gates charge through their bypass switches during the restore, and with four times the capacitance they were not settled when it opened. Wider bypass switches (4 um) did not help. CPB and CVC are back at 20 x 20 um, and the noise is taken down by the longer resistors instead.
+
+Baseline after a full-scale pulse
+   At slow, a 5000 e- pulse on a 100 pA channel leaves out_k 6.2 mV low 3 us later (peaking testbench with the event moved to 30 us), against 2 mV planned. X and Y are back within 0.05 mV after 2 us, so the undershoot is the charge that the amplifier's DC element MR removes from Cfb while the pulse holds its drain 0.15 to 0.3 V from its source. Three weaker DC elements were tried, each at slow with the same two runs (the baseline 3 us after the pulse and the baseline 10 us after enable against the reference copy of the system testbench):
+
+   ============================  ==================  ===================
+   DC element                    after 5000 e- (mV)  after enable (mV)
+   ============================  ==================  ===================
+   MG L = 2.5 um (kept)          -6.2                8.6
+   MG L = 5 um                   -4.1                11.1
+   MG L = 10 um                  -2.4                12.1
+   MG L = 10 um, MRN W = 1 um    not run             16.5
+   ============================  ==================  ===================
+
+   A weaker DC element passes more of the slow drift of X after the CSA release, so every weaker choice breaks the wake-up limit. The undershoot stays open until that drift is removed at its source.
 
 Winner-take-all
 ---------------
