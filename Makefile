@@ -30,7 +30,8 @@ build/logic/boadex_seq.spice: build/logic/boadex_seq.json scripts/netlist_spice.
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@ --top boadex_seq
 
 # loop-probe copies for the stability bench
-PROBES := build/probe/probe_csa.spice build/probe/probe_shaper.spice build/probe/probe_amp.spice
+PROBES := build/probe/probe_csa.spice build/probe/probe_shaper.spice build/probe/probe_amp.spice \
+    build/probe/analog_top.inc
 probes: $(PROBES)
 
 build/probe/probe_csa.spice: build/xschem/boadex_csa.spice scripts/probe_cell.py
@@ -45,6 +46,34 @@ build/probe/probe_shaper.spice: build/xschem/boadex_shaper.spice scripts/probe_c
 build/probe/probe_amp.spice: build/xschem/boadex_amp.spice scripts/probe_cell.py
 	@mkdir -p build/probe
 	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_amp --name probe_amp --move XM3=gate --expose n
+
+# bias buffers, level shifter and hold reference, probed inside the analog top
+build/probe/probe_bias.spice: build/xschem/boadex_bias.spice scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_bias --name probe_bias \
+	    --move XMBLI2=vbl_gate --move XMVSI2=vref_s_gate --move XMPF2=vgmf_gate
+
+build/probe/probe_level_shift.spice: build/xschem/boadex_level_shift.spice scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_level_shift --name probe_level_shift \
+	    --move XM3=gate --expose n
+
+build/probe/probe_pdh.spice: build/xschem/boadex_pdh.spice scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_pdh --name probe_pdh \
+	    --move XMR2=ref_gate --expose vbuf
+
+ANALOG_PROBES := build/probe/probe_bias.spice build/probe/probe_level_shift.spice build/probe/probe_pdh.spice
+
+build/probe/probe_analog.spice: spice/boadex_analog.spice $(ANALOG_PROBES) scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_analog --name probe_analog \
+	    --swap xbias=build/probe/probe_bias.spice --swap xls=build/probe/probe_level_shift.spice \
+	    --swap xpdh=build/probe/probe_pdh.spice --expose vbl --expose vref_s --expose vgmf
+
+build/probe/analog_top.inc: benches/analog_top.inc build/probe/probe_analog.spice scripts/probe_cell.py
+	@mkdir -p build/probe
+	$(PYTHON) scripts/probe_cell.py $< $@ --swap xdut=build/probe/probe_analog.spice
 
 # run the unit tests
 test: all
