@@ -1,23 +1,42 @@
-Boadex channel loop gains and operating points
+Boadex loop gains and operating points
 
 .include spice/boadex_channel.spice
 
-* supplies
-vdd vdd 0 {vdd}
-vdrv vdrv 0 {vdd}
+* Every ac analysis repeats the operating point of the macro, which needs gmin
+* stepping with the amplifier restores open. KLU halves its time.
+.option klu
 
-* enable and restores through kit inverters, restores open
-ven_n en_n 0 dc 0
-xen en_n 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
-vrc_n rc_n 0 dc {vdd}
-xrc rc_n 0 0 vdrv vdrv rst_csa sky130_fd_sc_hd__inv_1
-vra_n ra_n 0 dc {vdd}
-xra ra_n 0 0 vdrv vdrv rst_amp sky130_fd_sc_hd__inv_1
+* analog top in its bench environment, built from loop-probe copies of the
+* bias, level shifter and hold cells, so that its buffers carry the macro's loads
+.include build/probe/probe_bias.spice
+.include build/probe/probe_level_shift.spice
+.include build/probe/probe_pdh.spice
+.include build/probe/probe_analog.spice
+.include build/probe/analog_top.inc
 
-* reference current into the bias block
-iiref 0 iref dc 10u
-ciref iref 0 1p
-xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
+* enable, restores and clear, shared by the macro and the channel below
+ven_b en_b 0 dc 0
+vrst_csa_b rst_csa_b 0 dc {vdd}
+vrst_amp_b rst_amp_b 0 dc {vdd}
+vunmask_b unmask_b 0 dc 0
+vclear_b clear_b 0 dc {vdd}
+
+* macro probes: series voltage and shunt current, one pair a loop
+vp_vbl xdut_vbl xdut_xbias_vbl_gate dc 0 ac 0
+ip_vbl 0 xdut_vbl dc 0 ac 0
+vp_vref_s xdut_vref_s xdut_xbias_vref_s_gate dc 0 ac 0
+ip_vref_s 0 xdut_vref_s dc 0 ac 0
+vp_vgmf xdut_vgmf xdut_xbias_vgmf_gate dc 0 ac 0
+ip_vgmf 0 xdut_vgmf dc 0 ac 0
+vp_ls xdut_xls_n xdut_xls_gate dc 0 ac 0
+ip_ls 0 xdut_xls_n dc 0 ac 0
+vp_pdh_ref xdut_xpdh_vbuf xdut_xpdh_ref_gate dc 0 ac 0
+ip_pdh_ref 0 xdut_xpdh_vbuf dc 0 ac 0
+
+* channel loops on a bias block of their own
+iiref_ch 0 iref_ch dc 10u
+ciref_ch iref_ch 0 1p
+xbias iref_ch en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
 + ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
 
 * unused bias outputs end in diodes
@@ -32,17 +51,16 @@ xl_wta ib_wta ib_wta 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd
 cl_refs vref_pdh 0 0.1p
 
 * detectors: 3 pF and 600 pA each
-.model ddark600 d(is=600p cjo=0 n=1 tnom=27)
 vdet vdet 0 -1
-ddark0 vdet kd0 ddark600 temp=27
-vdk0 in0 kd0 0
-cdet0 in0 0 3p
-ddark1 vdet kd1 ddark600 temp=27
+ddark_ch0 vdet kd0 ddark600 temp=27
+vdk0 ch_in kd0 0
+cdet_ch0 ch_in 0 3p
+ddark_ch1 vdet kd1 ddark600 temp=27
 vdk1 px_csa kd1 0
-cdet1 px_csa 0 3p
+cdet_ch1 px_csa 0 3p
 
 * channel 0 as built, for the operating points
-xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd 0 boadex_channel
+xch ch_in out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd 0 boadex_channel
 * wire estimate: WTA input, mux switch and routing on out0
 cwire0 out0 0 0.3p
 
@@ -73,13 +91,13 @@ ip_amp 0 px_amp dc 0 ac 0
 * hold node in ac only (ekill gain 1), which zeroes the pair's differential drive,
 * so the loop is never opened and the operating point is the real one.
 xclr2 vdrv 0 0 vdrv vdrv clear2 sky130_fd_sc_hd__inv_1
-ein2 in2a 0 vol = 'v(vbl) + 0.2'
-ekill in2 in2a hold2 hold2dc 0
+ein2 pdh_ina 0 vol = 'v(vbl) + 0.2'
+ekill pdh_in2 pdh_ina hold2 hold2dc 0
 rdc hold2 hold2dc 1g
 cdc hold2dc 0 1
 iinj 0 hold2 dc 0 ac 0
 isink hold2 0 dc 1u
-xpdh in2 clear2 vref_pdh ib_pdh hold2 peak2 vdd 0 boadex_pdh
+xpdh pdh_in2 clear2 vref_pdh ib_pdh hold2 peak2 vdd 0 boadex_pdh
 cpeak2 peak2 0 2p
 
 * loop-probe copies of the cells, written by the build
@@ -90,14 +108,18 @@ cpeak2 peak2 0 2p
 .control
 save px_csa py_csa px_ota1 py_ota1 px_ota3 py_ota3 px_amp py_amp
 + vp_csa#branch vp_ota1#branch vp_ota3#branch vp_amp#branch
-+ in0 xch.csa xch.x vdk0#branch hold2
++ ch_in xch.csa xch.x vdk0#branch hold2
++ xdut_vbl xdut_xbias_vbl_gate xdut_vref_s xdut_xbias_vref_s_gate xdut_vgmf xdut_xbias_vgmf_gate
++ xdut_xls_n xdut_xls_gate xdut_xpdh_vbuf xdut_xpdh_ref_gate
++ vp_vbl#branch vp_vref_s#branch vp_vgmf#branch vp_ls#branch vp_pdh_ref#branch
++ vdrv i(vdet0) i(vdet1) i(vdet2) i(vdet3)
 
 * operating points, restores open
 op
 let idark_pa0 = 1e12*i(vdk0)
-let mf_vsd_v = v(xch.csa) - v(in0)
+let mf_vsd_v = v(xch.csa) - v(ch_in)
 let mz_vsd_v = v(xch.csa) - v(xch.x)
-let in_v = v(in0)
+let in_v = v(ch_in)
 let imf = @m.xch.x1.xmf.msky130_fd_pr__pfet_01v8_lvt[id]
 let imz = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -105,6 +127,18 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let mz_ratio = imz/(15*imf)
 echo "idark_pa0 = $&idark_pa0"
+let vsup = v(vdrv)
+set supply = "$&vsup"
+foreach k 0 1 2 3
+  let ipa = -1e12*i(vdet{$k})
+  echo "macro_idark_pa{$k} = $&ipa"
+end
+let vbl_v = v(xdut_vbl)
+let vref_s_v = v(xdut_vref_s)
+let vgmf_v = v(xdut_vgmf)
+echo "vbl_v = $&vbl_v"
+echo "vref_s_v = $&vref_s_v"
+echo "vgmf_v = $&vgmf_v"
 echo "in_v = $&in_v"
 echo "mf_vsd_v = $&mf_vsd_v"
 echo "mz_vsd_v = $&mz_vsd_v"
@@ -138,8 +172,8 @@ echo "amp_sat_mv = $&amp_sat_mv"
 * loop gains by Tian's method, restores open (0), then closed (1)
 foreach closed 0 1
   if $closed > 0
-    alter vrc_n dc = 0
-    alter vra_n dc = 0
+    alter vrst_csa_b dc = 0
+    alter vrst_amp_b dc = 0
     set loops = ( csa amp )
   else
     set loops = ( csa ota1 ota3 amp )
@@ -178,6 +212,61 @@ let pm_ota1 = $pmv_ota1
 let pm_ota3 = $pmv_ota3
 let shaper_pm_deg = (pm_ota1 lt pm_ota3)*pm_ota1 + (pm_ota1 ge pm_ota3)*pm_ota3
 echo "shaper_pm_deg = $&shaper_pm_deg"
+
+* macro loops by Tian's method, each with the restores open and clear low (run)
+* and with the restores closed and clear high (rest), where the filter bypasses
+* and the hold capacitor load the buffers
+set probes = ( vbl vref_s vgmf ls pdh_ref )
+set pxs = ( xdut_vbl xdut_vref_s xdut_vgmf xdut_xls_n xdut_xpdh_vbuf )
+set pys = ( xdut_xbias_vbl_gate xdut_xbias_vref_s_gate xdut_xbias_vgmf_gate xdut_xls_gate xdut_xpdh_ref_gate )
+set index = 0
+foreach name vbl_buffer vref_s_buffer vgmf_buffer level_shift pdh_ref
+  let next = $index + 1
+  set index = "$&next"
+  set probe = $probes[$index]
+  set px = $pxs[$index]
+  set py = $pys[$index]
+  set worst = 1000
+  foreach closed 0 1
+    if $closed > 0
+      alter vrst_csa_b dc = 0
+      alter vrst_amp_b dc = 0
+      alter vclear_b dc = 0
+      set state = rest
+    else
+      alter vrst_csa_b dc = $supply
+      alter vrst_amp_b dc = $supply
+      alter vclear_b dc = $supply
+      set state = run
+    end
+    alter vp_{$probe} acmag = 1
+    ac dec 20 10 1g
+    let tv = -v({$px})/v({$py})
+    set first = $curplot
+    alter vp_{$probe} acmag = 0
+    alter ip_{$probe} acmag = 1
+    ac dec 20 10 1g
+    alter ip_{$probe} acmag = 0
+    let ti = -(i(vp_{$probe}) - 1)/i(vp_{$probe})
+    let tv = {$first}.tv
+    let loopgain = (tv*ti - 1)/(tv + ti + 2)
+    let gain_db = vdb(loopgain)
+    let phase_deg = 180 + 180/pi*cph(loopgain)
+    let dc_db = gain_db[0]
+    meas ac fc when gain_db=0 cross=last
+    meas ac pm find phase_deg at=fc
+    let pm_deg = pm - 360*floor((pm + 180)/360)
+    let fc_khz = fc/1e3
+    echo "{$name}_{$state}_pm_deg = $&pm_deg"
+    echo "{$name}_{$state}_fc_khz = $&fc_khz"
+    echo "{$name}_{$state}_dc_db = $&dc_db"
+    let w = $worst
+    if pm_deg < w
+      set worst = "$&pm_deg"
+    end
+  end
+  echo "{$name}_pm_deg = $worst"
+end
 * hold loop gain at each sink, by Blackman's formula
 set pdh_worst = 1000
 alter iinj acmag = 1

@@ -95,13 +95,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 170 0 0 {name=CCd model=cap_mim_m3_1 W=5 
 T {Miller cap unit, 4x for the slower mirror pole} 1570 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1540 140 0 0 {name=l55 lab=o1}
 C {devices/lab_pin.sym} 1540 200 0 0 {name=l56 lab=cz}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1760 170 0 0 {name=RZa L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {nulling resistor half, in parallel} 1790 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1760 170 0 0 {name=RZa L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {nulling resistor half, 0.27 MOhm with its twin, so the zero near 3 MHz holds the closed restore stable} 1790 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1760 140 0 0 {name=l57 lab=out}
 C {devices/lab_pin.sym} 1760 200 0 0 {name=l58 lab=cz}
 C {devices/lab_pin.sym} 1740 170 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 340 0 0 {name=RZb L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {nulling resistor half, in parallel} 30 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 340 0 0 {name=RZb L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {nulling resistor half, 0.27 MOhm with its twin, so the zero near 3 MHz holds the closed restore stable} 30 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l60 lab=out}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l61 lab=cz}
 C {devices/lab_pin.sym} -20 340 0 0 {name=l62 lab=vss}
