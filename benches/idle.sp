@@ -14,6 +14,7 @@ vclear_b clear_b 0 pwl(0 0 4u 0 4.001u {vdd})
 .save i(vdet0) i(vdet1) i(vdet2) i(vdet3)
 .save v(hit0) v(hit1) v(hit2) v(hit3) v(idle)
 .save v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.dummy)
+.save v(xdut.xwta.vc) v(xdut.pdh_in)
 
 .tran 2n 8u
 
@@ -64,5 +65,33 @@ if b3 > top
 end
 let dummy_margin_mv = (bd - top)*1e3
 echo "dummy_margin_mv = $&dummy_margin_mv"
+
+* ringing at rest: the largest peak to peak in any 250 ns from 5.5 to 8 us
+* The short stretches leave out the slow settling of the baselines, which the
+* whole window also prints (vc_drift_mv, mux_drift_mv).
+let wta_ringing_mv = 0
+let mux_ringing_mv = 0
+foreach start 5.5 5.75 6 6.25 6.5 6.75 7 7.25 7.5 7.75
+  let stop = ($start + 0.25)*1e-6
+  let begin = $start*1e-6
+  meas tran vc_hi max v(xdut.xwta.vc) from=$&begin to=$&stop
+  meas tran vc_lo min v(xdut.xwta.vc) from=$&begin to=$&stop
+  meas tran mux_hi max v(xdut.pdh_in) from=$&begin to=$&stop
+  meas tran mux_lo min v(xdut.pdh_in) from=$&begin to=$&stop
+  let vc_pp = (vc_hi - vc_lo)*1e3
+  let mux_pp = (mux_hi - mux_lo)*1e3
+  let wta_ringing_mv = (vc_pp gt wta_ringing_mv)*vc_pp + (vc_pp le wta_ringing_mv)*wta_ringing_mv
+  let mux_ringing_mv = (mux_pp gt mux_ringing_mv)*mux_pp + (mux_pp le mux_ringing_mv)*mux_ringing_mv
+end
+echo "wta_ringing_mv = $&wta_ringing_mv"
+echo "mux_ringing_mv = $&mux_ringing_mv"
+meas tran vc_top max v(xdut.xwta.vc) from=5.5u to=8u
+meas tran vc_bottom min v(xdut.xwta.vc) from=5.5u to=8u
+meas tran mux_top max v(xdut.pdh_in) from=5.5u to=8u
+meas tran mux_bottom min v(xdut.pdh_in) from=5.5u to=8u
+let vc_drift_mv = (vc_top - vc_bottom)*1e3
+let mux_drift_mv = (mux_top - mux_bottom)*1e3
+echo "vc_drift_mv = $&vc_drift_mv"
+echo "mux_drift_mv = $&mux_drift_mv"
 .endc
 .end
