@@ -97,7 +97,7 @@ crossings: all
 	@mkdir -p build/crossings
 	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
 	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim crossings/boadex_crossings.toml $$bench --corner $$corner \
+	    signoff sim crossings/boadex_crossings.toml $$bench --corner $$corner -j 1 \
 	        --out build/crossings/$$bench@$$corner > build/crossings/$$bench@$$corner.log 2>&1 || true; \
 	done; done
 	$(PYTHON) scripts/crossings_table.py build/crossings/*@*.log --out doc/crossings.rst \
