@@ -30,11 +30,15 @@ vclk nclear 0 pwl(0 0 1u 0 1.01u {vdd} 3.2u {vdd} 3.21u 0 3.6u 0 3.61u {vdd}
 + 5.2u {vdd} 5.21u 0 5.6u 0 5.61u {vdd} 7.2u {vdd} 7.21u 0 7.6u 0 7.61u {vdd})
 xclr nclear 0 0 vdd vdd clear sky130_fd_sc_hd__inv_1
 
-x1 in clear vref_pdh ib_pdh hold peak vddp 0 boadex_pdh
+x1 in clear vref_pdh ib_pdh hold peak track vddp 0 boadex_pdh
 cpeak peak 0 2p
 
+* track flag into a kit inverter
+xld_track track 0 0 vdd vdd track_b sky130_fd_sc_hd__inv_1
+cld_track track 0 20f
+
 .control
-save in hold peak clear vref_pdh vdd vddp#branch
+save in hold peak clear track vref_pdh vdd vddp#branch
 
 * events, clears and the 10 us hold
 tran 1n 18.7u
@@ -91,6 +95,14 @@ meas tran hstart find v(hold) at=8.6u
 meas tran hend find v(hold) at=18.6u
 let droop_mv = 1000*abs(hend - hstart)
 echo "droop_mv = $&droop_mv"
+
+* track flag: high on the rise of the largest event, low while it holds
+meas tran trk_rise max v(track) from=2u to=2.3u
+meas tran trk_hold max v(track) from=8.6u to=18.6u
+let track_on_rise = trk_rise gt half
+let track_in_droop = trk_hold gt half
+echo "track_on_rise = $&track_on_rise"
+echo "track_in_droop = $&track_in_droop"
 
 * supply current of the hold cell while it holds
 meas tran idd avg vddp#branch from=18u to=18.6u

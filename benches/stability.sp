@@ -79,7 +79,7 @@ rdc hold2 hold2dc 1g
 cdc hold2dc 0 1
 iinj 0 hold2 dc 0 ac 0
 isink hold2 0 dc 1u
-xpdh in2 clear2 vref_pdh ib_pdh hold2 peak2 vdd 0 boadex_pdh
+xpdh in2 clear2 vref_pdh ib_pdh hold2 peak2 track2 vdd 0 boadex_pdh
 cpeak2 peak2 0 2p
 
 * loop-probe copies of the cells, written by the build

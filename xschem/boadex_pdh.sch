@@ -162,11 +162,54 @@ C {devices/lab_pin.sym} 1420 270 0 0 {name=l98 lab=peak}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l99 lab=ib}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l100 lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l101 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=MTK L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {track sense, lvt trips far below MA} 25 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l102 lab=tk}
+C {devices/lab_pin.sym} -20 450 0 0 {name=l103 lab=a}
+C {devices/lab_pin.sym} 20 420 0 0 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l105 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=MTS L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {track threshold sink, about 1.2 uA} 225 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 420 0 0 {name=l106 lab=tk}
+C {devices/lab_pin.sym} 180 450 0 0 {name=l107 lab=ib}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 220 450 0 0 {name=l109 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 450 0 0 {name=MTC L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {track low in clear and power-down} 425 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 420 0 0 {name=l110 lab=tk}
+C {devices/lab_pin.sym} 380 450 0 0 {name=l111 lab=clear}
+C {devices/lab_pin.sym} 420 480 0 0 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 420 450 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 450 0 0 {name=MTP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {track inverter} 625 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l114 lab=tkb}
+C {devices/lab_pin.sym} 580 450 0 0 {name=l115 lab=tk}
+C {devices/lab_pin.sym} 620 420 0 0 {name=l116 lab=vdd}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l117 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MTN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {track inverter} 825 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l118 lab=tkb}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l119 lab=tk}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l120 lab=vss}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 450 0 0 {name=MTP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {track driver} 1025 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1020 480 0 0 {name=l122 lab=track}
+C {devices/lab_pin.sym} 980 450 0 0 {name=l123 lab=tkb}
+C {devices/lab_pin.sym} 1020 420 0 0 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} 1020 450 0 0 {name=l125 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 450 0 0 {name=MTN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {track driver} 1225 390 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 420 0 0 {name=l126 lab=track}
+C {devices/lab_pin.sym} 1180 450 0 0 {name=l127 lab=tkb}
+C {devices/lab_pin.sym} 1220 480 0 0 {name=l128 lab=vss}
+C {devices/lab_pin.sym} 1220 450 0 0 {name=l129 lab=vss}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=in}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=clear}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vref}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=ib}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=hold}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=peak}
+C {devices/opin.sym} -400 320 0 0 {name=p9 lab=track}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=vss}
