@@ -19,15 +19,18 @@ build/xschem/%.spice: xschem/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
-# synthesise the sequencer and write it as kit cells
-logic: build/logic/boadex_seq.spice
+# synthesise the sequencer and the held-channel latch and write them as kit cells
+LOGIC_TOPS := boadex_seq boadex_held
+logic: $(patsubst %,build/logic/%.spice,$(LOGIC_TOPS))
 
-build/logic/boadex_seq.json: logic/boadex_seq.sv logic/synth.tcl
+.SECONDARY: $(patsubst %,build/logic/%.json,$(LOGIC_TOPS))
+
+build/logic/%.json: logic/%.sv logic/synth.tcl
 	@mkdir -p build/logic
-	OUT=build/logic TMPDIR=/tmp yosys -q -c logic/synth.tcl -l build/logic/synth.log
+	TOP=$* OUT=build/logic TMPDIR=/tmp yosys -q -c logic/synth.tcl -l build/logic/$*.synth.log
 
-build/logic/boadex_seq.spice: build/logic/boadex_seq.json scripts/netlist_spice.py
-	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@ --top boadex_seq
+build/logic/%.spice: build/logic/%.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@ --top $*
 
 # loop-probe copies for the stability bench
 PROBES := build/probe/probe_csa.spice build/probe/probe_shaper.spice build/probe/probe_amp.spice

@@ -1,17 +1,18 @@
-# Boadex sequencer synthesis
+# Boadex logic synthesis
 
 yosys -import
 
 set lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set out $::env(OUT)
+set top $::env(TOP)
 
 # read the kit cells and the RTL
 read_liberty -lib $lib
-read_slang -D SYNTHESIS logic/boadex_seq.sv --top boadex_seq
+read_slang -D SYNTHESIS logic/$top.sv --top $top
 
 # map to sky130_fd_sc_hd
-synth -top boadex_seq -flatten
-dfflibmap -liberty $lib
+synth -top $top -flatten
+dfflibmap -liberty $lib -dont_use *lpflow*
 abc -liberty $lib -dont_use *lpflow* -dont_use *probe*
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
@@ -20,5 +21,5 @@ check -assert
 stat -liberty $lib
 
 # write the netlists
-write_verilog -noattr $out/boadex_seq.v
-write_json $out/boadex_seq.json
+write_verilog -noattr $out/$top.v
+write_json $out/$top.json

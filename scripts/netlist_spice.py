@@ -46,16 +46,25 @@ def spice_name(name):
     return name
 
 
+def bit_index(info, position):
+    """Declared index of the bit at a position of a Yosys bit list (LSB first)."""
+    width = len(info["bits"])
+    offset = info.get("offset", 0)
+    if info.get("upto"):
+        return offset + width - 1 - position
+    return offset + position
+
+
 def net_names(module):
     """Map each bit of the module to one node name, ports first."""
     names = {}
     for port, info in module["ports"].items():
-        for index, bit in enumerate(info["bits"]):
+        for position, bit in enumerate(info["bits"]):
             if isinstance(bit, str):
                 raise NetlistError(f"port {port} is tied to constant {bit}")
             if bit in names:
                 raise NetlistError(f"ports {names[bit]} and {port} share one net")
-            names[bit] = port if len(info["bits"]) == 1 else f"{port}_{index}"
+            names[bit] = port if len(info["bits"]) == 1 else f"{port}_{bit_index(info, position)}"
 
     # prefer visible names for inner nets
     for name, info in sorted(module["netnames"].items(),
@@ -85,10 +94,14 @@ def convert(netlist, cell_pins, top):
         raise NetlistError(f"module {top} not in the netlist")
     module = modules[top]
     names = net_names(module)
-    ports = list(module["ports"])
     for rail in ("vdd", "vss"):
-        if rail in ports:
+        if rail in module["ports"]:
             raise NetlistError(f"port name {rail} is kept for the supply")
+
+    # list each bit of a vector port, lowest index first
+    ports = []
+    for info in module["ports"].values():
+        ports.extend(names[bit] for bit in info["bits"])
 
     lines = [f"* {top}, gate netlist written by scripts/netlist_spice.py from the Yosys netlist",
              f".subckt {top} {' '.join(ports)} vdd vss"]

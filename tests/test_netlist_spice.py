@@ -49,6 +49,33 @@ def test_open_output_gets_own_node(netlist, cell_pins):
     assert tie[6].startswith("open_")
 
 
+def vector_input(netlist, **declared):
+    """Turn ports a and b of the case into one two-bit input port a."""
+    netlist = copy.deepcopy(netlist)
+    module = netlist["modules"]["pair"]
+    port = {"direction": "input", "bits": [2, 3], **declared}
+    module["ports"] = {"a": port, "y": module["ports"]["y"]}
+    module["netnames"]["a"] = dict(port)
+    del module["netnames"]["b"]
+    return netlist
+
+
+def test_vector_port_lists_each_bit(netlist, cell_pins):
+    text = netlist_spice.convert(vector_input(netlist), cell_pins, "pair")
+    assert ".subckt pair a_0 a_1 y vdd vss" in text
+    rows = {row[-1]: row for row in instances(text)}
+    assert rows["sky130_fd_sc_hd__nand2_1"][1:3] == ["a_0", "a_1"]
+
+
+def test_vector_port_keeps_declared_index(netlist, cell_pins):
+    text = netlist_spice.convert(vector_input(netlist, offset=3), cell_pins, "pair")
+    assert ".subckt pair a_3 a_4 y vdd vss" in text
+    text = netlist_spice.convert(vector_input(netlist, upto=1), cell_pins, "pair")
+    assert ".subckt pair a_1 a_0 y vdd vss" in text
+    rows = {row[-1]: row for row in instances(text)}
+    assert rows["sky130_fd_sc_hd__nand2_1"][1:3] == ["a_1", "a_0"]
+
+
 def test_swapped_pins_change_nodes(netlist, cell_pins):
     swapped = copy.deepcopy(netlist)
     nand = swapped["modules"]["pair"]["cells"]["$abc$1"]["connections"]
