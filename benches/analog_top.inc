@@ -31,9 +31,10 @@ xdrv_rst_amp rst_amp_b 0 0 vdrv vdrv rst_amp sky130_fd_sc_hd__inv_1
 xdrv_unmask unmask_b 0 0 vdrv vdrv unmask sky130_fd_sc_hd__inv_1
 xdrv_clear clear_b 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
 
-* macro without its sequencer
-xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle en clear iref
-+ rst_csa rst_amp unmask vdd 0 boadex_analog
+* macro without its sequencer, with the held-channel latch
+xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle
++ raw0 raw1 raw2 raw3 raw4 track en pdh_clear iref rst_csa rst_amp unmask vdd 0 boadex_analog
+xheld raw0 raw1 raw2 raw3 raw4 track clear unmask held0 held1 held2 pdh_clear vdd 0 boadex_held
 cpeak peak_out 0 2p
 
 * digital outputs into kit inverters
@@ -47,3 +48,9 @@ cld_hit1 hit1 0 20f
 cld_hit2 hit2 0 20f
 cld_hit3 hit3 0 20f
 cld_idle idle 0 20f
+xld_held0 held0 0 0 vdrv vdrv held0_b sky130_fd_sc_hd__inv_1
+xld_held1 held1 0 0 vdrv vdrv held1_b sky130_fd_sc_hd__inv_1
+xld_held2 held2 0 0 vdrv vdrv held2_b sky130_fd_sc_hd__inv_1
+cld_held0 held0 0 20f
+cld_held1 held1 0 20f
+cld_held2 held2 0 20f

@@ -13,14 +13,18 @@ vrst_amp_b rst_amp_b 0 pwl(0 0 3u 0 3.001u {vdd})
 vunmask_b unmask_b 0 pwl(0 {vdd} 3.5u {vdd} 3.501u 0)
 
 * clear: released at each event, raised at the held peak of the 5000 e- event,
-* then a 1 us clear at rest
+* then a 1 us clear at rest, then released at each two-pulse case
 vclear_b clear_b 0 pwl(0 0
 + 6.02u 0 6.021u {vdd} 7.7u {vdd} 7.701u 0
 + 8.02u 0 8.021u {vdd} 9.7u {vdd} 9.701u 0
 + 10.02u 0 10.021u {vdd} 11.7u {vdd} 11.701u 0
 + 12.02u 0 12.021u {vdd} 14.7u {vdd} 14.701u 0
 + 15.02u 0 15.021u {vdd} 17u {vdd} 17.001u 0
-+ 19u 0 19.001u {vdd} 20u {vdd} 20.001u 0 21u 0 21.001u {vdd})
++ 19u 0 19.001u {vdd} 20u {vdd} 20.001u 0 21u 0 21.001u {vdd} 21.7u {vdd} 21.701u 0
++ 22.02u 0 22.021u {vdd} 24.1u {vdd} 24.101u 0
++ 25.02u 0 25.021u {vdd} 27.3u {vdd} 27.301u 0
++ 28.02u 0 28.021u {vdd} 30.1u {vdd} 30.101u 0
++ 31.02u 0 31.021u {vdd} 33.1u {vdd} 33.101u 0)
 
 * an event alone against the dummy
 ia in0 0 exp(0 {3000*qe} 6u 1n 6u 40n)
@@ -40,11 +44,24 @@ id1 in1 0 exp(0 {2400*qe} 12.4u 1n 12.4u 40n)
 * 5000 e- event, cleared at its held peak
 ie2 in2 0 exp(0 {5000*qe} 15u 1n 15u 40n)
 
+* a larger pulse 600 ns and 800 ns after a smaller one
+if1 in1 0 exp(0 {2400*qe} 22u 1n 22u 40n)
+if0 in0 0 exp(0 {3000*qe} 22.6u 1n 22.6u 40n)
+ig3 in3 0 exp(0 {2400*qe} 25u 1n 25u 40n)
+ig2 in2 0 exp(0 {3000*qe} 25.8u 1n 25.8u 40n)
+
+* a later pulse that passes the held value by 1% and 4% of full scale near its peak
+ih1 in1 0 exp(0 {2400*qe} 28u 1n 28u 40n)
+ih3 in3 0 exp(0 {2450*qe} 28.6u 1n 28.6u 40n)
+ii0 in0 0 exp(0 {2400*qe} 31u 1n 31u 40n)
+ii2 in2 0 exp(0 {2600*qe} 31.6u 1n 31.6u 40n)
+
 .save i(vdet0) i(vdet1) i(vdet2) i(vdet3)
 .save v(hit0) v(hit1) v(hit2) v(hit3) v(idle) v(xdut.hold) v(xdut.vref_pdh)
 .save v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.dummy)
+.save v(held0) v(held1) v(held2) v(track)
 
-.tran 1n 21.8u
+.tran 1n 33.2u
 
 .control
 run
@@ -94,12 +111,20 @@ meas tran lead_b when lead2=0.02 rise=1 from=8u to=8.6u
 meas tran hit_b when valid2=0.5 rise=last from=8u to=8.6u
 meas tran lead_c when lead0=0.02 rise=1 from=10.1u to=10.7u
 meas tran hit_c when valid0=0.5 rise=last from=10u to=10.7u
+meas tran lead_f when lead0=0.02 rise=1 from=22.6u to=23.2u
+meas tran hit_f when valid0=0.5 rise=last from=22.6u to=23.2u
+meas tran lead_g when lead2=0.02 rise=1 from=25.8u to=26.4u
+meas tran hit_g when valid2=0.5 rise=last from=25.8u to=26.4u
 let twta_a = (hit_a - lead_a)*1e9
 let twta_b = (hit_b - lead_b)*1e9
 let twta_c = (hit_c - lead_c)*1e9
+let twta_f = (hit_f - lead_f)*1e9
+let twta_g = (hit_g - lead_g)*1e9
 echo "twta_alone_ns = $&twta_a"
 echo "twta_pair_ns = $&twta_b"
 echo "twta_overtake_ns = $&twta_c"
+echo "twta_later600_ns = $&twta_f"
+echo "twta_later800_ns = $&twta_g"
 let twta_ns = twta_a
 if twta_b > twta_ns
   let twta_ns = twta_b
@@ -107,22 +132,94 @@ end
 if twta_c > twta_ns
   let twta_ns = twta_c
 end
+if twta_f > twta_ns
+  let twta_ns = twta_f
+end
+if twta_g > twta_ns
+  let twta_ns = twta_g
+end
 if twta_ns < 0
   let twta_ns = 0
 end
 echo "twta_ns = $&twta_ns"
 
-* hit at the later, smaller peak against the channel whose peak is held
-meas tran d_top0 max v(xdut.out0) from=12u to=12.4u
-meas tran d_hold find v(xdut.hold) at=12.65u
-meas tran d_h0 find v(hit0) at=12.65u
-meas tran d_h1 find v(hit1) at=12.65u
-let d_err = (d_hold - d_top0)*1e3
-echo "late_hold_error_mv = $&d_err"
-let held_channel_named = 0
-if d_h0 > 0.9 & d_h1 < 0.9
-  let held_channel_named = 1
+* full scale: rise of out2 for the 5000 e- event
+meas tran fs_base find v(xdut.out2) at=14.99u
+meas tran fs_top max v(xdut.out2) from=15u to=16.5u
+let fs_mv = (fs_top - fs_base)*1e3
+let held_tol_mv = fs_mv/100
+echo "full_scale_mv = $&fs_mv"
+
+* held code 1.5 us after the last onset of each case, against the named
+* channel's own peak since the release (the dummy level for code 4)
+let cases_ok = 1
+let releases = vector(8)
+let reads = vector(8)
+let releases[0] = 6.02e-6
+let reads[0] = 7.5e-6
+let releases[1] = 8.02e-6
+let reads[1] = 9.5e-6
+let releases[2] = 10.02e-6
+let reads[2] = 11.6e-6
+let releases[3] = 12.02e-6
+let reads[3] = 13.9e-6
+let releases[4] = 22.02e-6
+let reads[4] = 24.09e-6
+let releases[5] = 25.02e-6
+let reads[5] = 27.29e-6
+let releases[6] = 28.02e-6
+let reads[6] = 30.09e-6
+let releases[7] = 31.02e-6
+let reads[7] = 33.09e-6
+let n = 0
+foreach label alone pair overtake smaller400 larger600 larger800 plus50 plus200
+  let t0 = releases[n]
+  let t1 = reads[n]
+  meas tran k0 find v(held0) at=$&t1
+  meas tran k1 find v(held1) at=$&t1
+  meas tran k2 find v(held2) at=$&t1
+  meas tran kh find v(xdut.hold) at=$&t1
+  meas tran kd find v(xdut.dummy) at=$&t1
+  meas tran kp0 max v(xdut.out0) from=$&t0 to=$&t1
+  meas tran kp1 max v(xdut.out1) from=$&t0 to=$&t1
+  meas tran kp2 max v(xdut.out2) from=$&t0 to=$&t1
+  meas tran kp3 max v(xdut.out3) from=$&t0 to=$&t1
+  let code = (k0 gt 0.9) + 2*(k1 gt 0.9) + 4*(k2 gt 0.9)
+  let named = 1000
+  if code = 0
+    let named = kp0
+  end
+  if code = 1
+    let named = kp1
+  end
+  if code = 2
+    let named = kp2
+  end
+  if code = 3
+    let named = kp3
+  end
+  if code = 4
+    let named = kd
+  end
+  let err_mv = (kh - named)*1e3
+  if abs(err_mv) > held_tol_mv
+    let cases_ok = 0
+  end
+  echo "held_code_$label = $&code"
+  echo "held_error_mv_$label = $&err_mv"
+  let n = n + 1
 end
+
+* held code 4 at rest after a clear
+meas tran rc0 find v(held0) at=21.6u
+meas tran rc1 find v(held1) at=21.6u
+meas tran rc2 find v(held2) at=21.6u
+let rest_code = (rc0 gt 0.9) + 2*(rc1 gt 0.9) + 4*(rc2 gt 0.9)
+echo "held_code_rest = $&rest_code"
+if rest_code <> 4
+  let cases_ok = 0
+end
+let held_channel_named = cases_ok
 echo "held_channel_named = $&held_channel_named"
 
 * clear at the held peak and at rest: channel outputs, hits and the hold

@@ -7,7 +7,10 @@ Boadex whole macro with its sequencer
 .param qe = 4.1081e-12
 
 * The sequencer's kit cells miscount at the default tolerance, so the run
-* starts tight and relaxes once the clock has stopped.
+* starts tight and relaxes once the clock has stopped. It is tight again from
+* each event's onset until its hold has stopped charging, and while the clock
+* runs for the second wake-up. At the default tolerance the two-pulse cases
+* held a wrong peak and code, and the hits took up to 70 ns.
 .option reltol=1e-4
 .param ten = 1u
 
@@ -41,30 +44,39 @@ ifun4a in0 0 exp(0 {1500*qe} 62u 1n 62u 40n)
 ifun4b in1 0 exp(0 {4000*qe} 62.1u 1n 62.1u 40n)
 ifun5a in0 0 exp(0 {4000*qe} 65u 1n 65u 40n)
 ifun5b in2 0 exp(0 {3000*qe} 65u 1n 65u 40n)
+ifun6a in1 0 exp(0 {2400*qe} 68u 1n 68u 40n)
+ifun6b in3 0 exp(0 {2600*qe} 68.6u 1n 68.6u 40n)
+ifun7a in0 0 exp(0 {3000*qe} 71u 1n 71u 40n)
+ifun7b in2 0 exp(0 {2400*qe} 71.4u 1n 71.4u 40n)
 
 * reference current
 iiref 0 iref 10u
 ciref iref 0 1p
 
 * digital inputs through kit inverters
-ven_b en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 68u 0 68.001u {vdd})
-vclk_b clk_b 0 pulse(0 {vdd} 20n 1n 1n 49n 100n 80)
+* en falls at 73 us with clear low and the last event held, and rises at 74 us.
+ven_b en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 73u 0 73.001u {vdd} 74u {vdd} 74.001u 0)
+vclk_b clk_b clk_b2 pulse(0 {vdd} 20n 1n 1n 49n 100n 80)
+vclk_b2 clk_b2 0 pulse(0 {vdd} 73.92u 1n 1n 49n 100n 42)
 vclear_b clear_b 0 pwl(0 0
 + 11.22u 0 11.221u {vdd} 13.2u {vdd} 13.201u 0
 + 53.02u 0 53.021u {vdd} 55u {vdd} 55.001u 0
 + 56.02u 0 56.021u {vdd} 58u {vdd} 58.001u 0
 + 59.02u 0 59.021u {vdd} 61u {vdd} 61.001u 0
 + 62.02u 0 62.021u {vdd} 64u {vdd} 64.001u 0
-+ 65.02u 0 65.021u {vdd} 67u {vdd} 67.001u 0)
++ 65.02u 0 65.021u {vdd} 67u {vdd} 67.001u 0
++ 68.02u 0 68.021u {vdd} 70.3u {vdd} 70.301u 0
++ 71.02u 0 71.021u {vdd})
 xdrv_en en_b 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
 * The clock runs for 80 periods, through power-down and wake-up, and stops high
 * at 8 us, long after ready. The count clock is gated by then, and every source
-* edge costs the whole macro several small time steps.
+* edge costs the whole macro several small time steps. A second burst of 42
+* periods runs the wake-up after en rises again at 74 us.
 xdrv_clk clk_b 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1
 xdrv_clear clear_b 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
 
 * macro
-xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle ready en clk clear iref vdd 0 boadex
+xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle held0 held1 held2 ready en clk clear iref vdd 0 boadex
 cpeak peak_out 0 2p
 
 * digital outputs into kit inverters
@@ -74,12 +86,18 @@ xld_hit2 hit2 0 0 vdrv vdrv hit2_b sky130_fd_sc_hd__inv_1
 xld_hit3 hit3 0 0 vdrv vdrv hit3_b sky130_fd_sc_hd__inv_1
 xld_idle idle 0 0 vdrv vdrv idle_b sky130_fd_sc_hd__inv_1
 xld_ready ready 0 0 vdrv vdrv ready_b sky130_fd_sc_hd__inv_1
+xld_held0 held0 0 0 vdrv vdrv held0_b sky130_fd_sc_hd__inv_1
+xld_held1 held1 0 0 vdrv vdrv held1_b sky130_fd_sc_hd__inv_1
+xld_held2 held2 0 0 vdrv vdrv held2_b sky130_fd_sc_hd__inv_1
 cld_hit0 hit0 0 20f
 cld_hit1 hit1 0 20f
 cld_hit2 hit2 0 20f
 cld_hit3 hit3 0 20f
 cld_idle idle 0 20f
 cld_ready ready 0 20f
+cld_held0 held0 0 20f
+cld_held1 held1 0 20f
+cld_held2 held2 0 20f
 
 * Reference: bias, a 600 pA and a 100 pA channel and the dummy on a supply of
 * their own, enabled with every restore open from the start. Its operating
@@ -116,19 +134,44 @@ xrl_pdh rib_pdh rib_pdh 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58
 
 .save i(vdut) i(vdet0) i(vdet1) i(vdet2) i(vdet3)
 .save v(vdd) v(en) v(ready) v(hit0) v(hit1) v(hit2) v(hit3) v(idle) v(peak_out)
+.save v(held0) v(held1) v(held2)
 .save v(xdut.xana.out0) v(xdut.xana.out1) v(xdut.xana.out2) v(xdut.xana.out3) v(xdut.xana.dummy)
 .save v(xdut.xana.hold) v(xdut.xana.vref_s) v(xdut.xana.vbl) v(xdut.xana.vref_pdh) v(xdut.xana.vgmf)
 .save v(xdut.xana.xch0.csa) v(xdut.xana.xch1.csa) v(xdut.xana.xch2.csa) v(xdut.xana.xch3.csa)
 .save v(in0) v(in1) v(in2) v(in3) v(xdut.xana.xch0.x) v(xdut.xana.xch0.y) v(xdut.rst_amp) v(xdut.rst_csa) v(xdut.unmask)
 .save v(rout0) v(rout1) v(rdummy)
 
-.tran 10n 69u 0 20n
+.tran 10n 84u 0 20n
 
 .control
-stop when time = 9u
+* pause at each window edge and set the tolerance from the time reached,
+* so that a pause that is missed only delays a change
+foreach at 9u 11.15u 12u 52.95u 53.8u 55.95u 56.8u 58.95u 59.8u 61.95u 62.9u 64.95u 65.8u 67.95u 69.4u 70.95u 72.2u 73.8u 78.2u
+  stop when time = $at
+end
 run
-option reltol=1e-3
-resume
+compose tight_from values 11.15e-6 52.95e-6 55.95e-6 58.95e-6 61.95e-6 64.95e-6 67.95e-6 70.95e-6 73.8e-6
+compose tight_to values 12e-6 53.8e-6 56.8e-6 59.8e-6 62.9e-6 65.8e-6 69.4e-6 72.2e-6 78.2e-6
+let now = time[length(time)-1]
+while now < 83.99e-6
+  let tight = 0
+  let k = 0
+  while k < length(tight_from)
+    let lo = tight_from[k] - 1e-9
+    let hi = tight_to[k] - 1e-9
+    if now > lo & now < hi
+      let tight = 1
+    end
+    let k = k + 1
+  end
+  if tight = 1
+    option reltol=1e-4
+  else
+    option reltol=1e-3
+  end
+  resume
+  let now = time[length(time)-1]
+end
 
 * dark currents
 meas tran idark0 find i(vdet0) at=0.9u
@@ -324,26 +367,39 @@ if q0 > 0.9 | q1 > 0.9 | q2 > 0.9 | q3 > 0.9
   let quiet_hits = 1
 end
 echo "quiet_hits = $&quiet_hits"
+let misses = quiet_hits
 
-* events: hit sampled 280 ns after the winner's onset, hold 1.5 us after it
-* and compared with the clear level just before the release
-let misses = 0
+* events: hit sampled 280 ns after the winner's onset, hold and held code
+* 1.5 us after it, the hold compared with the clear level just before the release
 let event_selects = 0
-let onsets = vector(6)
+let onsets = vector(8)
 let onsets[0] = 11.2e-6
 let onsets[1] = 53e-6
 let onsets[2] = 56e-6
 let onsets[3] = 59e-6
 let onsets[4] = 62.1e-6
 let onsets[5] = 65e-6
-let releases = vector(6)
+let onsets[6] = 68.6e-6
+let onsets[7] = 71e-6
+let releases = vector(8)
 let releases[0] = 11.22e-6
 let releases[1] = 53.02e-6
 let releases[2] = 56.02e-6
 let releases[3] = 59.02e-6
 let releases[4] = 62.02e-6
 let releases[5] = 65.02e-6
-foreach ev 0 1 2 3 4 5
+let releases[6] = 68.02e-6
+let releases[7] = 71.02e-6
+let channels = vector(8)
+let channels[0] = 0
+let channels[1] = 1
+let channels[2] = 2
+let channels[3] = 3
+let channels[4] = 1
+let channels[5] = 0
+let channels[6] = 3
+let channels[7] = 0
+foreach ev 0 1 2 3 4 5 6 7
   let n = $ev
   let ts = onsets[n] + 280e-9
   let th = onsets[n] + 1.5e-6
@@ -361,21 +417,25 @@ foreach ev 0 1 2 3 4 5
   meas tran top1 max v(xdut.xana.out1) from=$&tc to=$&th
   meas tran top2 max v(xdut.xana.out2) from=$&tc to=$&th
   meas tran top3 max v(xdut.xana.out3) from=$&tc to=$&th
+  meas tran ek0 find v(held0) at=$&th
+  meas tran ek1 find v(held1) at=$&th
+  meas tran ek2 find v(held2) at=$&th
+  let code = (ek0 gt 0.9) + 2*(ek1 gt 0.9) + 4*(ek2 gt 0.9)
+  let channel = channels[n]
   let want = vector(4)*0
   let top = top0
-  if n = 0 | n = 5
+  if channel = 0
     let want[0] = 1
-    let top = top0
   end
-  if n = 1 | n = 4
+  if channel = 1
     let want[1] = 1
     let top = top1
   end
-  if n = 2
+  if channel = 2
     let want[2] = 1
     let top = top2
   end
-  if n = 3
+  if channel = 3
     let want[3] = 1
     let top = top3
   end
@@ -425,12 +485,14 @@ foreach ev 0 1 2 3 4 5
   if n = 0
     let event_selects = named
   end
-  if named = 0 | held = 0
+  let code_right = code eq channel
+  if named = 0 | held = 0 | code_right = 0
     let misses = misses + 1
   end
   let amp_mv = (hold_end - hold_clr)*1e3
   let herr_s = herr
   echo "named_event$ev = $&named"
+  echo "held_code_event$ev = $&code"
   echo "held_event$ev = $&held"
   let pk_mv = pk_end*1e3
   echo "peak_out_mv_event$ev = $&pk_mv"
@@ -439,18 +501,58 @@ foreach ev 0 1 2 3 4 5
 end
 echo "event_selects = $&event_selects"
 
-* hits and idle stay low once en falls
-meas tran z0 max v(hit0) from=68.01u to=69u
-meas tran z1 max v(hit1) from=68.01u to=69u
-meas tran z2 max v(hit2) from=68.01u to=69u
-meas tran z3 max v(hit3) from=68.01u to=69u
-meas tran zi max v(idle) from=68.01u to=69u
+* hits and idle stay low and held is 4 once en falls
+meas tran z0 max v(hit0) from=73.01u to=74u
+meas tran z1 max v(hit1) from=73.01u to=74u
+meas tran z2 max v(hit2) from=73.01u to=74u
+meas tran z3 max v(hit3) from=73.01u to=74u
+meas tran zi max v(idle) from=73.01u to=74u
+meas tran zk0 find v(held0) at=73.5u
+meas tran zk1 find v(held1) at=73.5u
+meas tran zk2 find v(held2) at=73.5u
+let off_code = (zk0 gt 0.9) + 2*(zk1 gt 0.9) + 4*(zk2 gt 0.9)
 let off_hits = 0
-if z0 > 0.9 | z1 > 0.9 | z2 > 0.9 | z3 > 0.9 | zi > 0.9
+if z0 > 0.9 | z1 > 0.9 | z2 > 0.9 | z3 > 0.9 | zi > 0.9 | off_code <> 4
   let off_hits = 1
 end
+echo "powerdown_held_code = $&off_code"
 echo "powerdown_hits = $&off_hits"
 let misses = misses + off_hits
+
+* wake-up again with clear low: hold at its reference before the unmask,
+* held 4 after ready, and the dummy winning 10 us after en rises
+meas tran t_reready when v(ready)=0.9 rise=2
+let reready_us = (t_reready - 74u)*1e6
+echo "rewake_ready_us = $&reready_us"
+meas tran wh find v(xdut.xana.hold) at=77.3u
+meas tran wr find v(xdut.xana.vref_pdh) at=77.3u
+let rewake_hold_mv = (wh - wr)*1e3
+echo "rewake_hold_mv = $&rewake_hold_mv"
+meas tran wk0 find v(held0) at=78u
+meas tran wk1 find v(held1) at=78u
+meas tran wk2 find v(held2) at=78u
+let wake_code = (wk0 gt 0.9) + 2*(wk1 gt 0.9) + 4*(wk2 gt 0.9)
+meas tran wl0 find v(held0) at=84u
+meas tran wl1 find v(held1) at=84u
+meas tran wl2 find v(held2) at=84u
+let last_code = (wl0 gt 0.9) + 2*(wl1 gt 0.9) + 4*(wl2 gt 0.9)
+meas tran wi find v(idle) at=84u
+meas tran w0 find v(hit0) at=84u
+meas tran w1 find v(hit1) at=84u
+meas tran w2 find v(hit2) at=84u
+meas tran w3 find v(hit3) at=84u
+let rewake_idle = 0
+if wi > 0.9 & w0 < 0.9 & w1 < 0.9 & w2 < 0.9 & w3 < 0.9
+  let rewake_idle = 1
+end
+echo "rewake_held_code = $&wake_code"
+echo "rewake_held_code_10us = $&last_code"
+echo "rewake_dummy_wins = $&rewake_idle"
+let rewake_ok = 1
+if abs(rewake_hold_mv) > 5 | wake_code <> 4 | last_code <> 4 | rewake_idle = 0
+  let rewake_ok = 0
+end
+let misses = misses + 1 - rewake_ok
 echo "misses = $&misses"
 .endc
 .end

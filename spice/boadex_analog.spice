@@ -1,7 +1,7 @@
 * Boadex analog top
 
-.subckt boadex_analog in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle en clear iref
-+ rst_csa rst_amp unmask vdd vss
+.subckt boadex_analog in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle
++ raw0 raw1 raw2 raw3 raw4 track en pdh_clear iref rst_csa rst_amp unmask vdd vss
 
 * bias and references
 xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
@@ -20,7 +20,7 @@ xls dummy rst_amp vbl ib_ls vdd vss boadex_level_shift
 xwta out0 out1 out2 out3 dummy unmask ib_wta hit0 hit1 hit2 hit3 idle
 + raw0 raw1 raw2 raw3 raw4 vdd vss boadex_wta_core
 xmux out0 out1 out2 out3 dummy raw0 raw1 raw2 raw3 raw4 pdh_in vdd vss boadex_mux
-xpdh pdh_in clear vref_pdh ib_pdh hold peak_out vdd vss boadex_pdh
+xpdh pdh_in pdh_clear vref_pdh ib_pdh hold peak_out track vdd vss boadex_pdh
 
 * wire estimates: channel outputs and the dummy run to the WTA core and the mux
 cw_out0 out0 vss 60f
@@ -29,6 +29,15 @@ cw_out2 out2 vss 60f
 cw_out3 out3 vss 60f
 cw_dummy dummy vss 60f
 cw_pdh pdh_in vss 40f
+
+* wire estimates: raw flags, track and clear to and from the held-channel latch
+cw_raw0 raw0 vss 30f
+cw_raw1 raw1 vss 30f
+cw_raw2 raw2 vss 30f
+cw_raw3 raw3 vss 30f
+cw_raw4 raw4 vss 30f
+cw_track track vss 30f
+cw_pdh_clear pdh_clear vss 30f
 
 * wire estimates: shared lines across the four channels
 cw_vbl vbl vss 100f

@@ -5,9 +5,9 @@ Boadex is a four-channel photodiode readout macro for the detector module of a c
 ```
 in0..3 ─► CSA ══► CR ─► RC ─► channel amp ─► out_k ─┬─► WTA cell k ─► hit_k
           │ Cf, Mf    OTA1   OTA2    restore         └─► mux ─► PDH ─► SF ─► peak_out
-          │ restore                                         ▲ raw hits   ▲ clear
+          │ restore                                         ▲ raw hits   │ track
           └ Mz = 15 x Mf, Cz = 15 x Cf   level shifter ─► dummy cell ─► idle
-iref, en ─► bias (power-down cuts every branch)
+iref, en ─► bias (power-down cuts every branch)        raw hits, track, clear ─► held-channel latch ─► held[2:0]
 clk, en  ─► sequencer ─► rst_csa (also clamps X), rst_amp, unmask, ready
 ```
 
@@ -61,6 +61,7 @@ make test      # builds the netlists and runs the unit tests
 | peak_out | analog output | Held peak through an NMOS source follower, for a 2 pF load. |
 | hit0 to hit3 | digital output | Winner flag of each channel, held low until the sequencer unmasks the hits. |
 | idle | digital output | The dummy holds the win (no event). Masked like the hits. |
+| held0 to held2 | digital output | held[2:0], the channel (0 to 3) whose pulse set the held peak, or 4 while the hold carries only the dummy level. 4 while clear is high or the hits are masked. |
 | ready | digital output | Wake-up complete. |
 | en | digital input | Enable. Low powers every bias down and resets the sequencer at once. Its rise is synchronised to clk. |
 | clk | digital input | Sequencer clock, 10 MHz. |
@@ -68,7 +69,9 @@ make test      # builds the netlists and runs the unit tests
 | iref | analog input | 10 uA reference current into the pin. |
 | vdd, vss | supply | 1.8 V and ground. |
 
-The hits are live while the peak is held. A later pulse on another channel, even a smaller one, raises its own hit once the first pulse has decayed, so you must sample the hits near the peak of the event, within about 300 ns of the trigger. Latching the winner with the held peak is planned.
+The hits are live while the peak is held. A later pulse on another channel, even a smaller one, raises its own hit once the first pulse has decayed, so use held[2:0] to know which channel the held peak belongs to. The code follows the winner while the hold is charging and keeps it once the hold stops. Read it together with peak_out, from 200 ns after the held pulse's peak until you raise clear. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
+
+The hold amplifier's output swings to vdd while it holds and sits a Vsg below vdd while the charging mirror conducts. The hold block compares that node against the threshold of a low-threshold PMOS and gives the track flag, so track is a voltage decision and also sees the small, vanishing current of a slow overtake. The held-channel latch (`logic/boadex_held.sv`) is unclocked. It also drives the hold's own clear, which is asserted while clear is high or the hits are masked, so every wake-up leaves the hold at its reference and held[2:0] at 4, whatever clear did across power-down.
 
 ## Wake-up
 
@@ -80,7 +83,7 @@ After en rises, the sequencer waits for two clock edges and then counts the cloc
 |---|---|
 | xschem/ | Leaf cells as xschem schematics, netlisted by the build into build/xschem/ |
 | spice/ | The levels above the leaf cells: boadex_channel, boadex_analog and boadex |
-| logic/ | The sequencer and its Yosys script |
+| logic/ | The sequencer, the held-channel latch and their Yosys script |
 | scripts/ | The gate-netlist converter and the loop-probe copier that the build runs |
 | benches/ | ngspice testbenches, one per figure group |
 | signoff/ | The sign-off configuration, its locked limits and the pending list |
