@@ -6,9 +6,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic probes test system signoff clean
+.PHONY: all xschem logic probes layout test system signoff clean
 
-all: xschem logic probes
+all: xschem logic probes layout
 
 # netlist each leaf cell as a subcircuit
 xschem: $(NETLISTS)
@@ -45,6 +45,12 @@ build/probe/probe_shaper.spice: build/xschem/boadex_shaper.spice scripts/probe_c
 build/probe/probe_amp.spice: build/xschem/boadex_amp.spice scripts/probe_cell.py
 	@mkdir -p build/probe
 	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_amp --name probe_amp --move XM3=gate --expose n
+
+# draw the winner-take-all core with the kit's generators
+layout: build/layout/boadex_wta_core.mag
+
+build/layout/boadex_wta_core.mag: layout/boadex_wta_core.py
+	$(PYTHON) layout/boadex_wta_core.py build/layout
 
 # run the unit tests
 test: all

@@ -58,18 +58,6 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l32 lab=pd}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 lab=ib}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l35 lab=vss}
-C {devices/capa.sym} 1800 0 0 0 {name=C1 value=30f}
-T {wire estimate, common node 300 um} 1830 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l36 lab=vc}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l37 lab=vss}
-C {devices/capa.sym} 2000 0 0 0 {name=C2 value=20f}
-T {wire estimate, tail bias 200 um} 2030 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l38 lab=pb}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l39 lab=vss}
-C {devices/capa.sym} 2200 0 0 0 {name=C3 value=20f}
-T {wire estimate, common gate line 200 um} 2230 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l40 lab=vg}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l41 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R0 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {V-to-I, 9 kOhm, 30 uA at full scale} 30 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l42 lab=in0}
@@ -755,10 +743,14 @@ C {devices/lab_pin.sym} 2220 2220 0 0 {name=l493 lab=vdd}
 C {devices/lab_pin.sym} 2220 2280 0 0 {name=l494 lab=hit4}
 C {devices/lab_pin.sym} 2180 2250 0 0 {name=l495 lab=hb4}
 C {devices/lab_pin.sym} 2220 2250 0 0 {name=l496 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-T {2 pF to vdd, damps the winner loop at ff} 2430 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CC0 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {2 pF to vdd with CC1, damps the winner loop at ff} 2430 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=lcc1 lab=vc}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=lcc2 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=CC1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {second unit, the kit's generator stops at 30 um} 2630 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=lcc3 lab=vc}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=lcc4 lab=vdd}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=in0}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=in1}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=in2}

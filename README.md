@@ -15,7 +15,7 @@ The CSA resets continuously through Mf, a long PMOS that runs saturated on the d
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/boadex.toml` or `signoff sim` on 2026-12-22, from the schematic netlists of this revision (no block is drawn yet), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Rows marked open are on the pending list.
+Every figure below was printed by `signoff run signoff/boadex.toml` or `signoff sim` on 2026-12-22, from the netlists of this revision at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. The decision, threshold and idle rows, and the system rows at tt, were run with the extracted winner-take-all core. The other figures, and the system testbench at slow and fast, are from the schematic core and were not rerun after the core was drawn. Rows marked open are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -23,8 +23,9 @@ Every figure below was printed by `signoff run signoff/boadex.toml` or `signoff 
 | ENC, estimate from .noise | at most 300 e- | 223 to 259 | 218 to 250 | 242 to 273 | met |
 | ENC at typical (stretch) | at most 200 e- | 240 | | | missed |
 | Held-peak nonlinearity | at most 2% of full scale | 0.65 | 2.73 | 0.62 | open |
-| Decision time | at most 60 ns | 37 | 13 | 33 | met on the schematic, the core is not drawn yet |
-| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.3 to 3.6 over the three corners | | | met |
+| Decision time, extracted core | at most 60 ns | 50.5 | 26.6 | 44.8 | met |
+| Decision time, core alone (own configuration) | at most 60 ns | 53.9 | 59.6 | 47.6 | met |
+| Threshold dispersion, 30 samples | at most 5 mV sigma | 4.23 | 4.42 | 4.07 | met |
 | Dummy wins at rest, 20 samples | every sample | 20 of 20 | | | met |
 | Baseline 10 us after enable | at most 10 mV | 3.5 | 37.5 | 3.9 | open |
 | Dummy wins 10 us after enable | yes | yes | no | yes | open |
@@ -32,19 +33,19 @@ Every figure below was printed by `signoff run signoff/boadex.toml` or `signoff 
 | Wake-up time (stretch) | at most 3 us | 5.4 | | | missed |
 | Active power | at most 5 mW | 3.12 | | | met |
 | Power-down current | at most 2 uA | 0.36 | | | met |
-| Function at typical (misses) | 0 | 0 | | | met |
-| Function at every corner (misses) | 0 | 0 | 1 | 1 | open |
+| Function at typical (misses) | 0 | 1 | | | open |
+| Function at every corner (misses) | 0 | 1 | 1 | 1 | open |
 | Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 96, 61, 94, 85, 66, 76 | 94, 95, 93, 86, 71, 78 | 98, 53, 95, 85, 62, 73 | met |
 | Hit names the channel whose peak is held | yes | no | yes | no | open |
 | Hold pedestal, clear time, droop | 5 mV, 200 ns, 1 mV | 1.8, 127, 0.14 | 1.9, 129, 0.14 | 3.2, 122, 0.16 | met |
 | Multiplexer on-resistance | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
 | Model agreement, logic bench, logic reset, flow | | | | | open (not built yet) |
 
-The miss at slow and fast is a 750 e- event 3 us after a 2400 e- event on the same channel, which leads the dummy by only a few mV at its peak. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
+The miss is a 750 e- event 3 us after a 2400 e- event on the same channel, which leads the dummy by only a few mV at its peak (at slow and fast on the schematic core, at tt on the extracted core). The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
-You need the tools that the build and the sign-off call: xschem, Yosys with read_slang, ngspice, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by. Then, from a clone:
+You need the tools that the build and the sign-off call: xschem, Yosys with read_slang, Magic, ngspice, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by. Then, from a clone:
 
 ```
 make system    # the whole macro at typical: winner and held peak of each event
@@ -74,6 +75,12 @@ The hits are live while the peak is held. A later pulse on another channel, even
 
 After en rises, the sequencer waits for two clock edges and then counts the clock. It opens the CSA restore and the X switch after 2.0 us, the channel amplifier restore after 3.0 us, and unmasks the hits after 3.5 us. ready follows one clock later, and the count clock is gated from then on. The counts are the parameters CSA_RELEASE, AMP_RELEASE and UNMASK_AT of `logic/boadex_seq.sv`.
 
+## Layout
+
+The winner-take-all core is the drawn block. `make layout` runs `layout/boadex_wta_core.py`, which places the kit's device generators through Magic and wires them, and writes `build/layout/boadex_wta_core.mag` with its device cells. The five V-to-I resistors alternate with their common-gate devices in one row, with a dummy resistor at each end. The WTA input devices sit in one row, and the tail and its reference form a common-centroid array between dummies. The comparator references sit in their own columns, to keep the comparator nodes short. The 2 pF damping capacitor is two MIM units beside the block.
+
+Every bench that holds the core simulates its extraction. `signoff/boadex_wta_core.toml` checks the core's DRC and LVS and holds the core alone (testbench `wta_core`, with ideal sources on the inputs) to the 60 ns decision time. Note that the extraction costs about 14 ns of decision time at tt, mostly from the wiring of the WTA nodes (notes in `doc/notes_layout.rst`).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -82,8 +89,9 @@ After en rises, the sequencer waits for two clock edges and then counts the cloc
 | spice/ | The levels above the leaf cells: boadex_channel, boadex_analog and boadex |
 | logic/ | The sequencer and its Yosys script |
 | scripts/ | The gate-netlist converter and the loop-probe copier that the build runs |
+| layout/ | The script that draws the winner-take-all core in Magic |
 | benches/ | ngspice testbenches, one per figure group |
-| signoff/ | The sign-off configuration, its locked limits and the pending list |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests of the scripts, with their inputs in tests/cases/ |
 | doc/ | Design review and design notes |
 
