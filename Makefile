@@ -6,9 +6,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic probes test system signoff crossings clean
+.PHONY: all xschem logic probes layout test system signoff crossings clean
 
-all: xschem logic probes
+all: xschem logic probes layout
 
 # netlist each leaf cell as a subcircuit
 xschem: $(NETLISTS)
@@ -77,6 +77,12 @@ build/probe/probe_analog.spice: spice/boadex_analog.spice $(ANALOG_PROBES) scrip
 build/probe/analog_top.inc: benches/analog_top.inc build/probe/probe_analog.spice scripts/probe_cell.py
 	@mkdir -p build/probe
 	$(PYTHON) scripts/probe_cell.py $< $@ --swap xdut=build/probe/probe_analog.spice
+
+# draw the winner-take-all core with the kit's generators
+layout: build/layout/boadex_wta_core.mag
+
+build/layout/boadex_wta_core.mag: layout/boadex_wta_core.py
+	$(PYTHON) layout/boadex_wta_core.py build/layout
 
 # run the unit tests
 test: all
