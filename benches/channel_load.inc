@@ -23,7 +23,7 @@ xclear vdrv 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
 xwta out0 out1 out2 out3 dummy unmask ib_wta hit0 hit1 hit2 hit3 idle
 + raw0 raw1 raw2 raw3 raw4 vdd 0 boadex_wta_core
 xmux out0 out1 out2 out3 dummy raw0 raw1 raw2 raw3 raw4 pdh_in vdd 0 boadex_mux
-xpdh pdh_in clear vref_pdh ib_pdh hold peak vdd 0 boadex_pdh
+xpdh pdh_in clear vref_pdh ib_pdh hold peak track vdd 0 boadex_pdh
 cpeak peak 0 2p
 cl_hit0 hit0 0 20f
 cl_idle idle 0 20f
