@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic probes layout test system signoff crossings clean
+.PHONY: all xschem logic probes layout test system signoff crossings pictures clean
 
 all: xschem logic probes layout
 
@@ -90,7 +90,13 @@ test: all
 
 # run the whole macro at typical
 system: all
-	signoff sim signoff/boadex.toml system --corner tt --out build/system
+	signoff sim signoff/boadex.toml system --corner tt --out build/system; status=$$?; \
+	awk -F' = ' '/^(winner|held_code|peak_out_mv|hold_rise_mv)_event[0-9]+ = / { \
+	    name = $$1; event = name; sub(/.*_event/, "", event); sub(/_event[0-9]+$$/, "", name); \
+	    value[event, name] = $$2; if (event + 1 > count) count = event + 1 } \
+	    END { for (e = 0; e < count; e++) printf "event %d: winner %s, held %s, peak_out %s mV, hold rise %s mV\n", \
+	    e, value[e, "winner"], value[e, "held_code"], value[e, "peak_out_mv"], value[e, "hold_rise_mv"] }' \
+	    build/system/spec/system/tt/run.log; exit $$status
 
 # sign off every configuration
 signoff: all
@@ -111,3 +117,7 @@ crossings: all
 	done; done
 	$(PYTHON) scripts/crossings_table.py build/crossings/*@*.log --out doc/crossings.rst \
 	    --run "make crossings on revision $$(git rev-parse --short HEAD)"
+
+# draw the layout picture for the documents
+pictures: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/boadex_wta_core.mag doc/img/wta_core_layout.png --width 1400

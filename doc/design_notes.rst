@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met on the way to the first cut, with its cause and fix. Figures name the bench and corner that showed them.
+Each design failure met so far, with its cause and fix. Figures name the testbench and corner that showed them.
 
 Channel
 -------
@@ -139,3 +139,60 @@ System testbench over its time share
 
 Comparisons in control scripts
    A comparison written with > in an ngspice let command is taken as output redirection and writes a file instead of a value. The benches use gt and lt in let commands.
+
+Feedback amplifiers
+-------------------
+
+Level shifter unstable with its restore closed
+   The level shifter had 28 degrees of phase margin at tt, 31 at slow and 24 at fast with its restore closed (stability testbench). The restore resistor and the input capacitance put a lag network in the feedback path, between about 70 kHz and 3 MHz. The channel amplifier crosses over near 10 MHz, well above it, but the level shifter's four-unit Miller capacitor and its offset resistor in the pair's source slow it to a crossover near 2 MHz, inside the lag. The two nulling resistors are now 600 um instead of 5 um long (0.27 MOhm together instead of 2.3 kOhm), which puts a left-half-plane zero near 3 MHz. The margin with the restore closed is now 75 degrees at tt, 83 at slow and 65 at fast, with about 22 dB of gain margin. Nothing else in the cell changed.
+
+Buffers loaded as in the macro
+   A buffer probed on its own bias block sees neither the filter bypasses nor the hold capacitor. The stability testbench therefore probes the VBL, VREF_S and gate-line buffers, the level shifter and the hold reference inside a copy of the analog top in its testbench environment. The build writes that copy with scripts/probe_cell.py, which moves one gate of each loop to a new port and carries the port up through the analog top and the testbench fragment. Each loop is measured with the restores open and clear low, and with the restores closed and clear high, when the five 5 pF filter capacitors hang on VBL and the hold capacitor on the hold reference. The worse of the two is the figure.
+
+Slow operating point of the analog top
+   Every ac analysis repeats the operating point, and with the amplifier restores open Newton's method fails on the analog top and gmin stepping takes about 9 s. The stability testbench uses KLU, which halves that, and takes 1.5 to 2.2 minutes a corner.
+
+Winner-take-all and multiplexer at rest
+---------------------------------------
+
+Settling read as ringing
+   At tt the mux output falls 2.2 mV from 5.5 to 8 us in the idle testbench, because the dummy level is still settling after the restores opened. A peak-to-peak figure over that window would count the settling as ringing. The ringing figures are the largest peak to peak within any 250 ns of the window, and the whole-window figures are printed beside them (vc_drift_mv, mux_drift_mv). The common node rings by less than 0.01 mV at tt and fast.
+
+Dummy losing at rest at slow
+   At slow the idle testbench found the dummy 7.7 mV below the highest channel baseline at 8 us, so the winner changed and the mux output moved 8.5 mV within 250 ns. With the former level-shifter compensation the margin was -7.4 mV, so the cause was the slow settling of the channel baselines after wake-up, not the level shifter. With the CSA's fold node lowered (see Baseline drift after wake-up at slow) the dummy leads by 29 mV at slow and the mux output rings by 0.23 mV.
+
+Baseline recovery
+-----------------
+
+Wake-up settling in the recovery figures
+   After the restores open, every 600 pA channel keeps moving for about 20 us, by up to 2.4 mV in 3 us at tt and 3.5 mV at slow, which is as large as the recovery limit. The recovery testbench starts its cases at 24 us, puts each case on its own channel, and prints the drift of a quiet channel of equal dark current over each full-scale case. At slow the drift is still 3.5 mV at 24 us.
+
+Baseline low after a large pulse
+   A 5000 e- pulse leaves its channel 4.4 to 7.8 mV low 3 us later, and a 50000 e- overload 4.0 to 13.7 mV low 5 us later, over the corners (recovery testbench), against 2 and 5 mV. Every 750 e- event that follows is still named and held, but at fast after an overload it leads the dummy by only about 7 mV, and its hit rises about 50 ns after the channel's peak. The channel cells were not changed, so the recovery rows stay open.
+
+Winner-take-all core
+--------------------
+
+Gate contacts on both sides
+   The first extraction had four hit and mask gates tied to vdd. For two fingers at L = 0.15 um the kit's generator puts one gate contact below the fingers even when only top contacts are asked for, and the downward stubs of the strips ran through it. The mask gates are now single-finger devices, and the layout script stops if a generated gate contact lies below the strips.
+
+Damping capacitor over the generator's size
+   The 31 um square MIM capacitor of the first schematic is larger than the 30 um that the kit's generator draws. The schematic now has two 22 um units in parallel (1.97 pF against 1.95 pF).
+
+MIM spacing to third metal
+   Magic's full rules flagged the vc vertical 0.7 um from the capacitor (capm.11 asks for 1.34 um). The vertical now stands 1.5 um from it.
+
+Comparator node on long wires
+   With the comparator references in the common-centroid array beside the tail, c0 ran about 130 um to the shared column and carried 38 fF, 8 fF of it to c1. The references now sit in their own columns, and c0 carries 13.5 fF. Only the tail and its reference share a common-centroid array (dummy, tail, reference, tail, dummy). The track packer also keeps comparator nodes off neighbouring tracks.
+
+Decision slower after extraction
+   The decision testbench gave 59.7 ns at tt on the first extraction, against 36.7 ns on the schematic. With every wire capacitor stripped from the extracted netlist it gave 36.9 ns, and with only those of v0 to v4 stripped 40.4 ns, so the loss is the wiring of the WTA node v_k, which swings about 0.8 V on a few uA. The mirror row now sits next to the WTA row, the drains of both rows are joined by second-metal straps over the devices, one vertical joins the two straps and the WTA output gate comes down to the strap. v_k went from 32 to 16.8 fF, of which about 8 fF is inside the generated devices (drain contacts beside the gates and metal over the well). The decision testbench now gives 50.5 ns at tt, 26.6 ns at slow and 44.8 ns at fast.
+
+Small event late at tt
+   In the system testbench at tt, the 750 e- event that follows a 2400 e- event on channel 3 leads the dummy by only 11 mV at its peak. On the schematic its hit rises before the sampling instant, 280 ns after onset. On the first extraction it rose 12 ns after it, and the event was counted as a miss. Stripping v_k's wire capacitors from that extraction moved the hit 40 ns earlier, so the loss is again the WTA node. With the layout changes above the hit is still in transition at the sampling instant. The event needs more lead over the dummy (the channel gain under load is 59 mV per 1000 e- against the planned 65) or a faster core, and function_typical is on the pending list until then.
+
+Winner loop rings with a stiff input
+   Driven from ideal sources (wta_core testbench), the winner's loop rings at about 33 MHz for some 200 ns after a decision, and on the schematic the hits toggled before they settled (87 ns at tt). With v_k's wire capacitance stripped from the extraction, the pair case of the decision testbench took 121 ns. The wire load of the drawn core damps the loop, and the drawn core gives one clean edge. The core alone takes 53.9 ns at tt, 59.6 ns at slow and 47.6 ns at fast, which leaves 0.4 ns at slow.
+
+Decision time over the limit at slow
+   With the stronger channel amplifier and the new two-pulse cases, the decision testbench gave 60.1 ns at slow on the extracted core (43.6 ns on the schematic core), against 60 ns. The V-to-I resistors and their replica are now 5 um long instead of 8 um (about 5.5 kOhm), so a 20 mV lead gives about 60% more difference current, and the decision at slow takes 57.2 ns. The mirror part of each cell's offset, referred to the input through the resistor, falls with it.

@@ -109,3 +109,69 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Not fixed yet. The routed sequencer netlist is to stand in the system bench, with buffering restricted on the ungated clock.
      - system bench (pd_ua), once the flow exists.
      - Open, on the pending list until the flow exists.
+   * - F1
+     - high
+     - The channel amplifier drives the WTA cell's V-to-I resistor directly. Its gain was 77 mV per 1000 e- under a 0.3 pF load and about 59 in the macro, which cost linearity at slow and the 750 e- event at slow and fast.
+     - The peaking and noise testbenches load out_k with a resting WTA core, the mux, the hold and wiring. The amplifier's output stage runs at 60 uA (W = 24 um), the V-to-I resistor is unchanged, and the amplifier and level shifter have 40 Cin units.
+     - peaking testbench at every corner and at 0 and 70 C (gain_mv_per_ke under load), linearity and system at every corner.
+     - Met: {gain} mV per 1000 e- under load.
+   * - F2
+     - high
+     - 10 us after enable the baseline was 37.5 mV from its final value at slow, and the dummy lost.
+     - Printed at slow: Mf carried femtoamps for more than 10 us after the CSA release while the CSA output climbed about 0.3 V at Idark/Cf, and with the output below the fold node the fold cascode was in triode. The input drifted, X drifted 2.2 mV and out_k about 30 mV. The fold node is now near 0.35 V (M12 W = 0.8 um), and Mf, Mz and the replica are L = 8 um (I(Mz)/(N I(Mf)) 1.01 instead of 1.05). The amplifier restore's injection and the filtered VBL were not the cause.
+     - system testbench at every corner (settle_mv, dummy_wins, X, Y and out_k at the release and at 10 us).
+     - Met: {settle} mV over the corners.
+   * - F3
+     - high
+     - The hits are live while the peak is held, so a later, smaller pulse names another channel beside a held peak that is not its own.
+     - A held-channel latch (logic/boadex_held.sv, synthesised with the sequencer) drives held[2:0] from the raw flags while the hold's track flag is high. track comes from the hold amplifier's output voltage. held is 4 while clear is high or unmask is low, and the hold is cleared while unmask is low.
+     - decision testbench (hold_names_channel over six two-pulse cases) and system testbench (held code of every event, en falling with clear low).
+     - {f3}
+   * - F4
+     - medium
+     - Five feedback amplifiers had no margin shown, and the WTA core rang at fast until a 2 pF damping capacitor was added.
+     - Tian's method inside a copy of the analog top, restores open and closed. The level shifter's nulling resistors are 600 um long (28 degrees before). The ringing of the core's common node and of the mux output at rest are rows of the project's own configuration.
+     - stability testbench at every corner (the five locked rows) and idle testbench (wta_ringing_mv, mux_ringing_mv).
+     - Met: at least {pm} degrees, ringing at most {ring} mV.
+   * - F5
+     - medium
+     - A hit in the system testbench's quiet stretch was printed but counted as no miss.
+     - quiet_hits is added to misses.
+     - system testbench.
+     - Fixed: no quiet hit at any corner.
+   * - F6
+     - medium
+     - A large pulse leaves its own channel's baseline low for microseconds, which eats into a following small event's margin over the dummy.
+     - The cause is the charge that the amplifier's DC element removes from Cfb during the pulse. Weaker DC elements (three tried) cut the undershoot but pass more of the slow drift of X after wake-up and break the wake-up limit.
+     - recovery testbench at every corner: recovery_fullscale_mv, recovery_overload_mv and recovery_named, rows of the project's own configuration.
+     - Open: {rec}. The small events are named and held.
+   * - F7
+     - low
+     - The routed sequencer with its clock buffers is not simulated.
+     - Waits for the flow.
+     - system testbench (pd_ua) with the routed netlist.
+     - Open, on the pending list.
+   * - R3-1
+     - high
+     - A latched hit waits for the mux, the hold's turn-on and the track comparator, which leaves about 5 ns of the 60 ns at slow.
+     - The hits stay live, and held[2:0] names the held channel.
+     - decision testbench (twta_ns at the hit pins with clear released before the lead).
+     - Met: {twta} ns on the extracted core.
+   * - R3-2
+     - high
+     - With 2400 e- and then 3000 e- 800 ns later on another channel, no latch rule on the hit pins passes both orders.
+     - As R3-1.
+     - decision testbench, the pair at 600 and 800 ns.
+     - Met within 60 ns and named.
+   * - R3-3
+     - high
+     - A later pulse that passes the hold near its own peak charges it with a current that falls to zero, which a current threshold misses.
+     - track is taken from the hold amplifier's output voltage, which swings to vdd while holding.
+     - decision testbench (2400 e- then 2450 e- and 2600 e-).
+     - Met at every corner.
+   * - R3-4
+     - medium
+     - With clear low across en falling and rising, a stale code is shown after wake-up.
+     - held is 4 while unmask is low, and the hold is cleared while unmask is low.
+     - system testbench (en falling with clear low and rising again).
+     - {r34}

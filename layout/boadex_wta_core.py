@@ -45,7 +45,7 @@ def mos(kind, w, l, nf):
 
 # Kit generator calls, one cell each, with the schematic's sizes per finger
 VARIANTS = {
-    "wta_res": (RES, {"l": 8, "viagl": 100}),
+    "wta_res": (RES, {"l": 5, "viagl": 100}),
     "wta_cg": mos(PFET_LVT, 4, 2, 8),
     "wta_mirror": mos(NFET, 4, 4, 10),
     "wta_nmin": mos(NFET, 0.42, 0.15, 1),

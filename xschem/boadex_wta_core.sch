@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=vg}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=ib}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=RREP L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=RREP L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {replica of the input resistor} 1030 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l21 lab=in4}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l22 lab=srep}
@@ -58,8 +58,8 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l32 lab=pd}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 lab=ib}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R0 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 9 kOhm, 30 uA at full scale} 30 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R0 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l42 lab=in0}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l43 lab=s0}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l44 lab=vss}
@@ -195,8 +195,8 @@ C {devices/lab_pin.sym} 2220 420 0 0 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 2220 480 0 0 {name=l130 lab=hit0}
 C {devices/lab_pin.sym} 2180 450 0 0 {name=l131 lab=hb0}
 C {devices/lab_pin.sym} 2220 450 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 750 0 0 {name=R1 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 9 kOhm, 30 uA at full scale} 30 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 750 0 0 {name=R1 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 720 0 0 {name=l133 lab=in1}
 C {devices/lab_pin.sym} 0 780 0 0 {name=l134 lab=s1}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l135 lab=vss}
@@ -332,8 +332,8 @@ C {devices/lab_pin.sym} 2220 870 0 0 {name=l220 lab=vdd}
 C {devices/lab_pin.sym} 2220 930 0 0 {name=l221 lab=hit1}
 C {devices/lab_pin.sym} 2180 900 0 0 {name=l222 lab=hb1}
 C {devices/lab_pin.sym} 2220 900 0 0 {name=l223 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=R2 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 9 kOhm, 30 uA at full scale} 30 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=R2 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l224 lab=in2}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l225 lab=s2}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l226 lab=vss}
@@ -469,8 +469,8 @@ C {devices/lab_pin.sym} 2220 1320 0 0 {name=l311 lab=vdd}
 C {devices/lab_pin.sym} 2220 1380 0 0 {name=l312 lab=hit2}
 C {devices/lab_pin.sym} 2180 1350 0 0 {name=l313 lab=hb2}
 C {devices/lab_pin.sym} 2220 1350 0 0 {name=l314 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1650 0 0 {name=R3 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 9 kOhm, 30 uA at full scale} 30 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1650 0 0 {name=R3 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 1590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1620 0 0 {name=l315 lab=in3}
 C {devices/lab_pin.sym} 0 1680 0 0 {name=l316 lab=s3}
 C {devices/lab_pin.sym} -20 1650 0 0 {name=l317 lab=vss}
@@ -606,8 +606,8 @@ C {devices/lab_pin.sym} 2220 1770 0 0 {name=l402 lab=vdd}
 C {devices/lab_pin.sym} 2220 1830 0 0 {name=l403 lab=hit3}
 C {devices/lab_pin.sym} 2180 1800 0 0 {name=l404 lab=hb3}
 C {devices/lab_pin.sym} 2220 1800 0 0 {name=l405 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 2100 0 0 {name=R4 L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 9 kOhm, 30 uA at full scale} 30 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 2100 0 0 {name=R4 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l406 lab=in4}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l407 lab=s4}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l408 lab=vss}
