@@ -3,39 +3,17 @@ WTA core decision time
 * supply
 vdd vdd 0 {vdd}
 
-* enable and unmask from kit inverters, level-shifter restore released
+* unmask from a kit inverter
 vlow low 0 0
-vhigh high 0 {vdd}
-xinv_en low 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xinv_unmask low 0 0 vdd vdd unmask sky130_fd_sc_hd__inv_1
-xinv_rst high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 
-* reference current into the bias block
-iiref 0 iref dc 10u
-ciref iref 0 1p
-xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
+* core bias current, as the bias block delivers it
+iib vdd ib_wta dc 5u
+cib ib_wta 0 1p
 
-* unused bias outputs end in their own diodes
-xd_csa0 ib_csa0 ib_csa0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=11.48 ps=17.22
-xd_csa1 ib_csa1 ib_csa1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=11.48 ps=17.22
-xd_csa2 ib_csa2 ib_csa2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=11.48 ps=17.22
-xd_csa3 ib_csa3 ib_csa3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=11.48 ps=17.22
-xd_shp0 ib_shp0 ib_shp0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd_shp1 ib_shp1 ib_shp1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd_shp2 ib_shp2 ib_shp2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd_shp3 ib_shp3 ib_shp3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd_amp0 ib_amp0 ib_amp0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xd_amp1 ib_amp1 ib_amp1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xd_amp2 ib_amp2 ib_amp2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xd_amp3 ib_amp3 ib_amp3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-xd_pdh ib_pdh ib_pdh 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
-cvref_s vref_s 0 1p
-cvref_pdh vref_pdh 0 0.1p
-cvgmf vgmf 0 0.25p
-
-* dummy level from its own shifter on the bias block's VBL
-xls in4 rst vbl ib_ls vdd 0 boadex_level_shift
+* channel baseline and the dummy level 28 mV above it
+vbl vbl 0 0.9
+vdummy in4 0 0.928
 
 * channel pulses on VBL: CR-RC shape peaking 250 ns after onset, 65 mV per 1000 e-
 .param tau = 250n
