@@ -48,11 +48,14 @@ The miss is a 750 e- event 3 us after a 2400 e- event on the same channel, which
 You need the tools that the build and the sign-off call: xschem, Yosys with read_slang, Magic, ngspice, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by. Then, from a clone:
 
 ```
-make system    # the whole macro at typical: winner and held peak of each event
-make test      # builds the netlists and runs the unit tests
+make system     # the whole macro at typical: winner, held code and held peak of each event
+make test       # builds the netlists and runs the unit tests
+make crossings  # each block's shortest testbench at the crossing corners, outside CI
 ```
 
-`make system` prints, for each of the six events of the system testbench, `winner_eventN` (the channel number, 4 for the dummy, -1 for none and -2 for more than one), `peak_out_mv_eventN` (the held peak_out) and `hold_rise_mv_eventN` (the hold node's rise over its cleared level).
+`make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high at the sampling instant (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 300 ns after the peak, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
+
+`make crossings` runs the peaking, stability, hold, switch, idle and threshold testbenches at ss and 70 C, ff and 0 C, ff at 70 C and 1.7 V, and the MOS corners against the opposite resistor and capacitor corners, and writes doc/crossings.rst from their printouts.
 
 ## Ports
 
@@ -82,7 +85,9 @@ After en rises, the sequencer waits for two clock edges and then counts the cloc
 
 The winner-take-all core is the drawn block. `make layout` runs `layout/boadex_wta_core.py`, which places the kit's device generators through Magic and wires them, and writes `build/layout/boadex_wta_core.mag` with its device cells. The five V-to-I resistors alternate with their common-gate devices in one row, with a dummy resistor at each end. The WTA input devices sit in one row, and the tail and its reference form a common-centroid array between dummies. The comparator references sit in their own columns, to keep the comparator nodes short. The 2 pF damping capacitor is two MIM units beside the block.
 
-Every bench that holds the core simulates its extraction. `signoff/boadex_wta_core.toml` checks the core's DRC and LVS and holds the core alone (testbench `wta_core`, with ideal sources on the inputs) to the 60 ns decision time. Note that the extraction costs about 14 ns of decision time at tt, mostly from the wiring of the WTA nodes (notes in `doc/notes_layout.rst`).
+Every bench that holds the core simulates its extraction, with the other blocks as schematics. `signoff/boadex_wta_core.toml` checks the core's DRC and LVS and holds the core alone (testbench `wta_core`, driven from bench sources and a 5 uA bias current) to the 60 ns decision time. Its planted layout fault wires the replica resistor to the wrong input, and LVS catches it. Note that the extraction costs about 15 ns of decision time, mostly from the wiring of the WTA nodes (see doc/design_notes.rst). `make pictures` draws doc/img/wta_core_layout.png from the build's layout.
+
+![Winner-take-all core](doc/img/wta_core_layout.png)
 
 ## Layout of the repository
 
@@ -91,12 +96,13 @@ Every bench that holds the core simulates its extraction. `signoff/boadex_wta_co
 | xschem/ | Leaf cells as xschem schematics, netlisted by the build into build/xschem/ |
 | spice/ | The levels above the leaf cells: boadex_channel, boadex_analog and boadex |
 | logic/ | The sequencer, the held-channel latch and their Yosys script |
-| scripts/ | The gate-netlist converter and the loop-probe copier that the build runs |
+| scripts/ | The gate-netlist converter and the loop-probe copier that the build runs, the crossings table and the layout picture |
 | layout/ | The script that draws the winner-take-all core in Magic |
 | benches/ | ngspice testbenches, one per figure group |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests of the scripts, with their inputs in tests/cases/ |
-| doc/ | Design review and design notes |
+| crossings/ | The configuration of the crossing corners that `make crossings` runs outside CI |
+| doc/ | Design review, design notes and the crossings table |
 
 ## Sign-off
 
