@@ -53,7 +53,7 @@ make test       # builds the netlists and runs the unit tests
 make crossings  # each block's shortest testbench at the crossing corners, outside CI
 ```
 
-`make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high at the sampling instant (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 300 ns after the peak, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
+`make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high 280 ns after the winning pulse starts (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 1.5 us after that start, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
 
 `make crossings` runs the peaking, stability, hold, switch, idle and threshold testbenches at ss and 70 C, ff and 0 C, ff at 70 C and 1.7 V, and the MOS corners against the opposite resistor and capacitor corners, and writes doc/crossings.rst from their printouts.
 
