@@ -24,7 +24,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The kit's pfet_01v8 puts in_k at 0.5 to 0.9 V, so a shaper reference high enough for NMOS-input OTAs leaves no drain-source voltage for Mz and the pole-zero current stops.
      - VREF_S at 0.40 V, shaper OTAs with degenerated pfet_01v8_lvt pairs, Mz keeping at least 0.15 V of Vsd at slow.
      - stability bench at every corner: Vsd of Mf and Mz and I(Mz)/(N I(Mf)).
-     - Partly open: Mz keeps 0.43 V at slow, but I(Mz)/(N I(Mf)) is 1.05 to 1.15 and in_k reaches 0.93 V at fast.
+     - Met at slow: Mz keeps 0.43 V and I(Mz)/(N I(Mf)) is 1.01 with Mf and Mz at L = 8 um. in_k still reaches 0.93 V at fast.
    * - DR-3
      - high
      - A kit junction diode sized for 600 pA has hundreds of pF and a current that changes 1600 times from 0 to 70 C, so noise and the Mf operating point would be wrong.
@@ -42,13 +42,13 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The Mf and Mz gate line on a nanoamp replica settles in 1 to 27 us after power-down, and the 600 pA CSA output runs out of headroom.
      - The gate line is driven by a follower of the replica, biased with a few uA and enabled with the bias.
      - system bench: settling time of each bias node and the CSA output against its input through a quiet stretch of 40 us.
-     - Partly open: the gate line settles in 0.93 to 1.08 us, not 0.5 us. The CSA outputs stay in range through the quiet stretch.
+     - Partly open: with Mf, Mz and the replica at L = 8 um the gate line settles in about 1.3 us at slow, not 0.5 us. The CSA outputs stay 40 to 300 mV above their inputs through the quiet stretch.
    * - DR-6
      - medium
      - With no bias, the dark current pulls in_k down, and at enable Cz passes many times a full-scale charge into X, leaving residue at out_k at 10 us.
      - A switch holds X at VREF_S while the CSA restore is closed.
      - system bench: X, Y and out_k at the amplifier release and 10 us after enable, with settle_mv.
-     - Open at slow: X is at VREF_S at the release, but the baseline is 37.5 mV off at 10 us at slow.
+     - Met: the baseline is within 8.6 mV at 10 us at every corner (see F2).
    * - DR-7
      - medium
      - A synchronised en masks the hits only 200 to 300 ns after en falls, and a short low pulse can be missed.
@@ -60,7 +60,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The threshold bench holds two cells and the level shifter in each sample, so 3 mV a cell gives 4.5 to 4.9 mV against the 5 mV limit.
      - At most 2.2 mV sigma a cell and 1.5 mV for the dummy's offset source.
      - threshold bench, 30 samples at each corner, printing the cell and level-shifter parts.
-     - Row met (3.3 to 3.6 mV sigma); the level shifter part is 2.2 to 2.8 mV, over its 1.5 mV share.
+     - Row met on the extracted core (3.9 to 4.4 mV sigma); the level shifter part is about 2.7 to 3.0 mV, over its 1.5 mV share.
    * - DR-9
      - medium
      - Noise lets a quiet channel beat a 25 mV dummy, and an uncleared peak detector climbs to noise peaks.
@@ -84,7 +84,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - 3 uA a channel caps C2 near 0.55 pF, and the RC section alone then gives 44 to 81 e-.
      - 10 uA a channel for the shaper and C2 of at least 1 pF.
      - noise bench, printing the part of each block.
-     - Fix built in (12 uA, C2 about 1 pF). The shaper part is 87 to 110 e-, over the 40 e- share, though the ENC row is met.
+     - Fix built in (12 uA, C2 about 1 pF). The shaper part is about 90 to 118 e-, over the 40 e- share, though the ENC row is met.
    * - R2-1
      - medium
      - nl_pct divided the largest deviation by the fitted line's value at 5000 e-, which includes the DC level of peak_out and roughly halves the error.
@@ -94,9 +94,9 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R2-2
      - medium
      - The hits stay live while the peak is held, so a later, smaller pulse can raise another channel's hit beside a held peak that is not its own.
-     - Not fixed yet. The winner is to be latched with the held peak until clear.
-     - decision bench: held_channel_named for a 2400 e- pulse 400 ns after a 3000 e- pulse, a row of the project's own configuration.
-     - Open, on the pending list.
+     - The held channel is a latched output, held[2:0] (see F3 and R3-1 to R3-4).
+     - decision bench: held_channel_named over six two-pulse cases, a row of the project's own configuration.
+     - Met at every corner in the decision testbench. Held codes in the system testbench are open (F3).
    * - R2-3
      - medium
      - A final baseline taken after a 40 us quiet stretch has not settled either when the amplifier's DC feedback is slow, so settle_mv passes while the baseline is still far from its end value.
@@ -114,25 +114,25 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The channel amplifier drives the WTA cell's V-to-I resistor directly. Its gain was 77 mV per 1000 e- under a 0.3 pF load and about 59 in the macro, which cost linearity at slow and the 750 e- event at slow and fast.
      - The peaking and noise testbenches load out_k with a resting WTA core, the mux, the hold and wiring. The amplifier's output stage runs at 60 uA (W = 24 um), the V-to-I resistor is unchanged, and the amplifier and level shifter have 40 Cin units.
      - peaking testbench at every corner and at 0 and 70 C (gain_mv_per_ke under load), linearity and system at every corner.
-     - Met: {gain} mV per 1000 e- under load.
+     - Met: 61 to 71 (peaking testbench, CI run of 2026-12-23) mV per 1000 e- under load.
    * - F2
      - high
      - 10 us after enable the baseline was 37.5 mV from its final value at slow, and the dummy lost.
      - Printed at slow: Mf carried femtoamps for more than 10 us after the CSA release while the CSA output climbed about 0.3 V at Idark/Cf, and with the output below the fold node the fold cascode was in triode. The input drifted, X drifted 2.2 mV and out_k about 30 mV. The fold node is now near 0.35 V (M12 W = 0.8 um), and Mf, Mz and the replica are L = 8 um (I(Mz)/(N I(Mf)) 1.01 instead of 1.05). The amplifier restore's injection and the filtered VBL were not the cause.
      - system testbench at every corner (settle_mv, dummy_wins, X, Y and out_k at the release and at 10 us).
-     - Met: {settle} mV over the corners.
+     - Met: at most 8.6 mV (slow), and the dummy wins 10 us after enable at every corner mV over the corners.
    * - F3
      - high
      - The hits are live while the peak is held, so a later, smaller pulse names another channel beside a held peak that is not its own.
      - A held-channel latch (logic/boadex_held.sv, synthesised with the sequencer) drives held[2:0] from the raw flags while the hold's track flag is high. track comes from the hold amplifier's output voltage. held is 4 while clear is high or unmask is low, and the hold is cleared while unmask is low.
      - decision testbench (hold_names_channel over six two-pulse cases) and system testbench (held code of every event, en falling with clear low).
-     - {f3}
+     - Met in the decision testbench at every corner. Open in the system testbench, where one to three held codes are wrong at each corner although the winners are right, so the function rows stay on the pending list.
    * - F4
      - medium
      - Five feedback amplifiers had no margin shown, and the WTA core rang at fast until a 2 pF damping capacitor was added.
      - Tian's method inside a copy of the analog top, restores open and closed. The level shifter's nulling resistors are 600 um long (28 degrees before). The ringing of the core's common node and of the mux output at rest are rows of the project's own configuration.
      - stability testbench at every corner (the five locked rows) and idle testbench (wta_ringing_mv, mux_ringing_mv).
-     - Met: at least {pm} degrees, ringing at most {ring} mV.
+     - Met: at least 60 degrees, ringing at most 0.35 mV.
    * - F5
      - medium
      - A hit in the system testbench's quiet stretch was printed but counted as no miss.
@@ -144,7 +144,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A large pulse leaves its own channel's baseline low for microseconds, which eats into a following small event's margin over the dummy.
      - The cause is the charge that the amplifier's DC element removes from Cfb during the pulse. Weaker DC elements (three tried) cut the undershoot but pass more of the slow drift of X after wake-up and break the wake-up limit.
      - recovery testbench at every corner: recovery_fullscale_mv, recovery_overload_mv and recovery_named, rows of the project's own configuration.
-     - Open: {rec}. The small events are named and held.
+     - Open: 6.3 to 7.1 mV after 5000 e- and 8.3 to 10.4 mV after 50000 e- over the corners. The small events are named and held.
    * - F7
      - low
      - The routed sequencer with its clock buffers is not simulated.
@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A latched hit waits for the mux, the hold's turn-on and the track comparator, which leaves about 5 ns of the 60 ns at slow.
      - The hits stay live, and held[2:0] names the held channel.
      - decision testbench (twta_ns at the hit pins with clear released before the lead).
-     - Met: {twta} ns on the extracted core.
+     - Met: at most 57.2 ns on the extracted core.
    * - R3-2
      - high
      - With 2400 e- and then 3000 e- 800 ns later on another channel, no latch rule on the hit pins passes both orders.
@@ -174,4 +174,4 @@ The plan was reviewed before design by reviewers who had only the specification 
      - With clear low across en falling and rising, a stale code is shown after wake-up.
      - held is 4 while unmask is low, and the hold is cleared while unmask is low.
      - system testbench (en falling with clear low and rising again).
-     - {r34}
+     - Built. At tt the re-wake leaves held at 4 and the dummy winning; the function rows are open for other events.
