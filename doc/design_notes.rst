@@ -225,4 +225,4 @@ Overtake case that did not overtake
    In the system testbench, 2400 e- on channel 3 followed 600 ns later by 2600 e- on channel 1 held channel 3's peak and named channel 3, correctly, because channel 1 gave only 163 mV for 2600 e- against 168 mV for 2400 e- on channel 3. Channel 1 had carried 5000 e- at 53 us and 4000 e- at 62.1 us, and its pulses were still low 6.5 us later (the slow baseline recovery after a large pulse). The case now puts the later, larger pulse on channel 3 and the first on channel 1.
 
 Hit dropout when a channel overtakes a decaying winner
-   With 2400 e- on channel 1 and 3000 e- on channel 0 600 ns later, hit0 rises 31 ns after the 20 mV lead, drops for about 2 ns at 50 ns and rises again, so the valid hit comes 52 to 55 ns after the lead at tt. The same dropout appears at 800 ns spacing in some runs (38 or 55 ns), and with 2 ns steps the 600 ns case read 81 ns. It comes from the WTA core's switching between two raised inputs and is not fixed here. The raw flags drop out with the hits, but the latch is shut then because the hold is not yet charging.
+   With 2400 e- on channel 1 and 3000 e- on channel 0 600 ns later, hit0 rises 31 ns after the 20 mV margin, drops for about 2 ns at 50 ns and rises again, so the valid hit comes 52 to 55 ns after that instant at tt. The same dropout appears at 800 ns spacing in some runs (38 or 55 ns), and with 2 ns steps the 600 ns case read 81 ns. It comes from the WTA core's switching between two raised inputs and is not fixed here. The raw flags drop out with the hits, but the latch is shut then because the hold is not yet charging.

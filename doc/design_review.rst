@@ -155,7 +155,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - high
      - A latched hit waits for the mux, the hold's turn-on and the track comparator, which leaves about 5 ns of the 60 ns at slow.
      - The hits stay live, and held[2:0] names the held channel.
-     - decision testbench (twta_ns at the hit pins with clear released before the lead).
+     - decision testbench (twta_ns at the hit pins with clear released before the 20 mV margin is reached).
      - Met: at most 57.2 ns on the extracted core.
    * - R3-2
      - high
