@@ -28,6 +28,10 @@ cpeak peak 0 2p
 cl_hit0 hit0 0 20f
 cl_idle idle 0 20f
 
+* track flag into the held-channel latch
+xld_track 0 0 track 0 0 vdrv vdrv open_code sky130_fd_sc_hd__nor3b_1
+cl_track track 0 20f
+
 * wire estimates as in the analog top
 cw_out0 out0 0 60f
 cw_out1 out1 0 60f

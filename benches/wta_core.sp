@@ -13,7 +13,7 @@ cib ib_wta 0 1p
 
 * channel baseline and the dummy level 28 mV above it
 vbl vbl 0 0.9
-vdummy in4 0 0.928
+vdummy src4 0 0.928
 
 * channel pulses on VBL: CR-RC shape peaking 250 ns after onset, 65 mV per 1000 e-
 .param tau = 250n
@@ -21,10 +21,24 @@ vdummy in4 0 0.928
 
 * 3000 e- alone at 4 us, 3000 e- against 2400 e- at 6 us,
 * 4000 e- overtaking an earlier 1500 e- at 8.1 us
-bin0 in0 0 v = v(vbl) + crrc(4u, 0.195) + crrc(6u, 0.195) + crrc(8.1u, 0.26)
-bin1 in1 0 v = v(vbl) + crrc(6u, 0.156) + crrc(8u, 0.0975)
-ein2 in2 0 vbl 0 1
-ein3 in3 0 vbl 0 1
+bin0 src0 0 v = v(vbl) + crrc(4u, 0.195) + crrc(6u, 0.195) + crrc(8.1u, 0.26)
+bin1 src1 0 v = v(vbl) + crrc(6u, 0.156) + crrc(8u, 0.0975)
+ein2 src2 0 vbl 0 1
+ein3 src3 0 vbl 0 1
+
+* Drive each input through the channel amplifier's output impedance, which
+* is 2 to 3 kOhm from 0.1 to 10 MHz with its feedback closed, and the wire
+* estimate of the analog top. The leads are taken at the pins.
+xrs0 src0 in0 0 sky130_fd_pr__res_high_po_0p35 L=2.5
+xrs1 src1 in1 0 sky130_fd_pr__res_high_po_0p35 L=2.5
+xrs2 src2 in2 0 sky130_fd_pr__res_high_po_0p35 L=2.5
+xrs3 src3 in3 0 sky130_fd_pr__res_high_po_0p35 L=2.5
+xrs4 src4 in4 0 sky130_fd_pr__res_high_po_0p35 L=2.5
+cw0 in0 0 60f
+cw1 in1 0 60f
+cw2 in2 0 60f
+cw3 in3 0 60f
+cw4 in4 0 60f
 
 xwta in0 in1 in2 in3 in4 unmask ib_wta hit0 hit1 hit2 hit3 hit4 raw0 raw1 raw2 raw3 raw4 vdd 0 boadex_wta_core
 
