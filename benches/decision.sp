@@ -61,6 +61,8 @@ ii2 in2 0 exp(0 {2600*qe} 31.6u 1n 31.6u 40n)
 .save v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.dummy)
 .save v(held0) v(held1) v(held2) v(track)
 
+* KLU solver
+.option klu
 .tran 1n 33.2u
 
 .control

@@ -49,6 +49,8 @@ iev1_5000 in1 0 exp(0 {5000*qe} 32.0u 1n 32.0u 40n)
 
 .save i(vdet0) i(vdet1) v(peak_out) v(xdut.hold) v(xdut.out0) v(xdut.out1)
 
+* KLU solver
+.option klu
 .tran 2n 34.0u
 
 .control

@@ -40,6 +40,8 @@ iafter3 in3 0 exp(0 {750*qe} 36.5u 1n 36.5u 40n)
 .save v(hit0) v(hit1) v(hit2) v(hit3) v(idle) v(xdut.hold) v(xdut.dummy)
 .save v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3)
 
+* KLU solver
+.option klu
 .tran 1n 37.3u
 
 .control

@@ -6,6 +6,9 @@ Boadex whole macro with its sequencer
 
 .param qe = 4.1081e-12
 
+* KLU solver, about twice as fast on the whole macro
+.option klu
+
 * The sequencer's kit cells miscount at the default tolerance, so the run
 * starts tight and relaxes once the clock has stopped. It is tight again from
 * each event's onset until its hold has stopped charging, and while the clock
@@ -369,8 +372,11 @@ end
 echo "quiet_hits = $&quiet_hits"
 let misses = quiet_hits
 
-* events: hit sampled 280 ns after the winner's onset, hold and held code
-* 1.5 us after it, the hold compared with the clear level just before the release
+* Sample the hits 390 ns after the winner's onset, the longest peaking time
+* allowed (330 ns) plus the decision time (60 ns), as a host would. A small
+* event leads the dummy most at its peak, which comes at 310 ns at slow.
+* The hold and held code are read 1.5 us after the onset, and the hold is
+* compared with the clear level just before the release.
 let event_selects = 0
 let onsets = vector(8)
 let onsets[0] = 11.2e-6
@@ -401,7 +407,7 @@ let channels[6] = 3
 let channels[7] = 0
 foreach ev 0 1 2 3 4 5 6 7
   let n = $ev
-  let ts = onsets[n] + 280e-9
+  let ts = onsets[n] + 390e-9
   let th = onsets[n] + 1.5e-6
   let tc = releases[n] - 10e-9
   meas tran eh0 find v(hit0) at=$&ts

@@ -29,7 +29,9 @@ module boadex_held (
     // Open the latch while the hold charges on a channel. The dummy wins with
     // track high only while the hold rises to the dummy level after a clear,
     // when the code is 4 already, so the latch stays shut at rest and a flag
-    // overlap at the start of an event is never stored.
+    // overlap at the start of an event is never stored. At a change of winner
+    // every flag can be low for a few ns, which would read as channel 0, so
+    // the latch also stays shut while no channel flag is high.
     logic open_code;
 
 `ifdef SYNTHESIS
@@ -40,11 +42,21 @@ module boadex_held (
     // step straddled an edge of its data or gate.
     logic [1:0] code_n;
     logic [2:0] held_n;
+    logic no_channel;
 
-    sky130_fd_sc_hd__nor3b_1 gate_open (
+    sky130_fd_sc_hd__nor4_1 gate_none (
+        .A(raw[0]),
+        .B(raw[1]),
+        .C(raw[2]),
+        .D(raw[3]),
+        .Y(no_channel)
+    );
+
+    sky130_fd_sc_hd__nor4b_1 gate_open (
         .A(raw[4]),
         .B(force_dummy),
-        .C_N(track),
+        .C(no_channel),
+        .D_N(track),
         .Y(open_code)
     );
 
@@ -79,7 +91,7 @@ module boadex_held (
         .Y(held[2])
     );
 `else
-    assign open_code = track & ~raw[4] & ~force_dummy;
+    assign open_code = track & (|raw[3:0]) & ~raw[4] & ~force_dummy;
 
     always_latch
         if (force_dummy) held = DUMMY;
