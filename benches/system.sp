@@ -52,6 +52,28 @@ ifun6b in3 0 exp(0 {2600*qe} 68.6u 1n 68.6u 40n)
 ifun7a in0 0 exp(0 {3000*qe} 71u 1n 71u 40n)
 ifun7b in2 0 exp(0 {2400*qe} 71.4u 1n 71.4u 40n)
 
+* Step pacing. These sources drive nothing, and their edges hold the time
+* step to 4 ns from 50 ns before each event until its held code is read. At
+* steps of 2 to 20 ns the cross-coupled kit gates of the held-channel latch
+* changed state with every input steady, probably because the charge on
+* their nodes is below the step control's charge tolerance.
+vpace0 pace0 0 pulse(0 1 11.15u 4n 4n 4n 16n 97)
+vpace1 pace1 0 pulse(0 1 52.95u 4n 4n 4n 16n 97)
+vpace2 pace2 0 pulse(0 1 55.95u 4n 4n 4n 16n 97)
+vpace3 pace3 0 pulse(0 1 58.95u 4n 4n 4n 16n 97)
+vpace4 pace4 0 pulse(0 1 61.95u 4n 4n 4n 16n 104)
+vpace5 pace5 0 pulse(0 1 64.95u 4n 4n 4n 16n 97)
+vpace6 pace6 0 pulse(0 1 67.95u 4n 4n 4n 16n 135)
+vpace7 pace7 0 pulse(0 1 70.95u 4n 4n 4n 16n 97)
+rpace0 pace0 0 1meg
+rpace1 pace1 0 1meg
+rpace2 pace2 0 1meg
+rpace3 pace3 0 1meg
+rpace4 pace4 0 1meg
+rpace5 pace5 0 1meg
+rpace6 pace6 0 1meg
+rpace7 pace7 0 1meg
+
 * reference current
 iiref 0 iref 10u
 ciref iref 0 1p

@@ -137,6 +137,12 @@ Wrong counts in the gate netlist
 System testbench over its time share
    The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 80 periods (PULSE with a pulse count), well after ready.
 
+Run time of the macro testbenches
+   The system testbench took 17 minutes at tt on the default sparse solver. With KLU it takes about 9 minutes, and the decision, linearity and recovery testbenches also run on KLU. The idle testbench, 8 us long, is no faster on KLU and keeps the default.
+
+Hits sampled before the peak at slow
+   The system testbench sampled the hits 280 ns after each event's onset, which is before the pulse's peak at slow (291 to 313 ns in the peaking testbench). A 750 e- event leads the dummy by 13 mV at most, at its peak, and at slow its hit was still low at 280 ns although the hold and the code named the channel. The hits are now sampled 390 ns after the onset, the longest peaking time allowed plus the decision time, which is also the instant from which a host can read them.
+
 Comparisons in control scripts
    A comparison written with > in an ngspice let command is taken as output redirection and writes a file instead of a value. The benches use gt and lt in let commands.
 
@@ -223,6 +229,15 @@ Wrong peaks at coarse steps in the system testbench
 
 Overtake case that did not overtake
    In the system testbench, 2400 e- on channel 3 followed 600 ns later by 2600 e- on channel 1 held channel 3's peak and named channel 3, correctly, because channel 1 gave only 163 mV for 2600 e- against 168 mV for 2400 e- on channel 3. Channel 1 had carried 5000 e- at 53 us and 4000 e- at 62.1 us, and its pulses were still low 6.5 us later (the slow baseline recovery after a large pulse). The case now puts the later, larger pulse on channel 3 and the first on channel 1.
+
+Latch pairs flipped with steady inputs
+   With the latch above, the system testbench at tt still gave one to three wrong codes, in different events under different solver settings. Saving the latch's nodes showed a bit of a cross-coupled pair changing state within one time step of 0.3 to 2 ns while its set, reset and force inputs were steady, 50 to 500 ns after an event's onset (for example the dummy bit at 11.31 us and 59.26 us and bit 0 at 59.52 us). The same latch netlist, driven alone by the recorded inputs, kept its state. The charge on a kit cell's node is a few fC, below the solver's default charge tolerance of 10 fC, which is the likely reason why the step control accepts such a step. KLU, Gear's method, a transient iteration limit of 40 or 100, and a charge tolerance of 1e-16 C inside the event windows each left at least one flip. A time step held to 1 ns from 50 ns before each event to 0.8 us after it gave no flip, and the system testbench now holds it to 4 ns from 50 ns before each event until the code is read (8 events and every code right at tt). This costs about half again the run time.
+
+Edge-triggered code register
+   A register of kit flip-flops that takes the code when track falls, at the hold's peak, was tried in place of the latch. In the decision testbench at tt it named channel 2 for 2400 e- on channel 1 followed by 2450 e- on channel 3, where the second pulse passes the hold only near its own peak, so the level latch was kept.
+
+No channel flag between two winners
+   At a change of winner every raw flag can be low for a few ns while track is high, and the latch then read code 0. It now also stays shut while no channel flag is high.
 
 Hit dropout when a channel overtakes a decaying winner
    With 2400 e- on channel 1 and 3000 e- on channel 0 600 ns later, hit0 rises 31 ns after the 20 mV margin, drops for about 2 ns at 50 ns and rises again, so the valid hit comes 52 to 55 ns after that instant at tt. The same dropout appears at 800 ns spacing in some runs (38 or 55 ns), and with 2 ns steps the 600 ns case read 81 ns. It comes from the WTA core's switching between two raised inputs and is not fixed here. The raw flags drop out with the hits, but the latch is shut then because the hold is not yet charging.

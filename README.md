@@ -57,7 +57,7 @@ make test       # builds the netlists and runs the unit tests
 make crossings  # each block's shortest testbench at the crossing corners, outside CI
 ```
 
-`make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high 280 ns after the winning pulse starts (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 1.5 us after that start, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
+`make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high 390 ns after the winning pulse starts (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 1.5 us after that start, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
 
 `make crossings` runs the peaking, stability, hold, switch, idle and threshold testbenches at ss and 70 C, ff and 0 C, ff at 70 C and 1.7 V, and the MOS corners against the opposite resistor and capacitor corners, and writes doc/crossings.rst from their printouts.
 
@@ -77,7 +77,7 @@ make crossings  # each block's shortest testbench at the crossing corners, outsi
 | iref | analog input | 10 uA reference current into the pin. |
 | vdd, vss | supply | 1.8 V and ground. |
 
-The hits are live while the peak is held. A later pulse on another channel, even a smaller one, raises its own hit once the first pulse has decayed, so use held[2:0] to know which channel the held peak belongs to. The code follows the winner while the hold is charging and keeps it once the hold stops. Read it together with peak_out, from 200 ns after the held pulse's peak until you raise clear. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
+Sample the hits 390 ns after an event's onset, the longest peaking time allowed plus the decision time. The hits are live while the peak is held. A later pulse on another channel, even a smaller one, raises its own hit once the first pulse has decayed, so use held[2:0] to know which channel the held peak belongs to. The code follows the winner while the hold is charging and keeps it once the hold stops. Read it together with peak_out, from 200 ns after the held pulse's peak until you raise clear. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
 
 The hold amplifier's output swings to vdd while it holds and sits a Vsg below vdd while the charging mirror conducts. The hold block compares that node against the threshold of a low-threshold PMOS and gives the track flag, so track is a voltage decision and also sees the small, vanishing current of a slow overtake. The held-channel latch (`logic/boadex_held.sv`) is unclocked. It also drives the hold's own clear, which is asserted while clear is high or the hits are masked, so every wake-up leaves the hold at its reference and held[2:0] at 4, whatever clear did across power-down.
 
