@@ -52,18 +52,44 @@ CSA hung at wake-up with larger filter capacitors
    The first try gave CPB and CVC 40 x 40 um. In the whole macro at slow, the CSA output then stayed 0.9 V below its input after the restore opened, and every event was lost. The load and cascode gates charge through their bypass switches during the restore, and with four times the capacitance they were not settled when it opened. Wider bypass switches (4 um) did not help. CPB and CVC are back at 20 x 20 um, and the noise is taken down by the longer resistors instead.
 
 Baseline after a full-scale pulse
-   At slow, a 5000 e- pulse on a 100 pA channel leaves out_k 6.2 mV low 3 us later (peaking testbench with the event moved to 30 us), against 2 mV planned. X and Y are back within 0.05 mV after 2 us, so the undershoot is the charge that the amplifier's DC element MR removes from Cfb while the pulse holds its drain 0.15 to 0.3 V from its source. Three weaker DC elements were tried, each at slow with the same two runs (the baseline 3 us after the pulse and the baseline 10 us after enable against the reference copy of the system testbench):
+   At slow, a 5000 e- pulse on a 100 pA channel leaves out_k 6.2 mV low 3 us later (peaking testbench with the event moved to 30 us), against 2 mV planned. X and Y are back within 0.05 mV after 2 us, so the undershoot is the charge that the amplifier's DC element MR removes from Cfb while the pulse holds its drain 0.15 to 0.3 V from its source. Three weaker DC elements were tried first, each at slow with the same two runs (the baseline 3 us after the pulse and the baseline 10 us after enable against the reference copy of the system testbench). A weaker DC element passes more of the slow drift of X after the CSA release, so every weaker choice broke the wake-up limit.
 
-   ============================  ==================  ===================
-   DC element                    after 5000 e- (mV)  after enable (mV)
-   ============================  ==================  ===================
-   MG L = 2.5 um (kept)          -6.2                8.6
-   MG L = 5 um                   -4.1                11.1
-   MG L = 10 um                  -2.4                12.1
-   MG L = 10 um, MRN W = 1 um    not run             16.5
-   ============================  ==================  ===================
+   In the linear picture MR has a conductance g = I0/Vt at rest and saturates at I0 in the direction of the pulse. A pulse that holds out above n for a time T removes I0 T from Cfb, and the baseline returns with tau = Cfb Vt/I0, so the shift t after the pulse is Vt (T/tau) exp(-t/tau). Over every tau this is at most Vt T/(e t), 3.2 mV for T = 1 us and t = 3 us, so no setting of MG meets 2 mV even before the wake-up is counted. The shift scales with the knee voltage I0/g, so an element with the same conductance at rest and a knee well below Vt meets both limits.
 
-   A weaker DC element passes more of the slow drift of X after the CSA release, so every weaker choice breaks the wake-up limit. The undershoot stays open until that drift is removed at its source.
+   The amplifier and the level shifter therefore set the gate of MR through a knee circuit. Followers MFA and MFB copy n and out to nf and of, and a standard-Vt pfet pair (MKA, MKB) on a tail of 9 replica units (MGT, MTD, MTT) compares them. MKA feeds g against a sink of 6 units (MG). At rest the pair splits its tail evenly, MRR carries the 1.5 units that are left, and MR has about 1.5 times the former conductance. Once out is about 25 mV above n, MKA delivers more than MG sinks, MRR is cut off and g is pulled up to out, so MR carries almost nothing for the rest of the pulse. The current that MR can draw after the knee is the only thing that changed, because MR's current at zero Vsd does not depend on its gate and the loop through the knee circuit has no gain at rest. Note that the offset of the pair moves the conductance at rest, not the baseline.
+
+   The knee circuit was reached in the steps below. Rows marked (copy) come from a one-channel copy of the peaking testbench, run outside the project at slow, with the restores released as the sequencer does, a 5000 e- event at 24 us on a 600 pA channel and a reference channel of its own that carries a 50000 e- event. That copy gives -6.6 and -8.5 mV for the former element. The other new rows are the worst channel of the recovery testbench and the system testbench at slow.
+
+   ===============================================  ==================  ===================  ===================
+   DC element                                       after 5000 e- (mV)  after 50000 e- (mV)  after enable (mV)
+   ===============================================  ==================  ===================  ===================
+   MG L = 2.5 um (former)                           -6.2                not run              8.6
+   MG L = 5 um                                      -4.1                not run              11.1
+   MG L = 10 um                                     -2.4                not run              12.1
+   MG L = 10 um, MRN W = 1 um                       not run             not run              16.5
+   Knee pair on n and out, 4/1 (copy)               -0.7                -0.3                 not run
+   Knee pair on n and out, 0.42/0.15 (copy)         -1.2                -1.0                 not run
+   Knee pair behind followers, lvt                  -1.1                +2.3                 8.6
+   Standard-Vt pair and MRP, 1 unit at rest         -0.6                +3.3                 9.2
+   Standard-Vt pair and MRP, 1.5 units (kept)       -1.1                +1.5                 6.8
+   ===============================================  ==================  ===================  ===================
+
+   The pair on n and out directly (4/1) loaded n through its gate capacitance, because its source follows out, and the gain fell from 54 to 41 mV per 1000 e- at full scale. A minimum-size pair on n kept the gain within 2%, but with the pull-up of g its offset (about 28 mV sigma) turned MR off at one sigma, so the followers were added. Behind the followers, an lvt pair let out pull its own gate down at the rail: at fast the overload still left 7.6 mV, because MKB conducted again once the tail node rose with g and left g 0.2 V below out, and the lvt restore switch MRP leaked into n through RRST with out at the rail. Both devices are now standard-Vt. The last step raised the conductance at rest by half for the wake-up margin.
+
+   The kept element gives these figures (recovery, system and peaking testbenches):
+
+   =====================================================  ============  ============  ============
+   Figure                                                 tt            slow          fast
+   =====================================================  ============  ============  ============
+   Shift 3 us after 5000 e- (mV), worst channel           -1.1          -1.1          -1.4
+   Shift 5 us after 50000 e- (mV), worst channel          -1.4          +1.5          -1.8
+   750 e- event after 5000 e- on a 600 pA channel (mV)    46.6          45.3          41.6
+   Baseline 10 us after enable (mV)                       2.0           6.8           1.7
+   Peaking time at 0 and 70 C (ns)                        257, 267      306, 317      217, 231
+   Gain under load at 0 and 70 C (mV per 1000 e-)         65.3, 63.4    61.3, 59.5    70.6, 62.9
+   =====================================================  ============  ============  ============
+
+   The element has a price. MR no longer draws current near the top of a pulse, so the pulse peaks 4 to 15 ns later than with the former element (peaking testbench). At fast the higher conductance at rest takes more of a small pulse, which stays near the knee, and a 750 e- event gives 41.6 mV against 46.0 mV before (recovery testbench). The held-peak nonlinearity at fast rises from 0.36% to 0.87% of full scale (linearity testbench). The phase margin of the amplifier at fast falls from 87 to 76 degrees (stability testbench), because the followers load n and out. At fast the baselines come within 10 mV of their final value 4.5 us after enable instead of 3.85 us. An error above the knee is removed slowly, which is the likely cause.
 
 Winner-take-all
 ---------------
@@ -168,7 +194,7 @@ Wake-up settling in the recovery figures
    After the restores open, every 600 pA channel keeps moving for about 20 us, by up to 2.4 mV in 3 us at tt and 3.5 mV at slow, which is as large as the recovery limit. The recovery testbench starts its cases at 24 us, puts each case on its own channel, and prints the drift of a quiet channel of equal dark current over each full-scale case. At slow the drift is still 3.5 mV at 24 us.
 
 Baseline low after a large pulse
-   A 5000 e- pulse leaves its channel 4.4 to 7.8 mV low 3 us later, and a 50000 e- overload 4.0 to 13.7 mV low 5 us later, over the corners (recovery testbench), against 2 and 5 mV. Every 750 e- event that follows is still named and held, but at fast after an overload it leads the dummy by only about 7 mV, and its hit rises about 50 ns after the channel's peak. The channel cells were not changed, so the recovery rows stay open.
+   With the former DC element, a 5000 e- pulse left its channel 4.4 to 7.8 mV low 3 us later, and a 50000 e- overload 4.0 to 13.7 mV low 5 us later, over the corners (recovery testbench), against 2 and 5 mV. Every 750 e- event that followed was still named and held, but at fast after an overload it led the dummy by only about 7 mV. With the knee circuit (see Baseline after a full-scale pulse) the shifts are at most 1.4 and 1.8 mV.
 
 Winner-take-all core
 --------------------

@@ -142,9 +142,9 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F6
      - medium
      - A large pulse leaves its own channel's baseline low for microseconds, which eats into a following small event's margin over the dummy.
-     - The cause is the charge that the amplifier's DC element removes from Cfb during the pulse. Weaker DC elements (three tried) cut the undershoot but pass more of the slow drift of X after wake-up and break the wake-up limit.
+     - The cause is the charge that the amplifier's DC element removes from Cfb during the pulse. Weaker DC elements (three tried) cut the undershoot but pass more of the slow drift of X after wake-up and break the wake-up limit. A knee circuit in the amplifier and the level shifter now cuts MR off once out is about 25 mV above n, at a rest conductance 1.5 times the former one.
      - recovery testbench at every corner: recovery_fullscale_mv, recovery_overload_mv and recovery_named, rows of the project's own configuration.
-     - Open: 6.3 to 7.1 mV after 5000 e- and 8.3 to 10.4 mV after 50000 e- over the corners. The small events are named and held.
+     - Met: 1.1 to 1.4 mV after 5000 e- and 1.4 to 1.8 mV after 50000 e- over the corners. The small events are named and held.
    * - F7
      - low
      - The routed sequencer with its clock buffers is not simulated.
