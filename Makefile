@@ -6,7 +6,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic probes layout test system signoff crossings pictures clean
+.PHONY: all xschem logic probes layout test system signoff crossings cross-logs pictures clean
 
 all: xschem logic probes layout
 
@@ -106,17 +106,25 @@ clean:
 	rm -rf build
 
 # run each block's shortest bench at the crossing corners, outside CI
+# (make -j 4 crossings CROSS_JOBS=2 keeps eight ngspice runs going)
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_rc_low ff_rc_high
 CROSS_BENCHES := peaking stability hold switch idle threshold
+CROSS_JOBS ?= 1
+CROSS_LOGS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(bench)@$(corner).log))
+
 crossings: all
-	@mkdir -p build/crossings
-	for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
-	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim crossings/boadex_crossings.toml $$bench --corner $$corner -j 1 \
-	        --out build/crossings/$$bench@$$corner > build/crossings/$$bench@$$corner.log 2>&1 || true; \
-	done; done
+	rm -rf build/crossings
+	$(MAKE) cross-logs
 	$(PYTHON) scripts/crossings_table.py build/crossings/*@*.log --out doc/crossings.rst \
 	    --run "make crossings on revision $$(git rev-parse --short HEAD)"
+
+cross-logs: $(CROSS_LOGS)
+
+$(CROSS_LOGS): build/crossings/%.log:
+	@mkdir -p build/crossings
+	@echo "crossings: $*"
+	signoff sim crossings/boadex_crossings.toml $(firstword $(subst @, ,$*)) \
+	    --corner $(lastword $(subst @, ,$*)) -j $(CROSS_JOBS) --out build/crossings/$* > $@ 2>&1 || true
 
 # draw the layout picture for the documents
 pictures: layout

@@ -158,10 +158,10 @@ Sequencer and benches
 ---------------------
 
 Wrong counts in the gate netlist
-   The synthesised sequencer counted wrongly in ngspice at the default tolerance. With the whole macro, the CSA restore opened 0.4 us late at slow, and in one run at tt ready never rose and every hit stayed masked. At reltol = 1e-4 the release times are right at every corner. The system testbench runs at that tolerance until the clock source stops at 9 us and relaxes it afterwards, and it prints the release times of rst_csa, rst_amp and unmask, so that a wrong count shows.
+   The synthesised sequencer counted wrongly in ngspice at the default tolerance. With the whole macro, the CSA restore opened 0.4 us late at slow, and in one run at tt ready never rose and every hit stayed masked. At reltol = 1e-4 the release times are right at every corner. The system testbench runs at that tolerance until 6.5 us, after the clock source has stopped, and relaxes it afterwards, and it prints the release times of rst_csa, rst_amp and unmask, so that a wrong count shows.
 
 System testbench over its time share
-   The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 80 periods (PULSE with a pulse count), well after ready.
+   The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 60 periods (PULSE with a pulse count), 1.3 us after ready.
 
 Run time of the macro testbenches
    The system testbench took 17 minutes at tt on the default sparse solver. With KLU it takes about 9 minutes, and the decision, linearity and recovery testbenches also run on KLU. The idle testbench, 8 us long, is no faster on KLU and keeps the default.
@@ -257,7 +257,7 @@ Overtake case that did not overtake
    In the system testbench, 2400 e- on channel 3 followed 600 ns later by 2600 e- on channel 1 held channel 3's peak and named channel 3, correctly, because channel 1 gave only 163 mV for 2600 e- against 168 mV for 2400 e- on channel 3. Channel 1 had carried 5000 e- at 53 us and 4000 e- at 62.1 us, and its pulses were still low 6.5 us later (the slow baseline recovery after a large pulse). The case now puts the later, larger pulse on channel 3 and the first on channel 1.
 
 Latch pairs flipped with steady inputs
-   With the latch above, the system testbench at tt still gave one to three wrong codes, in different events under different solver settings. Saving the latch's nodes showed a bit of a cross-coupled pair changing state within one time step of 0.3 to 2 ns while its set, reset and force inputs were steady, 50 to 500 ns after an event's onset (for example the dummy bit at 11.31 us and 59.26 us and bit 0 at 59.52 us). The same latch netlist, driven alone by the recorded inputs, kept its state. The charge on a kit cell's node is a few fC, below the solver's default charge tolerance of 10 fC, which is the likely reason why the step control accepts such a step. KLU, Gear's method, a transient iteration limit of 40 or 100, and a charge tolerance of 1e-16 C inside the event windows each left at least one flip. A time step held to 1 ns from 50 ns before each event to 0.8 us after it gave no flip, and the system testbench now holds it to 4 ns from 50 ns before each event until the code is read (8 events and every code right at tt). This costs about half again the run time.
+   With the latch above, the system testbench at tt still gave one to three wrong codes, in different events under different solver settings. Saving the latch's nodes showed a bit of a cross-coupled pair changing state within one time step of 0.3 to 2 ns while its set, reset and force inputs were steady, 50 to 500 ns after an event's onset (for example the dummy bit at 11.31 us and 59.26 us and bit 0 at 59.52 us). The same latch netlist, driven alone by the recorded inputs, kept its state. The charge on a kit cell's node is a few fC, below the solver's default charge tolerance of 10 fC, which is the likely reason why the step control accepts such a step. KLU, Gear's method, a transient iteration limit of 40 or 100, and a charge tolerance of 1e-16 C inside the event windows each left at least one flip. With breakpoint sources that hold the time step to 1 ns from 50 ns before each event to 0.8 us after it, no flip was seen. The system testbench now has breakpoints every 8 ns from 50 ns before each event until its code is read, and every winner and code is right at tt, slow and fast (system testbench, 11 minutes a corner with six runs sharing the machine). Breakpoints every 4 ns gave the same result in 13 minutes.
 
 Edge-triggered code register
    A register of kit flip-flops that takes the code when track falls, at the hold's peak, was tried in place of the latch. In the decision testbench at tt it named channel 2 for 2400 e- on channel 1 followed by 2450 e- on channel 3, where the second pulse passes the hold only near its own peak, so the level latch was kept.

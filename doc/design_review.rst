@@ -96,7 +96,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The hits stay live while the peak is held, so a later, smaller pulse can raise another channel's hit beside a held peak that is not its own.
      - The held channel is a latched output, held[2:0] (see F3 and R3-1 to R3-4).
      - decision bench: held_channel_named over six two-pulse cases, a row of the project's own configuration.
-     - Met at every corner in the decision testbench. Held codes in the system testbench are open (F3).
+     - Met at every corner in the decision testbench and in the system testbench.
    * - R2-3
      - medium
      - A final baseline taken after a 40 us quiet stretch has not settled either when the amplifier's DC feedback is slow, so settle_mv passes while the baseline is still far from its end value.
@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The hits are live while the peak is held, so a later, smaller pulse names another channel beside a held peak that is not its own.
      - A held-channel latch (logic/boadex_held.sv, synthesised with the sequencer) drives held[2:0] from the raw flags while the hold's track flag is high. track comes from the hold amplifier's output voltage. held is 4 while clear is high or unmask is low, and the hold is cleared while unmask is low.
      - decision testbench (hold_names_channel over six two-pulse cases) and system testbench (held code of every event, en falling with clear low).
-     - Met in the decision testbench at every corner. Open in the system testbench, where one to three held codes are wrong at each corner although the winners are right, so the function rows stay on the pending list.
+     - Met at every corner in the decision and system testbenches. The latch stays shut while no channel flag is high, and the system testbench holds its time step to 8 ns through each event, because at coarser steps the latch's kit gate pairs changed state in the simulation with steady inputs (design notes, Held channel).
    * - F4
      - medium
      - Five feedback amplifiers had no margin shown, and the WTA core rang at fast until a 2 pF damping capacitor was added.
@@ -174,4 +174,4 @@ The plan was reviewed before design by reviewers who had only the specification 
      - With clear low across en falling and rising, a stale code is shown after wake-up.
      - held is 4 while unmask is low, and the hold is cleared while unmask is low.
      - system testbench (en falling with clear low and rising again).
-     - Built. At tt the re-wake leaves held at 4 and the dummy winning; the function rows are open for other events.
+     - Met at every corner: after the re-wake held is 4 and the dummy wins.
