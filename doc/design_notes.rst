@@ -163,6 +163,9 @@ Wrong counts in the gate netlist
 System testbench over its time share
    The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 60 periods (PULSE with a pulse count), 1.3 us after ready.
 
+Noise parts of a changed block
+   The noise testbench adds up each block's part from a list of the block's device names. After the knee circuit went into the amplifier, its new devices were missing from the list and the restore switch MRP was listed under its former lvt model, so ngspice stopped at every corner. The amplifier's list now matches the schematic.
+
 Run time of the macro testbenches
    The system testbench took 17 minutes at tt on the default sparse solver. With KLU it takes about 9 minutes, and the decision, linearity and recovery testbenches also run on KLU. The idle testbench, 8 us long, is no faster on KLU and keeps the default.
 
