@@ -109,11 +109,8 @@ foreach name onoise_total.m.xch.x3.xmb1.msky130_fd_pr__nfet_01v8 onoise_total.m.
 + onoise_total_r.xch.x3.xrvb.x0.rbody onoise_total_r.xch.x3.xrvb.x0.rhead onoise_total.m.xch.x3.xmsvbn.msky130_fd_pr__nfet_01v8 onoise_total.m.xch.x3.xmsvbp.msky130_fd_pr__pfet_01v8_lvt
 + onoise_total.m.xch.x3.xm5.msky130_fd_pr__pfet_01v8_lvt onoise_total.m.xch.x3.xm6.msky130_fd_pr__pfet_01v8_lvt onoise_total.m.xch.x3.xm7.msky130_fd_pr__pfet_01v8_lvt onoise_total.m.xch.x3.xm8.msky130_fd_pr__nfet_01v8
 + onoise_total_r.xch.x3.xrz.x0.rbody onoise_total_r.xch.x3.xrz.x0.rhead onoise_total.m.xch.x3.xmr.msky130_fd_pr__pfet_01v8_lvt onoise_total.m.xch.x3.xmrr.msky130_fd_pr__pfet_01v8_lvt
-+ onoise_total.m.xch.x3.xmg.msky130_fd_pr__nfet_01v8 onoise_total.m.xch.x3.xmrn.msky130_fd_pr__nfet_01v8 onoise_total.m.xch.x3.xmrp.msky130_fd_pr__pfet_01v8 onoise_total_r.xch.x3.xrrst.x0.rbody
++ onoise_total.m.xch.x3.xmg.msky130_fd_pr__nfet_01v8 onoise_total.m.xch.x3.xmrn.msky130_fd_pr__nfet_01v8 onoise_total.m.xch.x3.xmrp.msky130_fd_pr__pfet_01v8_lvt onoise_total_r.xch.x3.xrrst.x0.rbody
 + onoise_total_r.xch.x3.xrrst.x0.rhead onoise_total.m.xch.x3.xmip.msky130_fd_pr__pfet_01v8 onoise_total.m.xch.x3.xmin.msky130_fd_pr__nfet_01v8
-+ onoise_total.m.xch.x3.xmgt.msky130_fd_pr__nfet_01v8 onoise_total.m.xch.x3.xmtd.msky130_fd_pr__pfet_01v8 onoise_total.m.xch.x3.xmtt.msky130_fd_pr__pfet_01v8
-+ onoise_total.m.xch.x3.xmfa.msky130_fd_pr__nfet_01v8_lvt onoise_total.m.xch.x3.xmfb.msky130_fd_pr__nfet_01v8_lvt onoise_total.m.xch.x3.xmsa.msky130_fd_pr__nfet_01v8
-+ onoise_total.m.xch.x3.xmsb.msky130_fd_pr__nfet_01v8 onoise_total.m.xch.x3.xmka.msky130_fd_pr__pfet_01v8 onoise_total.m.xch.x3.xmkb.msky130_fd_pr__pfet_01v8
   let part = part + {$name}^2
 end
 let amp2 = part

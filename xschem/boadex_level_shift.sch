@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 680 310 0 0 {name=l69 lab=out}
 C {devices/lab_pin.sym} 680 370 0 0 {name=l70 lab=g}
 C {devices/lab_pin.sym} 640 340 0 0 {name=l71 lab=g}
 C {devices/lab_pin.sym} 680 340 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 340 0 0 {name=MG L=2.5 W=2.52 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-T {replica sink, 6 units against the 9-unit knee tail} 910 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 340 0 0 {name=MG L=2.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica current, about 100 nA} 910 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 900 310 0 0 {name=l73 lab=g}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 860 340 0 0 {name=l75 lab=ib}
@@ -133,8 +133,8 @@ C {devices/lab_pin.sym} 1120 310 0 0 {name=l77 lab=rs}
 C {devices/lab_pin.sym} 1120 370 0 0 {name=l78 lab=out}
 C {devices/lab_pin.sym} 1080 340 0 0 {name=l79 lab=rst}
 C {devices/lab_pin.sym} 1120 340 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 340 0 0 {name=MRP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {restore, standard Vt as in the amplifier} 1350 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 340 0 0 {name=MRP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {restore, lvt half at 0.9 V} 1350 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1340 310 0 0 {name=l81 lab=out}
 C {devices/lab_pin.sym} 1340 370 0 0 {name=l82 lab=rs}
 C {devices/lab_pin.sym} 1300 340 0 0 {name=l83 lab=rstb}
@@ -326,57 +326,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1360 0 0 {name=CIN40 model=cap_mim_m3_1 W
 T {Cin unit 40, returned to vss} 1130 1310 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1100 1330 0 0 {name=lcin40a lab=n}
 C {devices/lab_pin.sym} 1100 1390 0 0 {name=lcin40b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1530 0 0 {name=MGT L=2.5 W=3.78 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
-T {knee tail, 9 units of the replica sink} 30 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1500 0 0 {name=lmgtt lab=td}
-C {devices/lab_pin.sym} -20 1530 0 0 {name=lmgtg lab=ib}
-C {devices/lab_pin.sym} 20 1560 0 0 {name=lmgtb lab=vss}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=lmgtw lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 1530 0 0 {name=MTD L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {knee tail mirror} 250 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 240 1500 0 0 {name=lmtdt lab=vdd}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=lmtdg lab=td}
-C {devices/lab_pin.sym} 240 1560 0 0 {name=lmtdb lab=td}
-C {devices/lab_pin.sym} 240 1530 0 0 {name=lmtdw lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 440 1530 0 0 {name=MTT L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {knee tail, 1.5 x the sink, wide for headroom at slow} 470 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 460 1500 0 0 {name=lmttt lab=vdd}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=lmttg lab=td}
-C {devices/lab_pin.sym} 460 1560 0 0 {name=lmttb lab=tg}
-C {devices/lab_pin.sym} 460 1530 0 0 {name=lmttw lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 1530 0 0 {name=MFA L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {follower, keeps the pair's charge off n} 690 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=lmfat lab=vdd}
-C {devices/lab_pin.sym} 640 1530 0 0 {name=lmfag lab=n}
-C {devices/lab_pin.sym} 680 1560 0 0 {name=lmfab lab=nf}
-C {devices/lab_pin.sym} 680 1530 0 0 {name=lmfaw lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1530 0 0 {name=MFB L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {follower, twin of MFA} 910 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 900 1500 0 0 {name=lmfbt lab=vdd}
-C {devices/lab_pin.sym} 860 1530 0 0 {name=lmfbg lab=out}
-C {devices/lab_pin.sym} 900 1560 0 0 {name=lmfbb lab=of}
-C {devices/lab_pin.sym} 900 1530 0 0 {name=lmfbw lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1530 0 0 {name=MSA L=2.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {follower sink, one replica unit} 1130 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1120 1500 0 0 {name=lmsat lab=nf}
-C {devices/lab_pin.sym} 1080 1530 0 0 {name=lmsag lab=ib}
-C {devices/lab_pin.sym} 1120 1560 0 0 {name=lmsab lab=vss}
-C {devices/lab_pin.sym} 1120 1530 0 0 {name=lmsaw lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1530 0 0 {name=MSB L=2.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {follower sink, one replica unit} 1350 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1340 1500 0 0 {name=lmsbt lab=of}
-C {devices/lab_pin.sym} 1300 1530 0 0 {name=lmsbg lab=ib}
-C {devices/lab_pin.sym} 1340 1560 0 0 {name=lmsbb lab=vss}
-C {devices/lab_pin.sym} 1340 1530 0 0 {name=lmsbw lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 1530 0 0 {name=MKA L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {knee pair, standard Vt so it stays steered with out at the rail} 1570 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1560 1500 0 0 {name=lmkat lab=tg}
-C {devices/lab_pin.sym} 1520 1530 0 0 {name=lmkag lab=nf}
-C {devices/lab_pin.sym} 1560 1560 0 0 {name=lmkab lab=g}
-C {devices/lab_pin.sym} 1560 1530 0 0 {name=lmkaw lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MKB L=1 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {knee pair, standard Vt so it stays steered with out at the rail} 30 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1670 0 0 {name=lmkbt lab=tg}
-C {devices/lab_pin.sym} -20 1700 0 0 {name=lmkbg lab=of}
-C {devices/lab_pin.sym} 20 1730 0 0 {name=lmkbb lab=vss}
-C {devices/lab_pin.sym} 20 1700 0 0 {name=lmkbw lab=vdd}
