@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-Written by scripts/crossings_table.py from the printouts of make crossings on revision dd5b3ee, stopped after 28 of the 30 runs (idle and threshold at ff_rc_high not run). Each row is judged against its limit in the sign-off configuration at a corner that CI does not run.
+Written by scripts/crossings_table.py from the printouts of make crossings on revision bc9b64d. Each row is judged against its limit in the sign-off configuration at a corner that CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +134,12 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_hot_low
      - idle
      - wta_ringing
-     - 0.011 mV
+     - 0.012 mV
      - met
    * - ff_hot_low
      - idle
      - mux_ringing
-     - 0.3264 mV
+     - 0.3266 mV
      - met
    * - ff_hot_low
      - peaking
@@ -227,6 +227,21 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
      - 0.136 mV
      - met
    * - ff_rc_high
+     - idle
+     - idle_mismatch
+     - 0
+     - missed
+   * - ff_rc_high
+     - idle
+     - wta_ringing
+     - 0.013 mV
+     - met
+   * - ff_rc_high
+     - idle
+     - mux_ringing
+     - 0.547 mV
+     - met
+   * - ff_rc_high
      - peaking
      - peaking_time
      - 296.24 ns
@@ -291,6 +306,11 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
      - mux_resistance
      - 2.6918 kOhm
      - met
+   * - ff_rc_high
+     - threshold
+     - dispersion
+     - 4.288346 mV
+     - met
    * - ss_hot
      - hold
      - hold_pedestal
@@ -324,7 +344,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - peaking
      - peaking_time
-     - 312.21 ns
+     - 312.52 ns
      - met
    * - ss_hot
      - stability
@@ -374,7 +394,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - stability
      - level_shift_stability
-     - 86.15 deg
+     - 85.9486 deg
      - met
    * - ss_hot
      - stability

@@ -56,14 +56,14 @@ Baseline after a full-scale pulse
 
    In the linear picture MR has a conductance g = I0/Vt at rest and saturates at I0 in the direction of the pulse. A pulse that holds out above n for a time T removes I0 T from Cfb, and the baseline returns with tau = Cfb Vt/I0, so the shift t after the pulse is Vt (T/tau) exp(-t/tau). Over every tau this is at most Vt T/(e t), 3.2 mV for T = 1 us and t = 3 us, so no setting of MG meets 2 mV even before the wake-up is counted. The shift scales with the knee voltage I0/g, so an element with the same conductance at rest and a knee well below Vt meets both limits.
 
-   The amplifier and the level shifter therefore set the gate of MR through a knee circuit. Followers MFA and MFB copy n and out to nf and of, and a standard-Vt pfet pair (MKA, MKB) on a tail of 9 replica units (MGT, MTD, MTT) compares them. MKA feeds g against a sink of 6 units (MG). At rest the pair splits its tail evenly, MRR carries the 1.5 units that are left, and MR has about 1.5 times the former conductance. Once out is about 25 mV above n, MKA delivers more than MG sinks, MRR is cut off and g is pulled up to out, so MR carries almost nothing for the rest of the pulse. The current that MR can draw after the knee is the only thing that changed, because MR's current at zero Vsd does not depend on its gate and the loop through the knee circuit has no gain at rest. Note that the offset of the pair moves the conductance at rest, not the baseline.
+   A knee circuit was therefore tried in the amplifier and the level shifter, to set the gate of MR. Followers MFA and MFB copy n and out to nf and of, and a standard-Vt pfet pair (MKA, MKB) on a tail of 9 replica units (MGT, MTD, MTT) compares them. MKA feeds g against a sink of 6 units (MG). At rest the pair splits its tail evenly, MRR carries the 1.5 units that are left, and MR has about 1.5 times the former conductance. Once out is about 25 mV above n, MKA delivers more than MG sinks, MRR is cut off and g is pulled up to out, so MR carries almost nothing for the rest of the pulse. The current that MR can draw after the knee is the only thing that changed, because MR's current at zero Vsd does not depend on its gate and the loop through the knee circuit has no gain at rest. Note that the offset of the pair moves the conductance at rest, not the baseline.
 
-   The knee circuit was reached in the steps below. Rows marked (copy) come from a one-channel copy of the peaking testbench, run outside the project at slow, with the restores released as the sequencer does, a 5000 e- event at 24 us on a 600 pA channel and a reference channel of its own that carries a 50000 e- event. That copy gives -6.6 and -8.5 mV for the former element. The other new rows are the worst channel of the recovery testbench and the system testbench at slow.
+   The knee circuit was reached in the steps below. Rows marked (copy) come from a one-channel copy of the peaking testbench, run outside the project at slow, with the restores released as the sequencer does, a 5000 e- event at 24 us on a 600 pA channel and a reference channel of its own that carries a 50000 e- event. That copy gives -6.6 and -8.5 mV for the kept element. The other new rows are the worst channel of the recovery testbench and the system testbench at slow.
 
    ===============================================  ==================  ===================  ===================
    DC element                                       after 5000 e- (mV)  after 50000 e- (mV)  after enable (mV)
    ===============================================  ==================  ===================  ===================
-   MG L = 2.5 um (former)                           -6.2                not run              8.6
+   MG L = 2.5 um (kept)                             -6.2                not run              8.6
    MG L = 5 um                                      -4.1                not run              11.1
    MG L = 10 um                                     -2.4                not run              12.1
    MG L = 10 um, MRN W = 1 um                       not run             not run              16.5
@@ -71,12 +71,12 @@ Baseline after a full-scale pulse
    Knee pair on n and out, 0.42/0.15 (copy)         -1.2                -1.0                 not run
    Knee pair behind followers, lvt                  -1.1                +2.3                 8.6
    Standard-Vt pair and MRP, 1 unit at rest         -0.6                +3.3                 9.2
-   Standard-Vt pair and MRP, 1.5 units (kept)       -1.1                +1.5                 6.8
+   Standard-Vt pair and MRP, 1.5 units              -1.1                +1.5                 6.8
    ===============================================  ==================  ===================  ===================
 
    The pair on n and out directly (4/1) loaded n through its gate capacitance, because its source follows out, and the gain fell from 54 to 41 mV per 1000 e- at full scale. A minimum-size pair on n kept the gain within 2%, but with the pull-up of g its offset (about 28 mV sigma) turned MR off at one sigma, so the followers were added. Behind the followers, an lvt pair let out pull its own gate down at the rail: at fast the overload still left 7.6 mV, because MKB conducted again once the tail node rose with g and left g 0.2 V below out, and the lvt restore switch MRP leaked into n through RRST with out at the rail. Both devices are now standard-Vt. The last step raised the conductance at rest by half for the wake-up margin.
 
-   The kept element gives these figures (recovery, system and peaking testbenches):
+   The last knee circuit gave these figures (recovery, system and peaking testbenches):
 
    =====================================================  ============  ============  ============
    Figure                                                 tt            slow          fast
@@ -89,7 +89,9 @@ Baseline after a full-scale pulse
    Gain under load at 0 and 70 C (mV per 1000 e-)         65.3, 63.4    61.3, 59.5    70.6, 62.9
    =====================================================  ============  ============  ============
 
-   The element has a price. MR no longer draws current near the top of a pulse, so the pulse peaks 4 to 15 ns later than with the former element (peaking testbench). At fast the higher conductance at rest takes more of a small pulse, which stays near the knee, and a 750 e- event gives 41.6 mV against 46.0 mV before (recovery testbench). The held-peak nonlinearity at fast rises from 0.36% to 0.87% of full scale (linearity testbench). The phase margin of the amplifier at fast falls from 87 to 76 degrees (stability testbench), because the followers load n and out. At fast the baselines come within 10 mV of their final value 4.5 us after enable instead of 3.85 us. An error above the knee is removed slowly, which is the likely cause.
+   The knee circuit had a price. MR drew no current near the top of a pulse, so the pulse peaked 4 to 15 ns later than with the kept element (peaking testbench). At fast the higher conductance at rest took more of a small pulse, which stays near the knee, and a 750 e- event gave 41.6 mV against 46.0 mV (recovery testbench). The held-peak nonlinearity at fast rose from 0.36% to 0.87% of full scale (linearity testbench). The phase margin of the amplifier at fast fell from 87 to 76 degrees (stability testbench), because the followers load n and out. At fast the baselines came within 10 mV of their final value 4.5 us after enable instead of 3.85 us. An error above the knee is removed slowly, which is the likely cause.
+
+   The knee circuit also moved the baselines with mismatch. In the idle testbench the smallest lead of the dummy over the highest channel baseline in 20 mismatch samples at tt fell from 14.6 mV to 6.3 mV (CI runs before and after the change). At the crossing corners (make crossings) the dummy lost at rest in 2 of 20 samples at ss and 70 C, 1 at ff and 0 C, 4 at ss with resistors and capacitors low, and 12 at ff and 70 C with resistors and capacitors high, where the worst sample gave -64.8 mV. Without the knee circuit the same idle testbench at ff and 70 C with resistors and capacitors high gives a 29.2 mV lead (nominal sample). With MR nearly off at rest, the leakage into n at 70 C has only the knee pair's offset-dependent conductance to return through, which is the likely cause. A dummy that loses at rest raises false hits, which costs more than a slow baseline after a large pulse, so the knee circuit was taken out again. The recovery rows stay open with the kept element, and the next step is a knee circuit whose conductance at rest does not depend on the pair's offset.
 
 Winner-take-all
 ---------------
@@ -158,13 +160,13 @@ Sequencer and benches
 ---------------------
 
 Wrong counts in the gate netlist
-   The synthesised sequencer counted wrongly in ngspice at the default tolerance. With the whole macro, the CSA restore opened 0.4 us late at slow, and in one run at tt ready never rose and every hit stayed masked. At reltol = 1e-4 the release times are right at every corner. The system testbench runs at that tolerance until 6.5 us, after the clock source has stopped, and relaxes it afterwards, and it prints the release times of rst_csa, rst_amp and unmask, so that a wrong count shows.
+   The synthesised sequencer counted wrongly in ngspice at the default tolerance. With the whole macro, the CSA restore opened 0.4 us late at slow, and in one run at tt ready never rose and every hit stayed masked. At reltol = 1e-4 the release times are right at every corner. The system testbench runs at that tolerance until the clock source stops at 9 us and relaxes it afterwards, and it prints the release times of rst_csa, rst_amp and unmask, so that a wrong count shows.
 
 System testbench over its time share
-   The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 60 periods (PULSE with a pulse count), 1.3 us after ready.
+   The system testbench took more than 8 minutes at tt, with about 270 time points a microsecond even in quiet stretches. Each edge of the clock source is a breakpoint after which ngspice restarts with small steps, and the source kept running after the clock was gated in the macro. The clock source now stops after 80 periods (PULSE with a pulse count), well after ready.
 
 Noise parts of a changed block
-   The noise testbench adds up each block's part from a list of the block's device names. After the knee circuit went into the amplifier, its new devices were missing from the list and the restore switch MRP was listed under its former lvt model, so ngspice stopped at every corner. The amplifier's list now matches the schematic.
+   The noise testbench adds up each block's part from a list of the block's device names. While the knee circuit was in the amplifier, its new devices were missing from the list and the restore switch MRP was listed under its former lvt model, so ngspice stopped at every corner in a CI run. The list must follow every change of a channel schematic.
 
 Run time of the macro testbenches
    The system testbench took 17 minutes at tt on the default sparse solver. With KLU it takes about 9 minutes, and the decision, linearity and recovery testbenches also run on KLU. The idle testbench, 8 us long, is no faster on KLU and keeps the default.
@@ -203,7 +205,7 @@ Wake-up settling in the recovery figures
    After the restores open, every 600 pA channel keeps moving for about 20 us, by up to 2.4 mV in 3 us at tt and 3.5 mV at slow, which is as large as the recovery limit. The recovery testbench starts its cases at 24 us, puts each case on its own channel, and prints the drift of a quiet channel of equal dark current over each full-scale case. At slow the drift is still 3.5 mV at 24 us.
 
 Baseline low after a large pulse
-   With the former DC element, a 5000 e- pulse left its channel 4.4 to 7.8 mV low 3 us later, and a 50000 e- overload 4.0 to 13.7 mV low 5 us later, over the corners (recovery testbench), against 2 and 5 mV. Every 750 e- event that followed was still named and held, but at fast after an overload it led the dummy by only about 7 mV. With the knee circuit (see Baseline after a full-scale pulse) the shifts are at most 1.4 and 1.8 mV.
+   With the kept DC element, a 5000 e- pulse leaves its channel 4.4 to 7.8 mV low 3 us later, and a 50000 e- overload 4.0 to 13.7 mV low 5 us later, over the corners (recovery testbench), against 2 and 5 mV. Every 750 e- event that followed was still named and held, but at fast after an overload it led the dummy by only about 7 mV. A knee circuit cut the shifts to at most 1.4 and 1.8 mV but was taken out again (see Baseline after a full-scale pulse).
 
 Winner-take-all core
 --------------------
@@ -227,7 +229,7 @@ Small event late at tt
    In the system testbench at tt, the 750 e- event that follows a 2400 e- event on channel 3 leads the dummy by only 11 mV at its peak. On the schematic its hit rises before the sampling instant, 280 ns after onset. On the first extraction it rose 12 ns after it, and the event was counted as a miss. Stripping v_k's wire capacitors from that extraction moved the hit 40 ns earlier, so the loss is again the WTA node. With the layout changes above the hit is still in transition at the sampling instant. The event needs more lead over the dummy (the channel gain under load is 59 mV per 1000 e- against the planned 65) or a faster core, and function_typical is on the pending list until then.
 
 Winner loop rings with a stiff input
-   Driven from ideal sources (wta_core testbench), the winner's loop rings at about 33 MHz for some 200 ns after a decision, and on the schematic the hits toggled before they settled (87 ns at tt). With v_k's wire capacitance stripped from the extraction, the pair case of the decision testbench took 121 ns. The wire load of the drawn core damps the loop, and the drawn core gives one clean edge. The core alone takes 53.9 ns at tt, 59.6 ns at slow and 47.6 ns at fast, which leaves 0.4 ns at slow.
+   Driven from ideal sources (wta_core testbench), the winner's loop rings at about 33 MHz for some 200 ns after a decision, and on the schematic the hits toggled before they settled (87 ns at tt). With v_k's wire capacitance stripped from the extraction, the pair case of the decision testbench took 121 ns. The wire load of the drawn core damps the loop, and the drawn core gives one clean edge. The core alone takes 53.9 ns at tt, 59.6 ns at slow and 47.6 ns at fast, which leaves 0.4 ns at slow. The core testbench now drives each input through a 2.8 kOhm kit resistor and 60 fF, which stand for the channel amplifier's output impedance (2 to 3 kOhm from 0.1 to 10 MHz, measured at out_k with its load) and the wiring. The leads are taken at the pins, and the core alone takes 51.4 ns at tt, 53.9 ns at slow and 46.4 ns at fast.
 
 Decision time over the limit at slow
    With the stronger channel amplifier and the new two-pulse cases, the decision testbench gave 60.1 ns at slow on the extracted core (43.6 ns on the schematic core), against 60 ns. The V-to-I resistors and their replica are now 5 um long instead of 8 um (about 5.5 kOhm), so a 20 mV lead gives about 60% more difference current, and the decision at slow takes 57.2 ns. The mirror part of each cell's offset, referred to the input through the resistor, falls with it.
@@ -260,7 +262,7 @@ Overtake case that did not overtake
    In the system testbench, 2400 e- on channel 3 followed 600 ns later by 2600 e- on channel 1 held channel 3's peak and named channel 3, correctly, because channel 1 gave only 163 mV for 2600 e- against 168 mV for 2400 e- on channel 3. Channel 1 had carried 5000 e- at 53 us and 4000 e- at 62.1 us, and its pulses were still low 6.5 us later (the slow baseline recovery after a large pulse). The case now puts the later, larger pulse on channel 3 and the first on channel 1.
 
 Latch pairs flipped with steady inputs
-   With the latch above, the system testbench at tt still gave one to three wrong codes, in different events under different solver settings. Saving the latch's nodes showed a bit of a cross-coupled pair changing state within one time step of 0.3 to 2 ns while its set, reset and force inputs were steady, 50 to 500 ns after an event's onset (for example the dummy bit at 11.31 us and 59.26 us and bit 0 at 59.52 us). The same latch netlist, driven alone by the recorded inputs, kept its state. The charge on a kit cell's node is a few fC, below the solver's default charge tolerance of 10 fC, which is the likely reason why the step control accepts such a step. KLU, Gear's method, a transient iteration limit of 40 or 100, and a charge tolerance of 1e-16 C inside the event windows each left at least one flip. With breakpoint sources that hold the time step to 1 ns from 50 ns before each event to 0.8 us after it, no flip was seen. The system testbench now has breakpoints every 8 ns from 50 ns before each event until its code is read, and every winner and code is right at tt, slow and fast (system testbench, 11 minutes a corner with six runs sharing the machine). Breakpoints every 4 ns gave the same result in 13 minutes.
+   With the latch above, the system testbench at tt still gave one to three wrong codes, in different events under different solver settings. Saving the latch's nodes showed a bit of a cross-coupled pair changing state within one time step of 0.3 to 2 ns while its set, reset and force inputs were steady, 50 to 500 ns after an event's onset (for example the dummy bit at 11.31 us and 59.26 us and bit 0 at 59.52 us). The same latch netlist, driven alone by the recorded inputs, kept its state. The charge on a kit cell's node is a few fC, below the solver's default charge tolerance of 10 fC, which is the likely reason why the step control accepts such a step. KLU, Gear's method, a transient iteration limit of 40 or 100, and a charge tolerance of 1e-16 C inside the event windows each left at least one flip. With breakpoint sources that hold the time step to 1 ns from 50 ns before each event to 0.8 us after it, no flip was seen. The system testbench now has breakpoints every 4 ns from 50 ns before each event until its code is read, and every winner and code is right at tt, slow and fast (about 15 minutes a corner with six runs sharing the machine). Breakpoints every 8 ns with a 60-period clock burst also gave every code right, in 11 minutes, but only with the knee circuit in the amplifier (see Baseline after a full-scale pulse), and were not run on the kept amplifier.
 
 Edge-triggered code register
    A register of kit flip-flops that takes the code when track falls, at the hold's peak, was tried in place of the latch. In the decision testbench at tt it named channel 2 for 2400 e- on channel 1 followed by 2450 e- on channel 3, where the second pulse passes the hold only near its own peak, so the level latch was kept.

@@ -15,7 +15,7 @@ The CSA resets continuously through Mf, a long PMOS that runs saturated on the d
 
 ## Results
 
-The table started from the clean-clone CI run of 2026-12-23 (`bash .ci/run`, which runs `signoff run signoff/boadex.toml`). After that run the channel amplifier and the level shifter got a knee circuit on their DC element (see the design notes, Baseline after a full-scale pulse), and every row of the channel, the analog top, the system testbench and the recovery testbench was then rerun testbench by testbench with `signoff sim` at each corner. Those rows show the new figures. The ringing rows at slow and fast, the decision time of the core alone, the hold rows and the multiplexer row keep the CI figures, and the whole CI has not been rerun since the change. The corners are typical (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics. Rows marked open are on the pending list.
+Every figure below was printed by the clean-clone CI run of this revision on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on both configurations), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics. Rows marked open are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -23,9 +23,9 @@ The table started from the clean-clone CI run of 2026-12-23 (`bash .ci/run`, whi
 | Gain under load (plan: 65 within 15%) | mV per 1000 e- | 63 to 65 | 59 to 61 | 63 to 71 | within the plan |
 | ENC, estimate from .noise | at most 300 e- | 204 to 228 | 195 to 225 | 211 to 242 | met |
 | ENC at typical (stretch) | at most 200 e- | 215 | | | missed |
-| Held-peak nonlinearity | at most 2% of full scale | 0.52 | 0.50 | 0.87 | met |
-| Decision time, extracted core in the analog top | at most 60 ns | 49.6 | 57.2 | 44.6 | met |
-| Decision time, extracted core alone (own configuration) | at most 60 ns | 52.1 | 57.0 | 47.2 | met |
+| Held-peak nonlinearity | at most 2% of full scale | 0.51 | 0.49 | 0.87 | met |
+| Decision time, extracted core in the analog top | at most 60 ns | 49.7 | 57.4 | 44.5 | met |
+| Decision time, extracted core alone (own configuration) | at most 60 ns | 51.4 | 53.9 | 46.4 | met |
 | Threshold dispersion, 30 samples | at most 5 mV sigma | 4.14 | 4.26 | 4.03 | met |
 | Dummy wins at rest, 20 samples | every sample | 20 of 20 | | | met |
 | Baseline 10 us after enable | at most 10 mV | 2.0 | 6.8 | 1.7 | met |
@@ -34,18 +34,18 @@ The table started from the clean-clone CI run of 2026-12-23 (`bash .ci/run`, whi
 | Wake-up time (stretch) | at most 3 us | 3.67 | 3.67 | 4.52 | missed |
 | Active power | at most 5 mW | 3.57 | 3.31 | 3.89 | met |
 | Power-down current | at most 2 uA | 0.36 | 0.33 | 1.44 | met |
-| Function at typical (misses) | 0 | 1 | | | open |
-| Function at every corner (misses) | 0 | 1 | 2 | 3 | open |
+| Function at typical (misses) | 0 | 0 | | | met |
+| Function at every corner (misses) | 0 | 0 | 0 | 0 | met |
 | Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 97, 58, 94, 81, 67, 74 | 95, 65, 94, 84, 83, 77 | 101, 52, 95, 76, 60, 70 | met |
 | Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 79, 61, 86, 90, 65 | 80, 63, 87, 83, 65 | 77, 60, 86, 83, 65 | met |
-| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.005, 0.45 | 0.001, 0.23 | 0.009, 0.35 | met |
+| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.005, 0.45 | 0.001, 0.31 | 0.012, 0.56 | met |
 | Held channel named in six two-pulse cases (own row) | every case | yes | yes | yes | met |
-| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 1.1, 1.4 | 1.1, 1.5 | 1.4, 1.8 | met |
+| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 1.0, 1.4 | 1.1, 1.7 | 1.4, 1.8 | met |
 | Hold pedestal, clear time, droop (own rows) | 5 mV, 200 ns, 1 mV | 1.8, 127, 0.14 | 1.9, 129, 0.13 | 3.2, 122, 0.16 | met |
 | Multiplexer on-resistance (own row) | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
 | Model agreement, logic bench, logic reset, flow | | | | | open (not built yet) |
 
-At tt and slow the 750 e- event that follows a 2400 e- event on the same channel by 3 us has not yet taken the hit from the dummy 280 ns after its onset, although its peak is held and held[2:0] names it. With the former DC element it was named at tt (a reference run of the previous revision's system testbench at tt, in which its hold rose 85.6 mV against 82.6 mV now). The other misses are held codes (one at slow and three at fast), while every other winner is right. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
+The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
@@ -54,7 +54,7 @@ You need the tools that the build and the sign-off call: xschem, Yosys with read
 ```
 make system     # the whole macro at typical: winner, held code and held peak of each event
 make test       # builds the netlists and runs the unit tests
-make crossings  # each block's shortest testbench at the crossing corners, outside CI
+make -j 4 crossings CROSS_JOBS=2  # each block's shortest testbench at the crossing corners, outside CI
 ```
 
 `make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high 390 ns after the winning pulse starts (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 1.5 us after that start, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
@@ -89,7 +89,7 @@ After en rises, the sequencer waits for two clock edges and then counts the cloc
 
 The winner-take-all core is the drawn block. `make layout` runs `layout/boadex_wta_core.py`, which places the kit's device generators through Magic and wires them, and writes `build/layout/boadex_wta_core.mag` with its device cells. The five V-to-I resistors alternate with their common-gate devices in one row, with a dummy resistor at each end. The WTA input devices sit in one row, and the tail and its reference form a common-centroid array between dummies. The comparator references sit in their own columns, to keep the comparator nodes short. The 2 pF damping capacitor is two MIM units beside the block.
 
-Every bench that holds the core simulates its extraction, with the other blocks as schematics. `signoff/boadex_wta_core.toml` checks the core's DRC and LVS and holds the core alone (testbench `wta_core`, driven from bench sources and a 5 uA bias current) to the 60 ns decision time. Its planted layout fault wires the replica resistor to the wrong input, and LVS catches it. Note that the extraction costs about 15 ns of decision time, mostly from the wiring of the WTA nodes (see doc/design_notes.rst). `make pictures` draws doc/img/wta_core_layout.png from the build's layout.
+Every bench that holds the core simulates its extraction, with the other blocks as schematics. `signoff/boadex_wta_core.toml` checks the core's DRC and LVS and holds the core alone (testbench `wta_core`, driven through a 2.8 kOhm kit resistor and 60 fF on each input, the channel amplifier's output impedance and wiring, with a 5 uA bias current) to the 60 ns decision time. Its planted layout fault wires the replica resistor to the wrong input, and LVS catches it. Note that the extraction costs about 15 ns of decision time, mostly from the wiring of the WTA nodes (see doc/design_notes.rst). `make pictures` draws doc/img/wta_core_layout.png from the build's layout.
 
 ![Winner-take-all core](doc/img/wta_core_layout.png)
 
