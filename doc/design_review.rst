@@ -48,7 +48,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - With no bias, the dark current pulls in_k down, and at enable Cz passes many times a full-scale charge into X, leaving residue at out_k at 10 us.
      - A switch holds X at VREF_S while the CSA restore is closed.
      - system bench: X, Y and out_k at the amplifier release and 10 us after enable, with settle_mv.
-     - Met: the baseline is within 6.8 mV at 10 us at every corner (see F2).
+     - Met: the baseline is within 8.6 mV at 10 us at every corner (see F2).
    * - DR-7
      - medium
      - A synchronised en masks the hits only 200 to 300 ns after en falls, and a short low pulse can be missed.
@@ -60,7 +60,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The threshold bench holds two cells and the level shifter in each sample, so 3 mV a cell gives 4.5 to 4.9 mV against the 5 mV limit.
      - At most 2.2 mV sigma a cell and 1.5 mV for the dummy's offset source.
      - threshold bench, 30 samples at each corner, printing the cell and level-shifter parts.
-     - Row met on the extracted core (4.0 to 4.3 mV sigma, CI run of 2026-12-23); the level shifter part is about 2.7 to 3.0 mV, over its 1.5 mV share.
+     - Row met on the extracted core (3.9 to 4.4 mV sigma, CI run of revision dc02242); the level shifter part is about 2.7 to 3.0 mV, over its 1.5 mV share.
    * - DR-9
      - medium
      - Noise lets a quiet channel beat a 25 mV dummy, and an uncleared peak detector climbs to noise peaks.
@@ -114,13 +114,13 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The channel amplifier drives the WTA cell's V-to-I resistor directly. Its gain was 77 mV per 1000 e- under a 0.3 pF load and about 59 in the macro, which cost linearity at slow and the 750 e- event at slow and fast.
      - The peaking and noise testbenches load out_k with a resting WTA core, the mux, the hold and wiring. The amplifier's output stage runs at 60 uA (W = 24 um), the V-to-I resistor is unchanged, and the amplifier and level shifter have 40 Cin units.
      - peaking testbench at every corner and at 0 and 70 C (gain_mv_per_ke under load), linearity and system at every corner.
-     - Met: 59 to 71 mV per 1000 e- under load over the corners and temperatures (peaking testbench, CI run of 2026-12-23).
+     - Met: 61 to 71 mV per 1000 e- under load over the corners and temperatures (peaking testbench, CI run of revision dc02242).
    * - F2
      - high
      - 10 us after enable the baseline was 37.5 mV from its final value at slow, and the dummy lost.
      - Printed at slow: Mf carried femtoamps for more than 10 us after the CSA release while the CSA output climbed about 0.3 V at Idark/Cf, and with the output below the fold node the fold cascode was in triode. The input drifted, X drifted 2.2 mV and out_k about 30 mV. The fold node is now near 0.35 V (M12 W = 0.8 um), and Mf, Mz and the replica are L = 8 um (I(Mz)/(N I(Mf)) 1.01 instead of 1.05). The amplifier restore's injection and the filtered VBL were not the cause.
      - system testbench at every corner (settle_mv, dummy_wins, X, Y and out_k at the release and at 10 us).
-     - Met: at most 6.8 mV (slow, CI run of 2026-12-23), and the dummy wins 10 us after enable at every corner.
+     - Met: at most 8.6 mV (slow, CI run of revision dc02242), and the dummy wins 10 us after enable at every corner.
    * - F3
      - high
      - The hits are live while the peak is held, so a later, smaller pulse names another channel beside a held peak that is not its own.
@@ -156,7 +156,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A latched hit waits for the mux, the hold's turn-on and the track comparator, which leaves about 5 ns of the 60 ns at slow.
      - The hits stay live, and held[2:0] names the held channel.
      - decision testbench (twta_ns at the hit pins with clear released before the 20 mV margin is reached).
-     - Met: at most 57.4 ns on the extracted core (CI run of 2026-12-23).
+     - Met: at most 57.2 ns on the extracted core (CI run of revision dc02242).
    * - R3-2
      - high
      - With 2400 e- and then 3000 e- 800 ns later on another channel, no latch rule on the hit pins passes both orders.
