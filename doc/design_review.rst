@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The hits are live while the peak is held, so a later, smaller pulse names another channel beside a held peak that is not its own.
      - A held-channel latch (logic/boadex_held.sv, synthesised with the sequencer) drives held[2:0] from the raw flags while the hold's track flag is high. track comes from the hold amplifier's output voltage. held is 4 while clear is high or unmask is low, and the hold is cleared while unmask is low.
      - decision testbench (hold_names_channel over six two-pulse cases) and system testbench (held code of every event, en falling with clear low).
-     - Met at every corner in the decision and system testbenches. The latch stays shut while no channel flag is high, and the system testbench holds its time step to 8 ns through each event, because at coarser steps the latch's kit gate pairs changed state in the simulation with steady inputs (design notes, Held channel).
+     - Met at every corner in the decision and system testbenches. The latch stays shut while no channel flag is high, and the system testbench holds its time step to 4 ns through each event, because at coarser steps the latch's kit gate pairs changed state in the simulation with steady inputs (design notes, Held channel).
    * - F4
      - medium
      - Five feedback amplifiers had no margin shown, and the WTA core rang at fast until a 2 pF damping capacitor was added.
@@ -144,7 +144,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A large pulse leaves its own channel's baseline low for microseconds, which eats into a following small event's margin over the dummy.
      - The cause is the charge that the amplifier's DC element removes from Cfb during the pulse. Weaker DC elements (three tried) cut the undershoot but pass more of the slow drift of X after wake-up and break the wake-up limit. A knee circuit that cut MR off once out was about 25 mV above n met both recovery rows, but made the baselines depend on mismatch, and the dummy lost at rest in up to 12 of 20 samples at the crossing corners, so it was taken out.
      - recovery testbench at every corner: recovery_fullscale_mv, recovery_overload_mv and recovery_named, rows of the project's own configuration.
-     - Open after eight recorded attempts (design notes, Baseline after a full-scale pulse). The small events after each large pulse are named and held.
+     - Open after eight recorded attempts (design notes, Baseline after a full-scale pulse). Best figures 6.3 mV after 5000 e- (fast) and 8.3 mV after 50000 e- (tt), CI run of revision dc02242. The small events after each large pulse are named and held.
    * - F7
      - low
      - The routed sequencer with its clock buffers is not simulated.
