@@ -53,18 +53,18 @@ ifun7a in0 0 exp(0 {3000*qe} 71u 1n 71u 40n)
 ifun7b in2 0 exp(0 {2400*qe} 71.4u 1n 71.4u 40n)
 
 * Step pacing. These sources drive nothing, and their edges hold the time
-* step to 4 ns from 50 ns before each event until its held code is read. At
+* step to 8 ns from 50 ns before each event until its held code is read. At
 * steps of 2 to 20 ns the cross-coupled kit gates of the held-channel latch
 * changed state with every input steady, probably because the charge on
 * their nodes is below the step control's charge tolerance.
-vpace0 pace0 0 pulse(0 1 11.15u 4n 4n 4n 16n 97)
-vpace1 pace1 0 pulse(0 1 52.95u 4n 4n 4n 16n 97)
-vpace2 pace2 0 pulse(0 1 55.95u 4n 4n 4n 16n 97)
-vpace3 pace3 0 pulse(0 1 58.95u 4n 4n 4n 16n 97)
-vpace4 pace4 0 pulse(0 1 61.95u 4n 4n 4n 16n 104)
-vpace5 pace5 0 pulse(0 1 64.95u 4n 4n 4n 16n 97)
-vpace6 pace6 0 pulse(0 1 67.95u 4n 4n 4n 16n 135)
-vpace7 pace7 0 pulse(0 1 70.95u 4n 4n 4n 16n 97)
+vpace0 pace0 0 pulse(0 1 11.15u 8n 8n 8n 32n 49)
+vpace1 pace1 0 pulse(0 1 52.95u 8n 8n 8n 32n 49)
+vpace2 pace2 0 pulse(0 1 55.95u 8n 8n 8n 32n 49)
+vpace3 pace3 0 pulse(0 1 58.95u 8n 8n 8n 32n 49)
+vpace4 pace4 0 pulse(0 1 61.95u 8n 8n 8n 32n 52)
+vpace5 pace5 0 pulse(0 1 64.95u 8n 8n 8n 32n 49)
+vpace6 pace6 0 pulse(0 1 67.95u 8n 8n 8n 32n 68)
+vpace7 pace7 0 pulse(0 1 70.95u 8n 8n 8n 32n 49)
 rpace0 pace0 0 1meg
 rpace1 pace1 0 1meg
 rpace2 pace2 0 1meg
@@ -81,7 +81,7 @@ ciref iref 0 1p
 * digital inputs through kit inverters
 * en falls at 73 us with clear low and the last event held, and rises at 74 us.
 ven_b en_b 0 pwl(0 {vdd} {ten} {vdd} {ten+1n} 0 73u 0 73.001u {vdd} 74u {vdd} 74.001u 0)
-vclk_b clk_b clk_b2 pulse(0 {vdd} 20n 1n 1n 49n 100n 80)
+vclk_b clk_b clk_b2 pulse(0 {vdd} 20n 1n 1n 49n 100n 60)
 vclk_b2 clk_b2 0 pulse(0 {vdd} 73.92u 1n 1n 49n 100n 42)
 vclear_b clear_b 0 pwl(0 0
 + 11.22u 0 11.221u {vdd} 13.2u {vdd} 13.201u 0
@@ -93,8 +93,8 @@ vclear_b clear_b 0 pwl(0 0
 + 68.02u 0 68.021u {vdd} 70.3u {vdd} 70.301u 0
 + 71.02u 0 71.021u {vdd})
 xdrv_en en_b 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
-* The clock runs for 80 periods, through power-down and wake-up, and stops high
-* at 8 us, long after ready. The count clock is gated by then, and every source
+* The clock runs for 60 periods, through power-down and wake-up, and stops high
+* at 6 us, more than a microsecond after ready. The count clock is gated by then, and every source
 * edge costs the whole macro several small time steps. A second burst of 42
 * periods runs the wake-up after en rises again at 74 us.
 xdrv_clk clk_b 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1

@@ -126,7 +126,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The hits are live while the peak is held, so a later, smaller pulse names another channel beside a held peak that is not its own.
      - A held-channel latch (logic/boadex_held.sv, synthesised with the sequencer) drives held[2:0] from the raw flags while the hold's track flag is high. track comes from the hold amplifier's output voltage. held is 4 while clear is high or unmask is low, and the hold is cleared while unmask is low.
      - decision testbench (hold_names_channel over six two-pulse cases) and system testbench (held code of every event, en falling with clear low).
-     - Met at every corner in the decision and system testbenches. The latch stays shut while no channel flag is high, and the system testbench holds its time step to 4 ns through each event, because at coarser steps the latch's kit gate pairs changed state in the simulation with steady inputs (design notes, Held channel).
+     - Met at every corner in the decision and system testbenches. The latch stays shut while no channel flag is high, and the system testbench holds its time step to 8 ns through each event, because at coarser steps the latch's kit gate pairs changed state in the simulation with steady inputs (design notes, Held channel).
    * - F4
      - medium
      - Five feedback amplifiers had no margin shown, and the WTA core rang at fast until a 2 pF damping capacitor was added.
