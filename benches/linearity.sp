@@ -138,6 +138,8 @@ foreach ch 0 1
     let e = error[base + k]
     let o = overshoot[base + k]
     let q = charges[k]
+    let h = held[base + k]*1e3
+    echo "held_mv_ch{$ch}_q$&q = $&h"
     echo "held_error_mv_ch{$ch}_q$&q = $&e"
     if o > worst_over
       let worst_over = o
