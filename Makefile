@@ -6,7 +6,8 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic probes layout test system signoff crossings cross-logs pictures clean
+.PHONY: all xschem logic probes layout test system signoff crossings cross-logs pictures plots \
+    plot-pulse plot-held plot-enc plot-wakeup plot-misid area clean
 
 all: xschem logic probes layout
 
@@ -129,3 +130,45 @@ $(CROSS_LOGS): build/crossings/%.log:
 # draw the layout picture for the documents
 pictures: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/boadex_wta_core.mag doc/img/wta_core_layout.png --width 1400
+
+# draw the datasheet's plots from fresh runs, outside CI
+# (one testbench at a time, PLOT_JOBS corners at once; -k draws what it can)
+PLOT_JOBS ?= 2
+PLOT_CONFIG := plots/boadex_plots.toml
+PLOT_CORNERS := tt,slow,fast
+PLOTTER := $(PYTHON) scripts/datasheet_plots.py
+
+plots: all
+	$(MAKE) -k plot-pulse plot-held plot-enc plot-wakeup plot-misid
+
+plot-pulse:
+	@mkdir -p build/plots
+	rm -f build/plots/pulse_*.dat
+	signoff sim $(PLOT_CONFIG) pulse --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/pulse
+	$(PLOTTER) pulse build/plots --out doc/img/pulse.png
+
+plot-held:
+	signoff sim signoff/boadex.toml linearity --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/linearity
+	$(PLOTTER) held $(foreach corner,tt slow fast,build/plots/linearity/spec/linearity/$(corner)/run.log) \
+	    --out doc/img/held_peak.png
+
+plot-enc:
+	signoff sim signoff/boadex.toml noise --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/noise
+	$(PLOTTER) enc build/plots/noise/spec/values.csv --out doc/img/enc.png
+
+plot-wakeup:
+	@mkdir -p build/plots
+	rm -f build/plots/wakeup.dat
+	signoff sim $(PLOT_CONFIG) wakeup --corner tt --out build/plots/wakeup
+	$(PLOTTER) wakeup build/plots/wakeup.dat --out doc/img/wakeup.png
+
+plot-misid:
+	signoff sim signoff/boadex.toml model --corner tt --out build/plots/model
+	$(PLOTTER) misid build/plots/model/spec/model/tt/run.log --out doc/img/misid.png
+
+# estimate the area block by block from the build's netlists
+area: all
+	$(PYTHON) scripts/area_estimate.py --levels spice/*.spice \
+	    --cells build/xschem/*.spice build/logic/boadex_seq.spice build/logic/boadex_held.spice \
+	    --lef $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef \
+	    --layout boadex_wta_core=build/layout/boadex_wta_core.mag
