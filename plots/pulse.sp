@@ -53,7 +53,7 @@ let supply_mv = floor(v(vdd)[0]*1000 + 0.5)
 echo "supply_mv = $&supply_mv"
 shell mkdir -p $ROOT/build/plots
 let pulse_mv = 1000*(v(out0) - base)
-wrdata $ROOT/build/plots/pulse_$&supply_mv.dat pulse_mv
+wrdata $ROOT/build/plots/pulse_{$&supply_mv}.dat pulse_mv
 .endc
 
 .end

@@ -96,7 +96,7 @@ def read_pulses(folder):
 
 
 def read_held(logs):
-    """Held peak_out in mV at each charge, by corner and channel, with the corner's nl_pct."""
+    """Held peak_out in mV at each charge and the nonlinearity in %, by corner and channel."""
     held = {}
     for path in logs:
         path = Path(path)
@@ -104,10 +104,11 @@ def read_held(logs):
         if corner not in CORNERS:
             raise PlotError(f"{path}: the folder does not name a corner")
         figures = read_figures(path)
-        channels = {}
+        channels, nonlinearity = {}, {}
         for channel in (0, 1):
             channels[channel] = [figure(figures, f"held_mv_ch{channel}_q{charge}", path) for charge in CHARGES]
-        held[corner] = (channels, figure(figures, "nl_pct", path))
+            nonlinearity[channel] = figure(figures, f"nl_pct_ch{channel}", path)
+        held[corner] = (channels, nonlinearity)
     missing = [corner for corner in CORNERS if corner not in held]
     if missing:
         raise PlotError(f"linearity logs lack {', '.join(missing)}")
@@ -197,12 +198,14 @@ def draw_held(held, out):
     plt = pyplot()
     fig, axes = plt.subplots(figsize=(5, 3))
     for corner in CORNERS:
-        channels, nl = held[corner]
-        axes.plot(CHARGES, channels[0], "o-", color=COLORS[corner], label=f"{corner}, 600 pA (nl {nl:.2f}%)")
-        axes.plot(CHARGES, channels[1], "s--", color=COLORS[corner], markerfacecolor="none", label=f"{corner}, 100 pA")
+        channels, nonlinearity = held[corner]
+        axes.plot(CHARGES, channels[0], "o-", color=COLORS[corner],
+                  label=f"{corner}, 600 pA, {nonlinearity[0]:.2f}%")
+        axes.plot(CHARGES, channels[1], "s--", color=COLORS[corner], markerfacecolor="none",
+                  label=f"{corner}, 100 pA, {nonlinearity[1]:.2f}%")
     axes.set_xlabel("charge (e-)")
     axes.set_ylabel("peak_out (mV)")
-    axes.set_title("Held peak")
+    axes.set_title("Held peak and nonlinearity")
     axes.legend(fontsize=6, ncol=2)
     save(plt, fig, out)
 

@@ -32,8 +32,9 @@ def test_bad_model_log_fails(case):
 def test_held_peaks_by_corner_and_channel():
     print("checking the held peaks of the linearity printouts")
     held = datasheet_plots.read_held(LINEARITY)
-    channels, nl = held["slow"]
-    assert nl == 0.33
+    channels, nonlinearity = held["slow"]
+    assert nonlinearity == {0: 0.33, 1: 0.25}
+    assert held["fast"][1] == {0: 0.32, 1: 0.36}
     assert channels[0][0] == pytest.approx(320 + 0.061 * 750, abs=0.1)
     assert channels[1][-1] == pytest.approx(330 + 0.061 * 5000, abs=0.1)
     assert held["fast"][0][0][3] == pytest.approx(280 + 0.070 * 3000, abs=0.1)
