@@ -246,12 +246,18 @@ def draw_misid(misid, false_wins, out):
 
 def draw_wakeup(time, signals, out):
     plt = pyplot()
-    fig, (analog, digital) = plt.subplots(2, 1, figsize=(5, 4), sharex=True, height_ratios=(3, 2))
+    fig, (analog, settling, digital) = plt.subplots(3, 1, figsize=(5, 5), sharex=True, height_ratios=(2, 2, 2))
     for name in ("out0", "out1", "out2", "out3", "dummy"):
         analog.plot(time, signals[name], label=name, linewidth=1)
-    analog.set_ylabel("baseline (V)")
+        final = signals[name][-1]
+        settling.plot(time, [1000 * (v - final) for v in signals[name]], linewidth=1)
+    analog.set_ylabel("level (V)")
     analog.set_title("Wake-up at tt")
-    analog.legend(fontsize=7, ncol=5, loc="lower right")
+    analog.legend(fontsize=6, ncol=5, loc="upper right")
+    settling.axhline(10, color="tab:red", linestyle=":")
+    settling.axhline(-10, color="tab:red", linestyle=":")
+    settling.set_ylim(-25, 25)
+    settling.set_ylabel("from final (mV)")
     names = ("ready", "unmask", "rst_amp", "rst_csa")
     for level, name in enumerate(names):
         swing = max(signals[name]) or 1.0
