@@ -1,0 +1,410 @@
+Boadex datasheet
+================
+
+Boadex reads four LSO-coupled photodiodes for the detector module of a compact PET camera. It is a hard macro on SKY130 for a 1.8 V supply. Each channel integrates the photodiode's charge in a charge-sensitive amplifier (CSA), shapes it with a CR-RC filter that peaks about 250 ns after the onset, and amplifies it to 65 mV per 1000 electrons on a baseline near 0.90 V that every channel shares. A winner-take-all multiplexer compares the four shaped pulses with a dummy level about 430 electrons above the baseline. It raises the hit output of the largest pulse, or idle while no pulse beats the dummy, and routes the winner to a peak-detect-and-hold whose source follower drives peak_out. The code held[2:0] names the channel whose pulse set the held peak.
+
+The CSA resets continuously through a long PMOS that runs on the detector's dark current, so you need no reset pulse between events. Its nonlinear discharge is kept out of the shaper by a replica of 15 copies of that PMOS and of the feedback capacitor. A power-down pin and a wake-up sequencer let you switch the macro off between acquisition frames.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - in0 to in3
+     - analog input
+     - Photodiode cathode. Dark and signal current flow out of the pin.
+   * - peak_out
+     - analog output
+     - Held peak through an NMOS source follower, for a 2 pF load.
+   * - hit0 to hit3
+     - digital output
+     - Live winner flag of each channel, low until the hits are unmasked.
+   * - idle
+     - digital output
+     - The dummy holds the win (no event). Masked like the hits.
+   * - held[2:0]
+     - digital output
+     - The channel (0 to 3) whose pulse set the held peak, or 4 while the hold carries only the dummy level.
+   * - ready
+     - digital output
+     - Wake-up complete.
+   * - en
+     - digital input
+     - Enable. Low powers every bias down and resets the sequencer at once. Its rise is synchronised to clk.
+   * - clk
+     - digital input
+     - Sequencer clock, also running during power-down.
+   * - clear
+     - digital input
+     - High returns the hold to its reference and stops its charging device.
+   * - iref
+     - analog input
+     - Reference current into the pin. Every bias is derived from it.
+   * - vdd, vss
+     - supply
+     - Supply and ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.7 to 1.9 V
+     - 1.8 V nominal
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - Detector capacitance at each input
+     - 3 pF
+     -
+   * - Dark current at each input
+     - 100 to 600 pA
+     - supplied by the detector bias, not by vdd
+   * - Signal charge
+     - 750 to 5000 e-
+     - LSO decay of 40 ns
+   * - iref
+     - 10 uA into the pin
+     - with 1 pF on the pin
+   * - clk
+     - 10 MHz
+     -
+   * - Load on peak_out
+     - 2 pF
+     -
+   * - Load on each digital output
+     - one kit inverter and 20 fF
+     -
+
+Operation
+---------
+
+Wake-up
+~~~~~~~
+
+Raise en with clk running. The rise is synchronised by two clock edges, after which the sequencer counts clk and steps through the wake-up. The times below are the counts at 10 MHz and, beside them, the times measured in the wake-up testbench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 18 50
+
+   * - After en rises
+     - Measured
+     - Signal
+     - Action
+   * - 0
+     -
+     - rst_csa, rst_amp high
+     - Biases start. The CSA restores and the switch at the shaper input are closed.
+   * - 2.0 us
+     - 2.07 us
+     - rst_csa falls
+     - The CSA restores and the shaper input switch open.
+   * - 3.0 us
+     - 3.07 us
+     - rst_amp falls
+     - The channel amplifier restores open.
+   * - 3.5 us
+     - 3.57 us
+     - unmask rises
+     - The hits and idle are unmasked.
+   * - one clock later
+     - 3.67 us
+     - ready rises
+     - The count clock is gated from then on.
+
+rst_csa, rst_amp and unmask are internal. While unmask is low, the hold is cleared and held[2:0] reads 4, whatever clear does. The baselines settle within 10 mV of their final value by 10 us after en rises, at which time the dummy holds the win and a 3000 e- event selects its channel. Start acquiring events from then on.
+
+.. figure:: img/wakeup.png
+
+   Baselines at out0 to out3, the dummy level and the sequencer's outputs after en rises, at tt, with no event. The middle traces are each level against its value 13 us after en, and the dotted lines are the 10 mV limit. Made by the wake-up testbench, which runs the whole macro with the sequencer's gate netlist and a 10 MHz clock (``signoff sim plots/boadex_plots.toml wakeup --corner tt``, drawn by ``make plot-wakeup``, revision 24cdbcf).
+
+Reading an event
+~~~~~~~~~~~~~~~~
+
+Hold clear high between events, and release it at the timing trigger of each event, before its shaped pulse peaks. The testbenches release it 20 ns after the onset. The hit of the winning channel is valid within 60 ns of the moment when its pulse first leads every other channel by 20 mV. Sample hit0 to hit3 and idle 390 ns after the onset, which is the longest allowed peaking time plus the decision time.
+
+The hits stay live while the peak is held. A later pulse on another channel raises its own hit once the first pulse has decayed, even if it is smaller, so use held[2:0] to know which channel the held peak belongs to. held[2:0] follows the winner while the hold is charging and keeps it once the hold stops. It is valid from 200 ns after the held pulse's peak until you raise clear, and it reads 4 while clear is high or the hits are masked. peak_out is valid once the hold has stopped charging, which is also 200 ns after the peak. The testbenches read held[2:0] and peak_out 1.5 us after the onset. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
+
+Raise clear when you have read the event. The hold returns to its reference within 200 ns, so keep clear high at least that long before the next release.
+
+Power-down
+~~~~~~~~~~
+
+Pull en low to power down. Every bias is cut at once, the sequencer is reset, the hits and idle are masked, ready falls, held[2:0] reads 4 and the restores close. clk may keep running, and the power-down current is given with it running. While the macro is powered down nothing holds the inputs, and the dark current pulls them down. The next wake-up restores them, so run the full wake-up after every rise of en.
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from the clean-clone CI run of revision dc02242 (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 28
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Netlist (testbench)
+   * - Peaking time, 3000 e- (ns)
+     - 190 to 330
+     - 249 to 258
+     - 291 to 313
+     - 210 to 219
+     - extracted core (peaking)
+   * - Gain at out_k under load (mV per 1000 e-)
+     -
+     - 64 to 68
+     - 61 to 62
+     - 65 to 71
+     - extracted core (peaking)
+   * - ENC, 3 pF and 600 pA, estimate from .noise (e- rms)
+     - 300
+     - 210 to 248
+     - 204 to 235
+     - 226 to 265
+     - extracted core (noise)
+   * - ENC at 25 C, stretch goal (e- rms)
+     - 200
+     - 231
+     -
+     -
+     - extracted core (noise)
+   * - Held-peak nonlinearity, 750 to 5000 e- (% of full scale)
+     - 2
+     - 0.41
+     - 0.33
+     - 0.36
+     - extracted core (linearity)
+   * - Decision time from a 20 mV lead, in the analog top (ns)
+     - 60
+     - 49.5
+     - 57.2
+     - 43.8
+     - extracted core (decision)
+   * - Decision time, core alone (ns)
+     - 60
+     - 51.4
+     - 53.9
+     - 46.4
+     - extracted core (wta_core)
+   * - Winner threshold dispersion, 30 samples (mV sigma)
+     - 5
+     - 4.15
+     - 4.41
+     - 3.90
+     - extracted core (threshold)
+   * - Dummy wins at rest, 20 samples
+     - every sample
+     - 20 of 20
+     -
+     -
+     - extracted core (idle)
+   * - Baseline error 10 us after en (mV)
+     - 10
+     - 2.3
+     - 8.6
+     - 1.8
+     - extracted core (system)
+   * - Dummy wins and a 3000 e- event selects its channel, 10 us after en
+     - yes
+     - yes
+     - yes
+     - yes
+     - extracted core (system)
+   * - ready after en, stretch goal (us)
+     - 3
+     - 3.67
+     - 3.67
+     - 3.85
+     - extracted core (system)
+   * - Active power (mW)
+     - 5
+     - 3.46
+     - 3.22
+     - 3.77
+     - extracted core (system)
+   * - Power-down current, clk running (uA)
+     - 2
+     - 0.36
+     - 0.33
+     - 1.44
+     - extracted core (system)
+   * - Hold pedestal (mV)
+     - 5
+     - 1.8
+     - 1.9
+     - 3.2
+     - schematic (hold)
+   * - Clear time from the largest held peak (ns)
+     - 200
+     - 127
+     - 129
+     - 122
+     - schematic (hold)
+   * - Hold droop in 10 us (mV)
+     - 1
+     - 0.14
+     - 0.13
+     - 0.16
+     - schematic (hold)
+   * - Multiplexer on-resistance, 0.9 to 1.3 V (kOhm)
+     - 20
+     - 3.9
+     - 7.6
+     - 2.7
+     - schematic (switch)
+   * - Baseline shift 3 us after 5000 e- on the same channel (mV)
+     - 2
+     - 7.1
+     - 6.9
+     - 6.3
+     - extracted core (recovery)
+   * - Baseline shift 5 us after 50000 e- on the same channel (mV)
+     - 5
+     - 8.3
+     - 8.4
+     - 10.4
+     - extracted core (recovery)
+   * - Smallest phase margin of any feedback amplifier (degrees)
+     - 45
+     - 58
+     - 63
+     - 52
+     - extracted core (stability)
+
+The ENC and wake-up stretch goals are missed. The two baseline-shift rows are the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner. The figures of the error and noise model are not yet in this table.
+
+Area
+----
+
+The estimate below is written by ``make area`` (``scripts/area_estimate.py``) from the netlists that the build writes at revision 03355da. For each block it sums the gate and diffusion area of every MOS device, the area of every MIM capacitor, the body area of every poly resistor and the size of every standard cell, and multiplies each sum by the layout factor given below the table. The winner-take-all core is drawn, and its bounding box is measured from the layout. The drawn core came out at twice its own estimate, mostly because of the wiring between its five cells, so read the estimates of the other blocks as lower bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Copies
+     - MOS (um2)
+     - MIM (um2)
+     - Poly resistors (um2)
+     - Standard cells (um2)
+     - Estimate (um2)
+   * - boadex_amp
+     - 4
+     - 524
+     - 12109
+     - 5603
+     - 0
+     - 34646
+   * - boadex_bias
+     - 1
+     - 770
+     - 6053
+     - 143
+     - 0
+     - 11378
+   * - boadex_csa
+     - 4
+     - 3443
+     - 18384
+     - 15120
+     - 0
+     - 83031
+   * - boadex_held
+     - 1
+     - 0
+     - 0
+     - 0
+     - 74
+     - 111
+   * - boadex_level_shift
+     - 1
+     - 231
+     - 3102
+     - 1848
+     - 0
+     - 10502
+   * - boadex_mux
+     - 1
+     - 22
+     - 0
+     - 0
+     - 0
+     - 89
+   * - boadex_pdh
+     - 1
+     - 174
+     - 884
+     - 1
+     - 0
+     - 1846
+   * - boadex_seq
+     - 1
+     - 0
+     - 0
+     - 0
+     - 454
+     - 681
+   * - boadex_shaper
+     - 4
+     - 1011
+     - 11936
+     - 4855
+     - 0
+     - 34128
+   * - boadex_wta_core
+     - 1
+     - 2139
+     - 968
+     - 10
+     - 0
+     - 9846 (drawn 290.6 x 68.2 um, 19819)
+   * - Total
+     - 
+     - 8314
+     - 53436
+     - 27580
+     - 528
+     - 186257
+   * - Total with the drawn blocks
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 196230
+
+Layout factors: mos 4, mim 1.3, resistor 3, cells 1.5.
+
+Typical performance
+-------------------
+
+.. figure:: img/pulse.png
+
+   Shaped pulse at out0 for 3000 e- on a 600 pA channel under the macro's load, at tt, slow and fast. The notch about 100 ns after the onset comes at the winner-take-all decision. Made by the pulse testbench, which has the peaking testbench's drive and load (``signoff sim plots/boadex_plots.toml pulse --corner tt,slow,fast``, drawn by ``make plot-pulse``, revision 24cdbcf).
+
+.. figure:: img/held_peak.png
+
+   Held peak at peak_out against the charge on a 600 pA and a 100 pA channel, with the nonlinearity of each. Made by the linearity testbench (``signoff sim signoff/boadex.toml linearity --corner tt,slow,fast``, drawn by ``make plot-held``, revision b6da409).
+
+.. figure:: img/enc.png
+
+   ENC at 3 pF and 600 pA at each corner, at 0 and 70 C, an estimate from .noise. Made by the noise testbench (``signoff sim signoff/boadex.toml noise --corner tt,slow,fast``, drawn by ``make plot-enc``, revision 03355da).
+
+.. figure:: img/wta_core_layout.png
+
+   Layout of the winner-take-all core, drawn by ``make pictures``.
