@@ -111,7 +111,7 @@ def read_cell(path, cell_areas):
             plain = [word for word in words if "=" not in word]
             kind, area = device_area(plain[-1], parameters(words[len(plain):]), where, cell_areas)
             areas[kind] += area
-        elif first[0] in "mrqd":
+        elif first[0] not in ".c":
             raise AreaError(f"{path}: {words[0]} is no kit device instance")
     if name is None:
         raise AreaError(f"{path}: no subcircuit")

@@ -67,7 +67,8 @@ def test_table_totals_and_drawn_area():
     assert text.rstrip().endswith("cells 1.") and "     - 20\n" in text
 
 
-@pytest.mark.parametrize("case", ["tiny_garbled.spice", "tiny_unknown.spice", "tiny_multiplier.spice", "absent.spice"])
+@pytest.mark.parametrize("case", ["tiny_garbled.spice", "tiny_unknown.spice", "tiny_multiplier.spice", "tiny_source.spice",
+                                  "absent.spice"])
 def test_bad_netlist_fails(case):
     print(f"checking that {case} fails")
     with pytest.raises(area_estimate.AreaError):

@@ -55,6 +55,8 @@ You need the tools that the build and the sign-off call: xschem, Yosys with read
 make system     # the whole macro at typical: winner, held code and held peak of each event
 make test       # builds the netlists and runs the unit tests
 make -j 4 crossings CROSS_JOBS=2  # each block's shortest testbench at the crossing corners, outside CI
+make plots      # the datasheet's plots from fresh runs, outside CI (needs matplotlib)
+make area       # the area estimate of doc/datasheet.rst
 ```
 
 `make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high 390 ns after the winning pulse starts (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 1.5 us after that start, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
@@ -100,13 +102,14 @@ Every bench that holds the core simulates its extraction, with the other blocks 
 | xschem/ | Leaf cells as xschem schematics, netlisted by the build into build/xschem/ |
 | spice/ | The levels above the leaf cells: boadex_channel, boadex_analog and boadex |
 | logic/ | The sequencer, the held-channel latch and their Yosys script |
-| scripts/ | The gate-netlist converter and the loop-probe copier that the build runs, the crossings table and the layout picture |
+| scripts/ | The gate-netlist converter and the loop-probe copier that the build runs, the crossings table, the layout picture, the datasheet plots and the area estimate |
 | layout/ | The script that draws the winner-take-all core in Magic |
 | benches/ | ngspice testbenches, one per figure group |
 | signoff/ | The sign-off configurations, the locked limits and the pending list |
 | tests/ | Unit tests of the scripts, with their inputs in tests/cases/ |
 | crossings/ | The configuration of the crossing corners that `make crossings` runs outside CI |
-| doc/ | Design review, design notes and the crossings table |
+| plots/ | The datasheet's waveform testbenches and their configuration, run by `make plots` outside CI |
+| doc/ | Datasheet, design review, design notes and the crossings table |
 
 ## Sign-off
 
