@@ -135,7 +135,7 @@ Reading an event
 
 Hold clear high between events, and release it at the timing trigger of each event, before its shaped pulse peaks. The testbenches release it 20 ns after the onset. The hit of the winning channel is valid within 60 ns of the moment when its pulse first leads every other channel by 20 mV. Sample hit0 to hit3 and idle 390 ns after the onset, which is the longest allowed peaking time plus the decision time.
 
-The hits stay live while the peak is held. A later pulse on another channel raises its own hit once the first pulse has decayed, even if it is smaller, so use held[2:0] to know which channel the held peak belongs to. held[2:0] follows the winner while the hold is charging and keeps it once the hold stops. It is valid from 200 ns after the held pulse's peak until you raise clear, and it reads 4 while clear is high or the hits are masked. peak_out is valid once the hold has stopped charging, which is also 200 ns after the peak. The testbenches read held[2:0] and peak_out 1.5 us after the onset. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
+The hits stay live while the peak is held. A later pulse on another channel raises its own hit once the first pulse has decayed, even if it is smaller, so use held[2:0] to know which channel the held peak belongs to. held[2:0] follows the winner while the hold is charging and keeps it once the hold stops. It is valid from 200 ns after the held pulse's peak until you raise clear, and it reads 4 while clear is high or the hits are masked. peak_out is valid once the hold has stopped charging, which is by the same time. The testbenches read held[2:0] and peak_out 1.5 us after the onset. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
 
 Raise clear when you have read the event. The hold returns to its reference within 200 ns, so keep clear high at least that long before the next release.
 
@@ -286,7 +286,7 @@ Every figure below is from the clean-clone CI run of revision dc02242 (``bash .c
      - 52
      - extracted core (stability)
 
-The ENC and wake-up stretch goals are missed. The two baseline-shift rows are the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner. The figures of the error and noise model are not yet in this table.
+The gain has no limit of its own, and the design aims at 65 mV per 1000 e- within 15%. The ENC and wake-up stretch goals are missed. The two baseline-shift rows are the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner. The figures of the error and noise model are not yet in this table.
 
 Area
 ----
@@ -388,7 +388,7 @@ The estimate below is written by ``make area`` (``scripts/area_estimate.py``) fr
      - 
      - 196230
 
-Layout factors: mos 4, mim 1.3, resistor 3, cells 1.5.
+Layout factors: 4 for MOS devices, 1.3 for MIM capacitors, 3 for poly resistors and 1.5 for standard cells.
 
 Typical performance
 -------------------

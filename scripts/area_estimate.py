@@ -231,8 +231,9 @@ def table(rows, factors, drawn):
     if drawn:
         lines += ["   * - Total with the drawn blocks", "     - ", "     - ", "     - ", "     - ", "     - ",
                   f"     - {with_drawn:.0f}"]
-    factors_text = ", ".join(f"{kind} {factors[kind]:g}" for kind in KINDS)
-    return "\n".join(lines) + f"\n\nLayout factors: {factors_text}.\n"
+    return "\n".join(lines) + (f"\n\nLayout factors: {factors['mos']:g} for MOS devices, {factors['mim']:g} for MIM "
+                                f"capacitors, {factors['resistor']:g} for poly resistors and {factors['cells']:g} for "
+                                "standard cells.\n")
 
 
 def main():

@@ -64,7 +64,7 @@ def test_table_totals_and_drawn_area():
     text = area_estimate.table(area_estimate.estimate(cells, {"a": 1, "b": 2}, factors), factors, {"b": (5.0, 2.0)})
     assert "drawn 5.0 x 2.0 um, 10" in text
     assert "   * - Total\n     - \n     - 10\n     - 40" in text
-    assert text.rstrip().endswith("cells 1.") and "     - 20\n" in text
+    assert "1 for poly resistors" in text and "     - 20\n" in text
 
 
 @pytest.mark.parametrize("case", ["tiny_garbled.spice", "tiny_unknown.spice", "tiny_multiplier.spice", "tiny_source.spice",
