@@ -33,7 +33,7 @@ isig0 in0 0 dc 0 exp(0 12.32n 12u 1n 12u 40n)
 * channel 0 and its load
 xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd 0 boadex_channel
 
-.save out0 vdd
+.save out0 vdd raw0
 .tran 1n 13u 0 4n
 
 .control
@@ -47,6 +47,17 @@ let tpeak_ns = (tpk - 12u)*1e9
 let gain_mv_per_ke = (vpk - base)*1000/3
 echo "tpeak_ns = $&tpeak_ns"
 echo "gain_mv_per_ke = $&gain_mv_per_ke"
+
+* step at out0 when the multiplexer hands the hold's input from the dummy to channel 0
+meas tran t_raw when v(raw0)=0.9 rise=1 from=12u
+let raw0_rise_ns = (t_raw - 12u)*1e9
+let t_before = t_raw - 2n
+let t_after = t_raw + 10n
+meas tran v_before find v(out0) at=$&t_before
+meas tran v_low min v(out0) from=$&t_raw to=$&t_after
+let switch_step_mv = 1000*(v_before - v_low)
+echo "raw0_rise_ns = $&raw0_rise_ns"
+echo "switch_step_mv = $&switch_step_mv"
 
 * write the pulse under a name that carries the supply, so corners run side by side
 let supply_mv = floor(v(vdd)[0]*1000 + 0.5)
