@@ -128,7 +128,7 @@ rst_csa, rst_amp and unmask are internal. While unmask is low, the hold is clear
 
 .. figure:: img/wakeup.png
 
-   Baselines at out0 to out3, the dummy level and the sequencer's outputs after en rises, at tt, with no event. The middle traces are each level against its value 13 us after en, and the dotted lines are the 10 mV limit. Made by the wake-up testbench, which runs the whole macro with the sequencer's gate netlist and a 10 MHz clock (``signoff sim plots/boadex_plots.toml wakeup --corner tt``, drawn by ``make plot-wakeup``, revision 24cdbcf).
+   Baselines at out0 to out3, the dummy level and the sequencer's outputs after en rises, at tt, with no event. The middle traces are each level against its value 13 us after en, and the dotted lines are the 10 mV limit. Made by the wake-up testbench, which runs the whole macro with the sequencer's gate netlist and a 10 MHz clock (``signoff sim plots/boadex_plots.toml wakeup --corner tt`` at revision 24cdbcf, drawn as ``make plot-wakeup`` draws it).
 
 Reading an event
 ~~~~~~~~~~~~~~~~
@@ -395,15 +395,15 @@ Typical performance
 
 .. figure:: img/pulse.png
 
-   Shaped pulse at out0 for 3000 e- on a 600 pA channel under the macro's load, at tt, slow and fast. The notch about 100 ns after the onset comes at the winner-take-all decision. Made by the pulse testbench, which has the peaking testbench's drive and load (``signoff sim plots/boadex_plots.toml pulse --corner tt,slow,fast``, drawn by ``make plot-pulse``, revision 24cdbcf).
+   Shaped pulse at out0 for 3000 e- on a 600 pA channel under the macro's load, at tt, slow and fast. The notch 100 to 128 ns after the onset comes when raw0 rises and the multiplexer hands the hold's input from the dummy level to out0, which then drops by 13 mV at tt, 11 mV at slow and 18 mV at fast. Made by the pulse testbench, which has the peaking testbench's drive and load (``make plot-pulse``, which runs ``signoff sim plots/boadex_plots.toml pulse --corner tt,slow,fast``, at revision 497770c).
 
 .. figure:: img/held_peak.png
 
-   Held peak at peak_out against the charge on a 600 pA and a 100 pA channel, with the nonlinearity of each. Made by the linearity testbench (``signoff sim signoff/boadex.toml linearity --corner tt,slow,fast``, drawn by ``make plot-held``, revision b6da409).
+   Held peak at peak_out against the charge on a 600 pA and a 100 pA channel, with the nonlinearity of each. Made by the linearity testbench (``signoff sim signoff/boadex.toml linearity --corner tt,slow,fast`` at revision b6da409, drawn as ``make plot-held`` draws it).
 
 .. figure:: img/enc.png
 
-   ENC at 3 pF and 600 pA at each corner, at 0 and 70 C, an estimate from .noise. Made by the noise testbench (``signoff sim signoff/boadex.toml noise --corner tt,slow,fast``, drawn by ``make plot-enc``, revision 03355da).
+   ENC at 3 pF and 600 pA at each corner, at 0 and 70 C, an estimate from .noise. Made by the noise testbench (``signoff sim signoff/boadex.toml noise --corner tt,slow,fast`` at revision 03355da, drawn as ``make plot-enc`` draws it).
 
 .. figure:: img/wta_core_layout.png
 
