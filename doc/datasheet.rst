@@ -93,7 +93,7 @@ Operation
 Wake-up
 ~~~~~~~
 
-Raise en with clk running. The rise is synchronised by two clock edges, after which the sequencer counts clk and steps through the wake-up. The times below are the counts at 10 MHz and, beside them, the times measured in the wake-up testbench at tt.
+Raise en with clk running. The rise is synchronised by two clock edges, after which the sequencer counts clk and steps through the wake-up. The table gives the programmed times at 10 MHz and the times measured in the wake-up testbench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ Reading an event
 
 Hold clear high between events, and release it at the timing trigger of each event, before its shaped pulse peaks. The testbenches release it 20 ns after the onset. The hit of the winning channel is valid within 60 ns of the moment when its pulse first leads every other channel by 20 mV. Sample hit0 to hit3 and idle 390 ns after the onset, which is the longest allowed peaking time plus the decision time.
 
-The hits stay live while the peak is held. A later pulse on another channel raises its own hit once the first pulse has decayed, even if it is smaller, so use held[2:0] to know which channel the held peak belongs to. held[2:0] follows the winner while the hold is charging and keeps it once the hold stops. It is valid from 200 ns after the held pulse's peak until you raise clear, and it reads 4 while clear is high or the hits are masked. peak_out is valid once the hold has stopped charging, which is by the same time. The testbenches read held[2:0] and peak_out 1.5 us after the onset. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
+The hits stay live while the peak is held. A later pulse on another channel raises its own hit once the first pulse has decayed, even if it is smaller, so use held[2:0] to know which channel the held peak belongs to. held[2:0] follows the winner while the hold is charging and keeps it once the hold stops. It is valid from 200 ns after the held pulse's peak until you raise clear, and it reads 4 while clear is high or the hits are masked. peak_out is valid from the same time, once the hold has stopped charging. The testbenches read held[2:0] and peak_out 1.5 us after the onset. A later pulse that passes the held value, even by 1% of full scale near its own peak, charges the hold again and moves the code to its own channel.
 
 Raise clear when you have read the event. The hold returns to its reference within 200 ns, so keep clear high at least that long before the next release.
 
