@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -174,6 +175,7 @@ def run_magic(script, workdir):
         handle.write(log)
     if result.returncode != 0 or "Error" in log or "must be <=" in log:
         sys.exit(f"magic failed, see {workdir}/magic.log")
+    return log
 
 
 def generate_devices(workdir):
@@ -710,10 +712,16 @@ def build(workdir):
             break
         else:
             sys.exit(f"port {net} has no pin")
-    lines += [f"save {CELL}", "quit -noprompt"]
-    run_magic("\n".join(lines) + "\n", workdir)
+    lines += [f"save {CELL}", "select top cell", "puts \"bounding box [box values]\"", "quit -noprompt"]
+    log = run_magic("\n".join(lines) + "\n", workdir)
+
+    # report the size of the whole cell, capacitors included
+    found = re.search(r"^bounding box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", log, re.M)
+    if not found:
+        sys.exit(f"magic gave no bounding box, see {workdir}/magic.log")
+    x0, y0, x1, y1 = (int(word) for word in found.groups())
     print(f"{CELL}: {len(insts) + len(cap_insts)} devices, "
-          f"{(vdd_x + 200) / UM:.1f} x {top / UM:.1f} um")
+          f"{(x1 - x0) / UM:.1f} x {(y1 - y0) / UM:.1f} um")
 
 
 def main():
