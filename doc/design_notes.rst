@@ -199,7 +199,7 @@ Dummy losing at rest at slow
    At slow the idle testbench found the dummy 7.7 mV below the highest channel baseline at 8 us, so the winner changed and the mux output moved 8.5 mV within 250 ns. With the former level-shifter compensation the margin was -7.4 mV, so the cause was the slow settling of the channel baselines after wake-up, not the level shifter. With the CSA's fold node lowered (see Baseline drift after wake-up at slow) the dummy leads by 29 mV at slow and the mux output rings by 0.23 mV.
 
 Channel output step when the multiplexer switches
-   The pulse testbench of the datasheet plots (peaking testbench's drive and load) shows out0 dropping by 13 mV at tt, 11 mV at slow and 18 mV at fast within about 10 ns of raw0 rising, when the multiplexer hands the hold's input from the dummy level to channel 0. By then out0 is about 70 mV above the dummy, and the hold's input node (its wiring, the hold amplifier's input pair and the switches' diffusion) is still at the dummy level, so the two share charge. The channel amplifier restores out0 within about 10 ns. The winner has led by more than the step when the switch closes, and the decision and system testbenches name every winner at every corner with it. At a change between two channels close to a crossing the two levels are nearly equal, so the step is small there. It is not changed.
+   The pulse testbench of the datasheet plots (peaking testbench's drive and load) shows out0 dropping by 13 mV at tt, 11 mV at slow and 18 mV at fast within about 10 ns of raw0 rising, when the multiplexer hands the hold's input from the dummy level to channel 0. By then out0 is about 70 mV above the dummy, and the hold's input node (its wiring, the hold amplifier's input pair and the switches' diffusion) is still at the dummy level, so the two share charge. The channel amplifier restores out0 within about 10 ns. The winner has led by more than the step when the switch closes, and the decision and system testbenches name every winner at every corner with it. At a change between two channels near their crossing the two levels are nearly equal, so the step should be small there, although that case was not measured. The multiplexer is not changed.
 
 Dummy losing in one sample at two crossing corners
    make crossings on revision bc9b64d found one mismatch sample of 20 (sample 11) in which a channel wins at rest, at ss, 1.7 V and 0 C with resistors and capacitors low, and at ff, 1.9 V and 70 C with resistors and capacitors high. At the first corner the dummy sits only 11.5 mV above the baselines in the nominal sample, against 23 to 30 mV at the CI corners, because the dummy offset is a tail current through a kit resistor and falls with the resistor corner, and sample 11 puts a channel 1.1 mV above the dummy. At the second corner the dummy is 8.7 mV above the highest baseline in that sample, and the cell offsets of the winner-take-all core make up the rest. An offset that follows the channel gain instead of the resistor corner is the likely fix. Both cases are on the pending list.
