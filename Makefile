@@ -6,9 +6,9 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all xschem logic probes layout test system signoff crossings cross-logs pictures clean
+.PHONY: all xschem logic routed probes layout test system signoff crossings cross-logs pictures clean
 
-all: xschem logic probes layout
+all: xschem logic routed probes layout
 
 # netlist each leaf cell as a subcircuit
 xschem: $(NETLISTS)
@@ -31,6 +31,26 @@ build/logic/%.json: logic/%.sv logic/synth.tcl
 
 build/logic/%.spice: build/logic/%.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@ --top $*
+
+# route the sequencer with the stock OpenROAD flow and write it with its wire loads
+ROUTED := build/flow/results/sky130hd/boadex_seq/base
+TT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SEQ_PORTS := clk,en,rst_csa,rst_amp,unmask,ready
+routed: build/logic/boadex_seq_routed.spice
+
+$(ROUTED)/6_final.spef: logic/boadex_seq.sv flow/config.mk flow/constraint.sdc scripts/flow.sh
+	bash scripts/flow.sh > build/flow.log 2>&1 || { tail -n 40 build/flow.log; exit 1; }
+	@tail -n 1 build/flow.log
+	@test -s $(ROUTED)/6_final.v && test -s $@
+
+build/logic/boadex_seq_routed.json: $(ROUTED)/6_final.spef
+	@mkdir -p build/logic
+	yosys -q -p "read_liberty -lib $(TT_LIBERTY); read_verilog $(ROUTED)/6_final.v; \
+	    hierarchy -check -top boadex_seq; write_json $@"
+
+build/logic/boadex_seq_routed.spice: build/logic/boadex_seq_routed.json scripts/netlist_spice.py
+	$(PYTHON) scripts/netlist_spice.py $< $(CELL_SPICE) $@ --top boadex_seq \
+	    --spef $(ROUTED)/6_final.spef --ports $(SEQ_PORTS)
 
 # loop-probe copies for the stability bench
 PROBES := build/probe/probe_csa.spice build/probe/probe_shaper.spice build/probe/probe_amp.spice \

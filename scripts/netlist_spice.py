@@ -3,6 +3,7 @@
 
 Writes a Yosys JSON netlist of sky130_fd_sc_hd cells as a SPICE subcircuit
 whose instances list their pins in the order of the kit's own subcircuits.
+With a SPEF file, each net's wire capacitance is added as a capacitor to vss.
 """
 
 import argparse
@@ -11,6 +12,8 @@ import re
 import sys
 
 POWER_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+PHYSICAL_CELLS = re.compile(r"sky130_(fd|ef)_sc_hd__(fill|tapvpwrvgnd|decap|fakediode)_")
+CAP_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
 
 
 class NetlistError(Exception):
@@ -36,6 +39,58 @@ def read_cell_pins(spice_text):
     if not pins:
         raise NetlistError("no .subckt found in the cell library")
     return pins
+
+
+def read_spef(text):
+    """Total capacitance in farads of each net of a SPEF file, by net name."""
+    unit = None
+    names = {}
+    caps = {}
+    section = None
+    net = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("//")[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        keyword = words[0]
+        if keyword == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in CAP_UNITS:
+                raise NetlistError(f"SPEF line {number}: unreadable capacitance unit")
+            unit = float(words[1]) * CAP_UNITS[words[2].upper()]
+        elif keyword == "*NAME_MAP":
+            section = "names"
+        elif keyword in ("*PORTS", "*POWER_NETS", "*GROUND_NETS", "*DEFINE", "*PDEFINE"):
+            section = keyword
+        elif keyword == "*D_NET":
+            if unit is None:
+                raise NetlistError(f"SPEF line {number}: net before *C_UNIT")
+            if net is not None:
+                raise NetlistError(f"SPEF line {number}: net {net} has no *END")
+            try:
+                total = float(words[2])
+            except (IndexError, ValueError):
+                raise NetlistError(f"SPEF line {number}: unreadable net capacitance")
+            net = names.get(words[1], words[1]).replace("\\", "")
+            if net in caps:
+                raise NetlistError(f"SPEF line {number}: net {net} appears twice")
+            if total < 0:
+                raise NetlistError(f"SPEF line {number}: negative capacitance on {net}")
+            caps[net] = total * unit
+            section = "net"
+        elif keyword == "*END":
+            if net is None:
+                raise NetlistError(f"SPEF line {number}: *END outside a net")
+            net = None
+        elif section == "names" and keyword.startswith("*") and len(words) == 2:
+            names[keyword] = words[1]
+        elif section == "names" and keyword.startswith("*") and keyword[1:].isdigit():
+            raise NetlistError(f"SPEF line {number}: unreadable name map entry")
+    if net is not None:
+        raise NetlistError(f"SPEF net {net} has no *END")
+    if not caps:
+        raise NetlistError("no *D_NET found in the SPEF file")
+    return caps
 
 
 def spice_name(name):
@@ -88,7 +143,21 @@ def pin_direction(modules, kind, pin):
     return modules.get(kind, {}).get("ports", {}).get(pin, {}).get("direction")
 
 
-def convert(netlist, cell_pins, top):
+def net_bits(module, name):
+    """Bit of a module net named as in a SPEF file (a scalar or one bit of a vector)."""
+    info = module["netnames"].get(name)
+    if info is not None and len(info["bits"]) == 1:
+        return info["bits"][0]
+    match = re.fullmatch(r"(.+)\[(\d+)\]", name)
+    if match and match.group(1) in module["netnames"]:
+        info = module["netnames"][match.group(1)]
+        for position, bit in enumerate(info["bits"]):
+            if bit_index(info, position) == int(match.group(2)):
+                return bit
+    raise NetlistError(f"SPEF net {name} is not in the netlist")
+
+
+def convert(netlist, cell_pins, top, wire_caps=None, port_order=None):
     modules = netlist.get("modules", {})
     if top not in modules:
         raise NetlistError(f"module {top} not in the netlist")
@@ -102,6 +171,10 @@ def convert(netlist, cell_pins, top):
     ports = []
     for info in module["ports"].values():
         ports.extend(names[bit] for bit in info["bits"])
+    if port_order is not None:
+        if sorted(port_order) != sorted(ports):
+            raise NetlistError(f"ports {sorted(ports)} do not match the order {port_order}")
+        ports = list(port_order)
 
     lines = [f"* {top}, gate netlist written by scripts/netlist_spice.py from the Yosys netlist",
              f".subckt {top} {' '.join(ports)} vdd vss"]
@@ -109,6 +182,8 @@ def convert(netlist, cell_pins, top):
     # write each cell with its pins in kit order
     for index, (instance, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
+        if PHYSICAL_CELLS.match(kind):
+            continue
         if kind not in cell_pins:
             raise NetlistError(f"cell {kind} of {instance} is not in the kit library")
         nodes = []
@@ -133,6 +208,17 @@ def convert(netlist, cell_pins, top):
             raise NetlistError(f"{instance} ({kind}) has pins {sorted(extra)} unknown to the kit")
         lines.append(f"x{index} {' '.join(nodes)} {kind}")
 
+    # add each routed net's wire capacitance to ground
+    if wire_caps is not None:
+        lines.append("* wire capacitance of each net, from the routed parasitics")
+        nodes = {}
+        for net, farads in sorted(wire_caps.items()):
+            node = names[net_bits(module, net)]
+            nodes[node] = nodes.get(node, 0.0) + farads
+        for index, (node, farads) in enumerate(sorted(nodes.items())):
+            if farads > 0:
+                lines.append(f"cw{index} {node} vss {farads * 1e15:.4g}f")
+
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -143,6 +229,8 @@ def main(argv=None):
     parser.add_argument("library", help="kit SPICE library of the cells")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", required=True)
+    parser.add_argument("--spef", help="routed parasitics whose net capacitances are added")
+    parser.add_argument("--ports", help="subcircuit port order, comma separated (vdd vss follow)")
     args = parser.parse_args(argv)
 
     try:
@@ -150,7 +238,12 @@ def main(argv=None):
             netlist = json.load(handle)
         with open(args.library) as handle:
             cell_pins = read_cell_pins(handle.read())
-        text = convert(netlist, cell_pins, args.top)
+        wire_caps = None
+        if args.spef:
+            with open(args.spef) as handle:
+                wire_caps = read_spef(handle.read())
+        port_order = args.ports.split(",") if args.ports else None
+        text = convert(netlist, cell_pins, args.top, wire_caps, port_order)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1

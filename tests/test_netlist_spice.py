@@ -125,3 +125,63 @@ def test_garbled_input_fails(tmp_path):
 def test_empty_library_fails():
     with pytest.raises(netlist_spice.NetlistError, match="no .subckt"):
         netlist_spice.read_cell_pins("* nothing here\n")
+
+
+def wire_caps(text):
+    return {row[1]: row[3] for row in (line.split() for line in text.splitlines()) if row and row[0].startswith("cw")}
+
+
+def test_spef_caps_go_to_their_nets(netlist, cell_pins):
+    caps = netlist_spice.read_spef((CASES / "two_cells.spef").read_text())
+    assert caps == pytest.approx({"a": 1.5e-15, "middle": 4e-15, "y": 0.2e-15})
+    text = netlist_spice.convert(netlist, cell_pins, "pair", caps)
+    assert wire_caps(text) == {"a": "1.5f", "middle": "4f", "y": "0.2f"}
+    assert all(row[2] == "vss" for row in (line.split() for line in text.splitlines()) if row[0].startswith("cw"))
+
+
+def test_spef_unit_is_applied():
+    text = (CASES / "two_cells.spef").read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert netlist_spice.read_spef(text)["middle"] == pytest.approx(4e-18)
+
+
+def test_spef_net_unknown_to_netlist_fails(netlist, cell_pins):
+    with pytest.raises(netlist_spice.NetlistError, match="not in the netlist"):
+        netlist_spice.convert(netlist, cell_pins, "pair", {"stray": 1e-15})
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*D_NET *3 0.004", "*D_NET *3 four", "unreadable net capacitance"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 XF", "unreadable capacitance unit"),
+    ("1 y 0.0002\n*END", "1 y 0.0002\n", "no \\*END"),
+    ("*D_NET *4 0.0002", "*D_NET *1 0.0002", "appears twice"),
+])
+def test_garbled_spef_fails(old, new, message):
+    text = (CASES / "two_cells.spef").read_text()
+    assert old in text
+    with pytest.raises(netlist_spice.NetlistError, match=message):
+        netlist_spice.read_spef(text.replace(old, new))
+
+
+def test_truncated_spef_fails(tmp_path):
+    spef = tmp_path / "cut.spef"
+    spef.write_text((CASES / "two_cells.spef").read_text()[:200])
+    out = tmp_path / "out.spice"
+    code = netlist_spice.main([str(CASES / "two_cells.json"), str(CASES / "cells.spice"), str(out),
+                               "--top", "pair", "--spef", str(spef)])
+    assert code == 1
+    assert not out.exists()
+
+
+def test_port_order_is_kept(netlist, cell_pins):
+    text = netlist_spice.convert(netlist, cell_pins, "pair", port_order=["y", "b", "a"])
+    assert ".subckt pair y b a vdd vss" in text
+    with pytest.raises(netlist_spice.NetlistError, match="do not match"):
+        netlist_spice.convert(netlist, cell_pins, "pair", port_order=["y", "a"])
+
+
+def test_fill_and_tap_cells_are_left_out(netlist, cell_pins):
+    cells = netlist["modules"]["pair"]["cells"]
+    cells["FILLER_0"] = {"type": "sky130_fd_sc_hd__fill_2", "connections": {}}
+    cells["TAP_1"] = {"type": "sky130_fd_sc_hd__tapvpwrvgnd_1", "connections": {}}
+    rows = instances(netlist_spice.convert(netlist, cell_pins, "pair"))
+    assert len(rows) == 3
