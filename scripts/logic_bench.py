@@ -58,14 +58,16 @@ def run(command, log):
     return text
 
 
-def views(rtl_dir, netlist_dir, cell_models):
+def views(rtl_dir, netlist_dir, routed, cell_models):
     """Design sources and compile options of each view."""
     rtl = [rtl_dir / f"{top}.sv" for top in TOPS]
     gate = [netlist_dir / f"{top}.v" for top in TOPS]
     library = [cell_models / "primitives.v", cell_models / "sky130_fd_sc_hd.v"]
+    options = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
     return {
         "rtl": ([], rtl),
-        "gate": (["-DFUNCTIONAL", "-DUNIT_DELAY=#1"], library + gate),
+        "gate": (options, library + gate),
+        "routed": (options, library + [routed, netlist_dir / "boadex_held.v"]),
     }
 
 
@@ -97,7 +99,9 @@ def main(argv=None):
     parser.add_argument("--netlists", type=pathlib.Path, default=ROOT / "build" / "logic")
     parser.add_argument("--work", type=pathlib.Path,
                         default=pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic_bench")))
-    parser.add_argument("--views", default="rtl,gate")
+    parser.add_argument("--routed", type=pathlib.Path,
+                        default=ROOT / "build" / "flow" / "results" / "sky130hd" / "boadex_seq" / "base" / "6_final.v")
+    parser.add_argument("--views", default="rtl,gate", help="rtl, gate or routed, comma separated")
     args = parser.parse_args(argv)
 
     pdk = os.environ.get("PDK_ROOT")
@@ -105,7 +109,7 @@ def main(argv=None):
         print("logic_bench: PDK_ROOT is not set", file=sys.stderr)
         return 1
     cell_models = pathlib.Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-    every_view = views(args.rtl, args.netlists, cell_models)
+    every_view = views(args.rtl, args.netlists, args.routed, cell_models)
     chosen = args.views.split(",")
     unknown = [name for name in chosen if name not in every_view]
     if unknown:
