@@ -39,6 +39,7 @@ SEQ_PORTS := clk,en,rst_csa,rst_amp,unmask,ready
 routed: build/logic/boadex_seq_routed.spice
 
 $(ROUTED)/6_final.spef: logic/boadex_seq.sv flow/config.mk flow/constraint.sdc scripts/flow.sh
+	@mkdir -p build
 	bash scripts/flow.sh > build/flow.log 2>&1 || { tail -n 40 build/flow.log; exit 1; }
 	@tail -n 1 build/flow.log
 	@test -s $(ROUTED)/6_final.v && test -s $@
