@@ -85,6 +85,41 @@ The hold amplifier's output swings to vdd while it holds and sits a Vsg below vd
 
 After en rises, the sequencer waits for two clock edges and then counts the clock. It opens the CSA restore and the X switch after 2.0 us, the channel amplifier restore after 3.0 us, and unmasks the hits after 3.5 us. ready follows one clock later, and the count clock is gated from then on. The counts are the parameters CSA_RELEASE, AMP_RELEASE and UNMASK_AT of `logic/boadex_seq.sv`.
 
+## Logic and its flow
+
+The sequencer (`logic/boadex_seq.sv`) and the held-channel latch (`logic/boadex_held.sv`) are checked in Icarus against reference models in `benches/logic/reference.sv`, which follow the port rules above rather than the RTL. The sequencer's model resets every output as soon as en falls, releases the CSA restore, the amplifier restore and the unmask on the first clock edge more than 2.0, 3.0 and 3.5 us after en rises, and raises ready one clock later. The latch's model is 4 while clear is high or unmask is low, follows a single channel flag while track is high, and keeps its code while track is low, while no channel flag is high and while the dummy's flag is high. While two channel flags overlap with track high, the code is left open until a single flag decides it.
+
+`python3 scripts/logic_bench.py` compiles the testbench (`benches/logic/logic_tb.sv`) and the reset test (`benches/logic/reset_tb.sv`) with `iverilog -g2012`, on the RTL and on the synthesised gate netlists with the kit's Verilog cell models, and prints `failures` and `reset_unknowns` added over both. Add `--views rtl,gate,routed` to run the routed sequencer too. Every random choice comes from one fixed seed. The kit's functional models give every combinational cell zero delay and every flip-flop a unit delay, so the gate-level runs show no race between gates.
+
+| Cases | What they run |
+|---|---|
+| en falls | 40 wake-ups, with en falling at a random clock phase at every stage of the wake-up and after ready |
+| en pulses | a 20 ns low pulse after each of the first 40 clock edges of a wake-up, some of them across a clock edge |
+| latch events | every first and second winner, changed through an overlap of two flags and through a gap with every flag low, with clear between events, then 60 random events without clear and with masked stretches |
+| latch walk | 3000 steps that change one input at a time |
+| reset | every state and input unknown, then en low with clear low and, in a second run, high, clear toggled, a wake-up, and en falling with clear low and rising again |
+
+Note that the walk never raises the dummy's flag while track is high, because the dummy cannot overtake a channel whose pulse is still charging the hold. An en edge is kept at least 3 ns from a rising clock edge, where the synchroniser's outcome is a matter of metastability.
+
+`bash scripts/flow.sh`, which `make all` runs, takes the sequencer through the stock OpenROAD flow for sky130hd on one thread, with its settings in `flow/config.mk` and `flow/constraint.sdc` and its work folder under `build/flow`. The die is 60 by 60 um, the clock is 10 MHz with a 0.5 ns setup uncertainty, en is a false path and the outputs have 20 ns of output delay. The flow repairs the slow and the fast corner (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V). The clock tree is built on the gated count clock alone, so the free-running clk drives the two synchroniser flops and the clock gate without a buffer, because every buffer on it would toggle through power-down. The flow took 65 s of wall time on one thread (`bash scripts/flow.sh` on revision 4d04386). The build writes the routed netlist with its clock buffers and the wire capacitance of each net from the routed parasitics as `build/logic/boadex_seq_routed.spice`, which every testbench that holds the sequencer simulates. Fill and tap cells are left out.
+
+The `flow` testbench (`scripts/flow_bench.py`) reads what the flow left and times it with OpenROAD's OpenSTA at the slow and then the fast corner, one corner at a time, with the routed parasitics and a 5% derate, early and late. Its violations add up the detailed router's DRC entries, antenna violations, unrouted nets and the slew, capacitance and fanout violators at both corners.
+
+The figures below were printed on revision 4d04386 by `signoff sim signoff/boadex.toml logic --corner tt` and `signoff sim signoff/boadex.toml flow --corner tt`, after `make all`.
+
+| Figure | Value |
+|---|---|
+| Cases, RTL and gate netlists | 185 and 185 |
+| failures | 0 |
+| reset_unknowns | 0 |
+| Worst setup slack, slow and fast | 76.7 ns and 78.6 ns |
+| Worst hold slack, slow and fast | 0.24 ns and 0.14 ns |
+| violations | 0 |
+
+The system testbench with the routed sequencer, run once at tt on the tree of revision ac7f61b (`signoff sim signoff/boadex.toml system --corner tt`), printed pd_ua = 0.367 uA, misses = 0, ready_us = 3.67 and active_mw = 3.46.
+
+The logic fault (`tests/faults/seq_sync_reset.patch`) resets the first synchroniser flop to 1, so that the release of en passes one flop and every wake-up step comes one clock early. The testbench then prints 250 failures on each view.
+
 ## Layout
 
 The winner-take-all core is the drawn block. `make layout` runs `layout/boadex_wta_core.py`, which places the kit's device generators through Magic and wires them, and writes `build/layout/boadex_wta_core.mag` with its device cells. The five V-to-I resistors alternate with their common-gate devices in one row, with a dummy resistor at each end. The WTA input devices sit in one row, and the tail and its reference form a common-centroid array between dummies. The comparator references sit in their own columns, to keep the comparator nodes short. The 2 pF damping capacitor is two MIM units beside the block.
