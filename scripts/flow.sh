@@ -17,7 +17,9 @@ mkdir -p "$work"
 cd "$work"
 
 # Run the stock flow from inside the work folder, because its final report
-# writes a scratch file into the current folder.
+# writes a scratch file into the current folder. The flow stops at its final
+# report and netlist, since nothing reads the merged GDS.
+results=$work/results/sky130hd/boadex_seq/base
 start=$(date +%s)
 make -f "$flow_home/Makefile" \
     FLOW_HOME="$flow_home" \
@@ -27,5 +29,8 @@ make -f "$flow_home/Makefile" \
     OPENROAD_EXE="$(command -v openroad)" \
     OPENSTA_EXE="$(command -v sta)" \
     YOSYS_EXE="$(command -v yosys)" \
-    finish
+    "$work/logs/sky130hd/boadex_seq/base/6_report.log" "$results/6_final.v" "$results/6_final.sdc"
+for name in 6_final.odb 6_final.v 6_final.sdc 6_final.spef; do
+    test -s "$results/$name" || { echo "flow: $name was not written"; exit 1; }
+done
 echo "flow: done in $(( $(date +%s) - start )) s"
