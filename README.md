@@ -101,7 +101,7 @@ The sequencer (`logic/boadex_seq.sv`) and the held-channel latch (`logic/boadex_
 
 Note that the walk never raises the dummy's flag while track is high, because the dummy cannot overtake a channel whose pulse is still charging the hold. An en edge is kept at least 3 ns from a rising clock edge, where the synchroniser's outcome is a matter of metastability.
 
-`bash scripts/flow.sh`, which `make all` runs, takes the sequencer through the stock OpenROAD flow for sky130hd on one thread, with its settings in `flow/config.mk` and `flow/constraint.sdc` and its work folder under `build/flow`. The die is 60 by 60 um, the clock is 10 MHz with a 0.5 ns setup uncertainty, en is a false path and the outputs have 20 ns of output delay. The flow repairs the slow and the fast corner (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V). The clock tree is built on the gated count clock alone, so the free-running clk drives the two synchroniser flops and the clock gate without a buffer, because every buffer on it would toggle through power-down. The flow took 65 s of wall time on one thread (`bash scripts/flow.sh` on revision 4d04386). The build writes the routed netlist with its clock buffers and the wire capacitance of each net from the routed parasitics as `build/logic/boadex_seq_routed.spice`, which every testbench that holds the sequencer simulates. Fill and tap cells are left out.
+`bash scripts/flow.sh`, which `make all` runs, takes the sequencer through the stock OpenROAD flow for sky130hd on one thread, with its settings in `flow/config.mk` and `flow/constraint.sdc` and its work folder under `build/flow`. The die is 60 by 60 um, the clock is 10 MHz with a 0.5 ns setup uncertainty, en is a false path and the outputs have 20 ns of output delay. The flow repairs the slow and the fast corner (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V). The clock tree is built on the gated count clock alone, so the free-running clk drives the two synchroniser flops and the clock gate without a buffer, because every buffer on it would toggle through power-down. The flow took 59 s of wall time on one thread (`bash scripts/flow.sh` on revision 351fc02). The build writes the routed netlist with its clock buffers and the wire capacitance of each net from the routed parasitics as `build/logic/boadex_seq_routed.spice`, which every testbench that holds the sequencer simulates. Fill and tap cells are left out.
 
 The `flow` testbench (`scripts/flow_bench.py`) reads what the flow left and times it with OpenROAD's OpenSTA at the slow and then the fast corner, one corner at a time, with the routed parasitics and a 5% derate, early and late. Its violations add up the detailed router's DRC entries, antenna violations, unrouted nets and the slew, capacitance and fanout violators at both corners.
 
