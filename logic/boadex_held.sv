@@ -31,7 +31,12 @@ module boadex_held (
     // when the code is 4 already, so the latch stays shut at rest and a flag
     // overlap at the start of an event is never stored. At a change of winner
     // every flag can be low for a few ns, which would read as channel 0, so
-    // the latch also stays shut while no channel flag is high.
+    // the latch also stays shut while no channel flag is high. It shuts one
+    // gate delay after the last flag falls, so held can read 0 for that long
+    // while the hold still charges, and the next flag writes the code again.
+    // Resetting a bit only on a flag without it would remove that glitch, but
+    // two overlapping flags would then set and reset the same bit, and the
+    // pair would be left undecided if track fell during the overlap.
     logic open_code;
 
 `ifdef SYNTHESIS
