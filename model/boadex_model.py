@@ -242,8 +242,7 @@ def noise_samples(rng, count, times, white_c2, flicker_c2, parallel, tau):
     return rng.standard_normal((count, times.size)) @ factor.T
 
 
-def misidentification_pct(rng, ratio, q_small, gain_v_per_e, offset_sigma_e, noise, tau, delay,
-                          count=20000):
+def misidentification_pct(rng, ratio, q_small, offset_sigma_e, noise, tau, delay, count=20000):
     """Per cent of events in which the smaller of two pulses (q_small and ratio * q_small)
     sets the held peak. Each channel has its own shaped noise and cell offset."""
     if ratio < 1:
@@ -256,14 +255,14 @@ def misidentification_pct(rng, ratio, q_small, gain_v_per_e, offset_sigma_e, noi
     offsets = rng.standard_normal((count, 2)) * offset_sigma_e
     peak_small = np.max(q_small * shape + small, axis=1) + offsets[:, 0]
     peak_large = np.max(ratio * q_small * shape + large, axis=1) + offsets[:, 1]
-    del gain_v_per_e
     return 100.0 * np.mean(peak_small > peak_large)
 
 
-def false_wins_per_us(rng, threshold_e, offset_sigma_e, noise, tau, channels=4, chips=48,
+def false_wins_per_us(rng, threshold_e, channel_sigma_e, dummy_sigma_e, noise, tau, channels=4, chips=48,
                       duration=100e-6, step=4e-9):
     """Rate at which any quiet channel rises above the dummy level, in wins per us.
-    The threshold is the dummy level above a quiet baseline in electrons."""
+    The threshold is the dummy level above a quiet baseline in electrons, and each chip
+    draws the offsets of its channels and of its dummy."""
     white_c2, flicker_c2, parallel = noise
     points = int(round(duration / step))
     frequency = np.fft.rfftfreq(points, step)[1:]
@@ -276,8 +275,8 @@ def false_wins_per_us(rng, threshold_e, offset_sigma_e, noise, tau, channels=4, 
     quiet_min = max(int(round(60e-9 / step)), 1)
     wins = 0
     for chip in range(chips):
-        offsets = rng.standard_normal(channels) * offset_sigma_e
-        dummy = threshold_e + rng.standard_normal() * offset_sigma_e
+        offsets = rng.standard_normal(channels) * channel_sigma_e
+        dummy = threshold_e + rng.standard_normal() * dummy_sigma_e
         above = np.zeros(points, dtype=bool)
         for channel in range(channels):
             phase = rng.standard_normal(frequency.size) + 1j * rng.standard_normal(frequency.size)

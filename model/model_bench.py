@@ -692,12 +692,12 @@ def main():
     nl = model.nonlinearity_pct(sweep, held_sweep)
 
     # event records
-    volt_per_e = gain[0]
+    volt_per_e = float(model.amplitude(Q_MAIN, gain)) / Q_MAIN
     noise = (white_c2, flicker_c2, parallel)
     rng = np.random.default_rng(seed)
     offset_e = sigma_cell / volt_per_e
     log("running the two-channel records")
-    misid = {ratio: model.misidentification_pct(rng, ratio, Q_MAIN, volt_per_e, offset_e, noise, tau, delay)
+    misid = {ratio: model.misidentification_pct(rng, ratio, Q_MAIN, offset_e, noise, tau, delay)
              for ratio in RATIOS}
 
     # Quiet channels at each dark current: the parallel density of the detector, Mf and Mz
@@ -710,7 +710,7 @@ def main():
     for label, current in (("100pa", 100e-12), ("600pa", 600e-12)):
         scaled = parallel + dark_density * (current / idark - 1)
         false_wins[label] = model.false_wins_per_us(
-            np.random.default_rng(seed + 1), threshold_e, math.hypot(offset_e, sigma_ls / volt_per_e),
+            np.random.default_rng(seed + 1), threshold_e, offset_e, math.hypot(offset_e, sigma_ls / volt_per_e),
             (white_c2, flicker_c2, scaled), tau)
 
     runner.wait("model_top")

@@ -123,7 +123,7 @@ def test_worst_cell_in_both_orders(order):
 def test_misidentification_without_noise(ratio, expected):
     print(f"checking a noiseless record at ratio {ratio}")
     rng = np.random.default_rng(1)
-    result = model.misidentification_pct(rng, ratio, 3000, 65e-6, 0.0, (0.0, 0.0, 1e-40), 180e-9, 20e-9,
+    result = model.misidentification_pct(rng, ratio, 3000, 0.0, (0.0, 0.0, 1e-40), 180e-9, 20e-9,
                                          count=200)
     assert result == expected
 
@@ -131,11 +131,11 @@ def test_misidentification_without_noise(ratio, expected):
 def test_misidentification_of_equal_pulses_is_a_coin():
     print("checking equal pulses with noise")
     rng = np.random.default_rng(2)
-    result = model.misidentification_pct(rng, 1.0, 3000, 65e-6, 0.0, ((4e-9 * 3.6e-12) ** 2, 0.0, 1e-27),
+    result = model.misidentification_pct(rng, 1.0, 3000, 0.0, ((4e-9 * 3.6e-12) ** 2, 0.0, 1e-27),
                                          180e-9, 20e-9, count=4000)
     assert 45 < result < 55
     with pytest.raises(model.ModelError):
-        model.misidentification_pct(rng, 0.9, 3000, 65e-6, 0.0, (0.0, 0.0, 1e-27), 180e-9, 20e-9)
+        model.misidentification_pct(rng, 0.9, 3000, 0.0, (0.0, 0.0, 1e-27), 180e-9, 20e-9)
 
 
 def test_wins_counted_after_a_quiet_spell():
@@ -190,3 +190,12 @@ def test_bench_without_signoff_fails(tmp_path):
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_false_wins_fall_with_the_dummy_level():
+    print("checking that a higher dummy level gives fewer false wins")
+    noise = ((4e-9 * 3.6e-12) ** 2, 0.0, 1e-27)
+    low = model.false_wins_per_us(np.random.default_rng(3), 300, 0.0, 0.0, noise, 180e-9, chips=4)
+    high = model.false_wins_per_us(np.random.default_rng(3), 600, 0.0, 0.0, noise, 180e-9, chips=4)
+    assert low > 0
+    assert high < low / 3

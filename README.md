@@ -43,13 +43,15 @@ Every figure below was printed by the clean-clone CI run of revision dc02242 on 
 | Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 7.1, 8.3 | 6.9, 8.4 | 6.3, 10.4 | open |
 | Hold pedestal, clear time, droop (own rows) | 5 mV, 200 ns, 1 mV | 1.8, 127, 0.14 | 1.9, 129, 0.13 | 3.2, 122, 0.16 | met |
 | Multiplexer on-resistance (own row) | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
-| Model agreement, logic bench, logic reset, flow | | | | | open (not built yet) |
+| Logic bench, logic reset, flow | | | | | open (not built yet) |
+
+The model of errors and noise and its agreement row came after that run. Its figures at each corner, from `signoff sim` runs of the model testbench, are in doc/model.rst.
 
 The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts so far are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst, where the dummy loses at rest in one mismatch sample at two of the five corners. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
-You need the tools that the build and the sign-off call: xschem, Yosys with read_slang, Magic, ngspice, Python 3 with pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by. Then, from a clone:
+You need the tools that the build and the sign-off call: xschem, Yosys with read_slang, Magic, ngspice, Python 3 with pytest and NumPy, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by. Then, from a clone:
 
 ```
 make system     # the whole macro at typical: winner, held code and held peak of each event
@@ -100,6 +102,7 @@ Every bench that holds the core simulates its extraction, with the other blocks 
 | xschem/ | Leaf cells as xschem schematics, netlisted by the build into build/xschem/ |
 | spice/ | The levels above the leaf cells: boadex_channel, boadex_analog and boadex |
 | logic/ | The sequencer, the held-channel latch and their Yosys script |
+| model/ | The model of errors and noise and its command testbench |
 | scripts/ | The gate-netlist converter and the loop-probe copier that the build runs, the crossings table and the layout picture |
 | layout/ | The script that draws the winner-take-all core in Magic |
 | benches/ | ngspice testbenches, one per figure group |
