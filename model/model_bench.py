@@ -297,6 +297,12 @@ echo "noise_points = $&noise_points"
 
 
 def wta_deck(setup, netlist, cell_groups, ls_groups, delta_cell, delta_ls):
+    """Threshold sensitivities of the two deciding cells and of the level shifter.
+
+    Mismatch is off in a row without samples, so each device's threshold is moved in
+    turn in an operating point, and the sigma follows from the kit's own coefficients.
+    The balance of the two comparator nodes, V(c0) - V(c4), is the observable, because
+    it holds every device from the V-to-I resistor to the comparator."""
     # Every op makes a plot of its own, so results are carried in string variables.
     lines = ["op", "let obs = v(xwta.c0) - v(xwta.c4)", "set obs_nom = $&obs",
              "let ls = v(in4)", "set ls_nom = $&ls"]
