@@ -184,8 +184,9 @@ plot-wakeup:
 	$(PLOTTER) wakeup build/plots/wakeup.dat --out doc/img/wakeup.png
 
 plot-misid:
-	signoff sim signoff/boadex.toml model --corner tt --out build/plots/model
-	$(PLOTTER) misid build/plots/model/spec/model/tt/run.log --out doc/img/misid.png
+	signoff sim signoff/boadex.toml model --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/model
+	$(PLOTTER) misid $(foreach corner,tt slow fast,build/plots/model/spec/model/$(corner)/run.log) \
+	    --out doc/img/misid.png
 
 # estimate the area block by block from the build's netlists
 area: all

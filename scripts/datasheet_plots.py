@@ -150,6 +150,18 @@ def read_misid(path):
     return misid, false_wins
 
 
+def read_misid_corners(logs):
+    """Model records by corner, each from a log in a folder named after its corner."""
+    records = {}
+    for path in logs:
+        path = Path(path)
+        corner = path.parent.name
+        if corner not in CORNERS:
+            raise PlotError(f"{path}: the folder does not name a corner")
+        records[corner] = read_misid(path)
+    return records
+
+
 def read_wakeup(path):
     """Wake-up waveforms, time in us from en."""
     time, columns = read_wrdata(path, len(WAKEUP_SIGNALS))
@@ -228,19 +240,28 @@ def draw_enc(enc, out):
     save(plt, fig, out)
 
 
-def draw_misid(misid, false_wins, out):
+def draw_misid(records, out):
     plt = pyplot()
     fig, axes = plt.subplots(figsize=(5, 3))
-    ratios = sorted(misid)
-    axes.plot(ratios, [misid[ratio] for ratio in ratios], "o-")
+    lines = []
+    for corner in CORNERS:
+        if corner not in records:
+            continue
+        misid, false_wins = records[corner]
+        ratios = sorted(misid)
+        axes.plot(ratios, [misid[ratio] for ratio in ratios], "o-", color=COLORS[corner], label=corner)
+        rates = ", ".join(f"{false_wins[current]:.2g}" for current in DARK_CURRENTS)
+        lines.append(f"{corner}: {rates}")
     axes.set_xscale("log")
     axes.set_xticks(ratios, [f"{ratio:.2f}" for ratio in ratios])
     axes.minorticks_off()
     axes.set_xlabel("charge ratio of the two channels")
     axes.set_ylabel("misidentified events (%)")
     axes.set_title("Misidentification, model")
-    text = "\n".join(f"false wins at {current} pA: {false_wins[current]:.3g} per us" for current in DARK_CURRENTS)
+    currents = " and ".join(f"{current}" for current in DARK_CURRENTS)
+    text = f"false wins per us at {currents} pA\n" + "\n".join(lines)
     axes.text(0.97, 0.95, text, transform=axes.transAxes, ha="right", va="top", fontsize=7)
+    axes.legend(fontsize=7, loc="lower left")
     save(plt, fig, out)
 
 
@@ -279,8 +300,8 @@ def main():
     held.add_argument("logs", nargs="+")
     enc = commands.add_parser("enc", help="ENC from the noise bench's values.csv")
     enc.add_argument("table")
-    misid = commands.add_parser("misid", help="misidentification from the model's log")
-    misid.add_argument("log")
+    misid = commands.add_parser("misid", help="misidentification from the model's logs")
+    misid.add_argument("logs", nargs="+")
     wakeup = commands.add_parser("wakeup", help="wake-up from the wake-up deck's file")
     wakeup.add_argument("file")
     for command in (pulse, held, enc, misid, wakeup):
@@ -302,9 +323,9 @@ def main():
             print(f"datasheet_plots: read ENC at {', '.join(data)}")
             draw_enc(data, args.out)
         elif args.plot == "misid":
-            rates, false_wins = read_misid(args.log)
-            print(f"datasheet_plots: read {len(rates)} charge ratios")
-            draw_misid(rates, false_wins, args.out)
+            records = read_misid_corners(args.logs)
+            print(f"datasheet_plots: read the model's records at {', '.join(records)}")
+            draw_misid(records, args.out)
         else:
             time, signals = read_wakeup(args.file)
             print(f"datasheet_plots: read {len(time)} wake-up points")

@@ -17,7 +17,7 @@ LINEARITY = [CASES / "linearity" / corner / "run.log" for corner in ("tt", "slow
 
 def test_misidentification_and_false_wins():
     print("checking the model's misidentification figures")
-    misid, false_wins = datasheet_plots.read_misid(CASES / "model_run.log")
+    misid, false_wins = datasheet_plots.read_misid(CASES / "model" / "tt" / "run.log")
     assert misid == {1.02: 41.5, 1.05: 30.2, 1.1: 16.0, 1.2: 3.25, 1.5: 0.05, 2.0: 0.0}
     assert false_wins == {100: 0.012, 600: 0.0345}
 
@@ -27,6 +27,19 @@ def test_bad_model_log_fails(case):
     print(f"checking that {case} fails")
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.read_misid(CASES / case)
+
+
+def test_model_log_outside_a_corner_folder_fails():
+    print("checking that a model log must sit in a corner's folder")
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.read_misid_corners([CASES / "model" / "other" / "run.log"])
+
+
+def test_model_logs_by_corner():
+    print("checking the model's records by corner")
+    records = datasheet_plots.read_misid_corners([CASES / "model" / "tt" / "run.log"])
+    assert list(records) == ["tt"]
+    assert records["tt"][0][1.2] == 3.25
 
 
 def test_held_peaks_by_corner_and_channel():
