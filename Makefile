@@ -183,9 +183,11 @@ plot-wakeup:
 	signoff sim $(PLOT_CONFIG) wakeup --corner tt --out build/plots/wakeup
 	$(PLOTTER) wakeup build/plots/wakeup.dat --out doc/img/wakeup.png
 
+# model_agreement is judged at tt alone in sign-off, but signoff sim judges it at every corner
 plot-misid:
-	signoff sim signoff/boadex.toml model --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/model
-	$(PLOTTER) misid $(foreach corner,tt slow fast,build/plots/model/spec/model/$(corner)/run.log) \
+	signoff sim signoff/boadex.toml model --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/model || \
+	    echo "plot-misid: a row of the model missed at some corner, see build/plots/model/spec/table.md"
+	$(PLOTTER) misid $(foreach corner,tt slow fast,build/plots/model/spec/model/$(corner)/command.log) \
 	    --out doc/img/misid.png
 
 # estimate the area block by block from the build's netlists

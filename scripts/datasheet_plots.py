@@ -249,13 +249,14 @@ def draw_misid(records, out):
             continue
         misid, false_wins = records[corner]
         ratios = sorted(misid)
-        axes.plot(ratios, [misid[ratio] for ratio in ratios], "o-", color=COLORS[corner], label=corner)
+        excess = [round(100 * (ratio - 1)) for ratio in ratios]
+        axes.plot(excess, [misid[ratio] for ratio in ratios], "o-", color=COLORS[corner], label=corner)
         rates = ", ".join(f"{false_wins[current]:.2g}" for current in DARK_CURRENTS)
         lines.append(f"{corner}: {rates}")
     axes.set_xscale("log")
-    axes.set_xticks(ratios, [f"{ratio:.2f}" for ratio in ratios])
+    axes.set_xticks(excess, [f"{value}" for value in excess])
     axes.minorticks_off()
-    axes.set_xlabel("charge ratio of the two channels")
+    axes.set_xlabel("larger pulse over the smaller 3000 e- (% more charge)")
     axes.set_ylabel("misidentified events (%)")
     axes.set_title("Misidentification, model")
     currents = " and ".join(f"{current}" for current in DARK_CURRENTS)
