@@ -53,8 +53,8 @@ The plan was reviewed before design by reviewers who had only the specification 
      - medium
      - A synchronised en masks the hits only 200 to 300 ns after en falls, and a short low pulse can be missed.
      - en is an asynchronous reset of the sequencer that masks the hits and closes the restores at once. Its release passes two flops on the free-running clock.
-     - system bench: en falls at the end and hits and idle must stay low (counted in misses). The logic bench with random en phases and the Icarus reset test are not built yet.
-     - Met in the system testbench. The logic bench is not built yet.
+     - system bench: en falls at the end and hits and idle must stay low (counted in misses). The logic testbench with en falling at random clock phases and 20 ns en low pulses at each count step, and the Icarus reset test, on the RTL and the gate netlists.
+     - Met in the system testbench and in the logic testbench (0 failures and 0 unknown outputs in 185 cases on each view, `signoff sim` of the logic testbench on revision 4d04386).
    * - DR-8
      - medium
      - The threshold bench holds two cells and the level shifter in each sample, so 3 mV a cell gives 4.5 to 4.9 mV against the 5 mV limit.
@@ -65,8 +65,8 @@ The plan was reviewed before design by reviewers who had only the specification 
      - medium
      - Noise lets a quiet channel beat a 25 mV dummy, and an uncleared peak detector climbs to noise peaks.
      - Dummy offset set in electrons (about 430 e-), gain spread within 15%, clear released at the PMT timing trigger. The model reports the false-win rate.
-     - The model's false-win and misidentification records (the model is not built yet) and the linearity bench's 750 e- point.
-     - Open: the model is not built yet.
+     - The model's false-win and misidentification records at each corner, and the linearity bench's 750 e- point.
+     - Reported, not a row. The model gives 1.1 to 3.5 false wins per us at rest over the corners, an upper estimate because its shaper leaves out the CSA rise and the amplifier's pole, and 1.2 to 3.9% of events misidentified at a charge ratio of 1.2 (model testbench on revision 8881271, doc/model.rst). The datasheet gives both to the host.
    * - DR-10
      - medium
      - Near 0.9 V at slow, an NMOS switch has almost no drive and a pfet_01v8 is off, so small switches reach megaohms and the hold's NMOS pair loses its margin.
@@ -106,9 +106,9 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R2-4
      - medium
      - The power-down current is taken from the synthesised sequencer, without the clock buffers that the layout flow inserts on the free-running clock.
-     - Not fixed yet. The routed sequencer netlist is to stand in the system bench, with buffering restricted on the ungated clock.
-     - system bench (pd_ua), once the flow exists.
-     - Open, on the pending list until the flow exists.
+     - The routed sequencer, with its clock buffers and the wire capacitance of each net, stands in the system testbench. The clock tree is built on the gated count clock alone, so the free-running clock has no buffer.
+     - system bench (pd_ua) with the routed netlist.
+     - Met: pd_ua = 0.37 uA at tt with the routed sequencer (`signoff sim` of the system testbench on the tree of revision ac7f61b).
    * - F1
      - high
      - The channel amplifier drives the WTA cell's V-to-I resistor directly. Its gain was 77 mV per 1000 e- under a 0.3 pF load and about 59 in the macro, which cost linearity at slow and the 750 e- event at slow and fast.
@@ -148,9 +148,9 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F7
      - low
      - The routed sequencer with its clock buffers is not simulated.
-     - Waits for the flow.
-     - system testbench (pd_ua) with the routed netlist.
-     - Open, on the pending list.
+     - The build runs the stock OpenROAD flow and writes the routed netlist with its wire capacitance, which the system testbench simulates (see R2-4).
+     - system testbench (pd_ua, misses) with the routed netlist.
+     - Met at tt (pd_ua = 0.37 uA, 0 misses, tree of revision ac7f61b).
    * - R3-1
      - high
      - A latched hit waits for the mux, the hold's turn-on and the track comparator, which leaves about 5 ns of the 60 ns at slow.
