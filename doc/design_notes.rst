@@ -268,7 +268,7 @@ Overtake case that did not overtake
    In the system testbench, 2400 e- on channel 3 followed 600 ns later by 2600 e- on channel 1 held channel 3's peak and named channel 3, correctly, because channel 1 gave only 163 mV for 2600 e- against 168 mV for 2400 e- on channel 3. Channel 1 had carried 5000 e- at 53 us and 4000 e- at 62.1 us, and its pulses were still low 6.5 us later (the slow baseline recovery after a large pulse). The case now puts the later, larger pulse on channel 3 and the first on channel 1.
 
 Latch pairs flipped with steady inputs
-   With the latch above, the system testbench at tt still gave one to three wrong codes, in different events under different solver settings. Saving the latch's nodes showed a bit of a cross-coupled pair changing state within one time step of 0.3 to 2 ns while its set, reset and force inputs were steady, 50 to 500 ns after an event's onset (for example the dummy bit at 11.31 us and 59.26 us and bit 0 at 59.52 us). The same latch netlist, driven alone by the recorded inputs, kept its state. The charge on a kit cell's node is a few fC, below the solver's default charge tolerance of 10 fC, which is the likely reason why the step control accepts such a step. KLU, Gear's method, a transient iteration limit of 40 or 100, and a charge tolerance of 1e-16 C inside the event windows each left at least one flip. With breakpoint sources that hold the time step to 1 ns from 50 ns before each event to 0.8 us after it, no flip was seen. Breakpoints every 4 ns from 50 ns before each event until its code is read gave every winner and code right at tt, slow and fast (about 15 minutes a corner with six runs sharing the machine). Breakpoints every 8 ns with a clock burst of 60 periods did too, first with the knee circuit in the amplifier (see Baseline after a full-scale pulse) and then on the kept amplifier (`signoff sim signoff/boadex.toml system --corner tt,slow,fast -j 3` on revision 03355da with the change applied, 0 misses at each corner, 10 minutes for the three corners side by side). The system testbench now uses the 8 ns pacing.
+   With the latch above, the system testbench at tt still gave one to three wrong codes, in different events under different solver settings. Saving the latch's nodes showed a bit of a cross-coupled pair changing state within one time step of 0.3 to 2 ns while its set, reset and force inputs were steady, 50 to 500 ns after an event's onset (for example the dummy bit at 11.31 us and 59.26 us and bit 0 at 59.52 us). The same latch netlist, driven alone by the recorded inputs, kept its state. The charge on a kit cell's node is a few fC, below the solver's default charge tolerance of 10 fC, which is the likely reason why the step control accepts such a step. KLU, Gear's method, a transient iteration limit of 40 or 100, and a charge tolerance of 1e-16 C inside the event windows each left at least one flip. With breakpoint sources that hold the time step to 1 ns from 50 ns before each event to 0.8 us after it, no flip was seen. Breakpoints every 4 ns from 50 ns before each event until its code is read gave every winner and code right at tt, slow and fast (about 15 minutes a corner with six runs sharing the machine). Breakpoints every 8 ns with a clock burst of 60 periods did too, first with the knee circuit in the amplifier (see Baseline after a full-scale pulse) and then on the kept amplifier (``signoff sim signoff/boadex.toml system --corner tt,slow,fast -j 3`` on revision 03355da with the change applied, 0 misses at each corner, 10 minutes for the three corners side by side). The system testbench now uses the 8 ns pacing.
 
 Edge-triggered code register
    A register of kit flip-flops that takes the code when track falls, at the hold's peak, was tried in place of the latch. In the decision testbench at tt it named channel 2 for 2400 e- on channel 1 followed by 2450 e- on channel 3, where the second pulse passes the hold only near its own peak, so the level latch was kept.
