@@ -286,7 +286,58 @@ Every figure below is from the clean-clone CI run of revision dc02242 (``bash .c
      - 52
      - extracted core (stability)
 
-The gain has no limit of its own, and the design aims at 65 mV per 1000 e- within 15%. The ENC and wake-up stretch goals are missed. The two baseline-shift rows are the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner. The figures of the error and noise model are not yet in this table.
+The gain has no limit of its own, and the design aims at 65 mV per 1000 e- within 15%. The ENC and wake-up stretch goals are missed. The two baseline-shift rows are the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner.
+
+Model figures
+~~~~~~~~~~~~~
+
+The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the model testbench (``signoff sim signoff/boadex.toml model --corner tt,slow,fast``) on revision 8881271, and the model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Source
+   * - ENC from the model's expression, 3 pF and 600 pA (e- rms)
+     - 227
+     - 202
+     - 273
+     - model
+   * - Held amplitude for 3000 e-, model and transistors (mV)
+     - 139, 138
+     - 129, 122
+     - 133, 135
+     - model, extracted core
+   * - Difference of the two (%, limit 3 at tt)
+     - 1.0
+     - 5.8
+     - 1.2
+     - model
+   * - Events held on the smaller pulse, 3000 e- against 3600 e- (%)
+     - 2.0
+     - 1.2
+     - 3.9
+     - model
+   * - Quiet channels rising above the dummy level at rest (per us)
+     - 2.7
+     - 1.1
+     - 3.5
+     - model
+   * - Winner threshold sigma, both cells and the level shifter (mV)
+     - 3.5
+     - 3.7
+     - 3.4
+     - model
+
+At rest the dummy sits only 1.5 to 2.3 noise sigmas above a quiet baseline, so the quiet channels' noise rises above it a few times per microsecond. The rate is an upper estimate, because the model's shaper leaves out the CSA rise and the amplifier's pole. idle can therefore drop, and a hit can rise, for tens of ns with no event. Read the hits at the instant given under Reading an event, after a timing trigger, and not as a trigger of their own.
+
+.. figure:: img/misid.png
+
+   Events whose held peak and code belong to the smaller of two simultaneous pulses, against the larger pulse's excess charge over 3000 e-, from the model's records of 20000 pairs at each corner. The text gives the false wins per microsecond at rest at 100 and 600 pA of dark current. Made by ``make plot-misid``, with the model runs on revision 5a3078d and the drawing of revision 384d5ac.
 
 Area
 ----
@@ -389,6 +440,8 @@ The estimate below is written by ``make area`` (``scripts/area_estimate.py``) fr
      - 196230
 
 Layout factors: 4 for MOS devices, 1.3 for MIM capacitors, 3 for poly resistors and 1.5 for standard cells.
+
+The sequencer is routed by the stock OpenROAD flow on a die of 60 by 60 um (3600 um2), which the estimate above does not use. The held-channel latch is not routed.
 
 Typical performance
 -------------------

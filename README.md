@@ -51,7 +51,7 @@ The system testbench names every event's channel on the hits and on held[2:0] an
 
 ## Getting started
 
-You need the tools that the build and the sign-off call: xschem, Yosys with read_slang, Magic, ngspice, Python 3 with pytest and NumPy, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by. Then, from a clone:
+You need the tools that the build and the sign-off call: xschem, Yosys with read_slang, Magic, ngspice, Icarus Verilog, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with pytest and NumPy, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that the project is judged by. Then, from a clone:
 
 ```
 make system     # the whole macro at typical: winner, held code and held peak of each event
