@@ -147,7 +147,7 @@ Pull en low to power down. Every bias is cut at once, the sequencer is reset, th
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone CI run of revision dc02242 (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
+Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic, and the system testbench also holds the routed sequencer with its wire capacitance. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ Every figure below is from the clean-clone CI run of revision dc02242 (``bash .c
    * - Baseline error 10 us after en (mV)
      - 10
      - 2.3
-     - 8.6
+     - 8.2
      - 1.8
      - extracted core (system)
    * - Dummy wins and a 3000 e- event selects its channel, 10 us after en
@@ -229,7 +229,7 @@ Every figure below is from the clean-clone CI run of revision dc02242 (``bash .c
      - 3
      - 3.67
      - 3.67
-     - 3.85
+     - 3.79
      - extracted core (system)
    * - Active power (mW)
      - 5
@@ -239,9 +239,9 @@ Every figure below is from the clean-clone CI run of revision dc02242 (``bash .c
      - extracted core (system)
    * - Power-down current, clk running (uA)
      - 2
-     - 0.36
-     - 0.33
-     - 1.44
+     - 0.37
+     - 0.47
+     - 1.40
      - extracted core (system)
    * - Hold pedestal (mV)
      - 5
@@ -291,7 +291,7 @@ The gain has no limit of its own, and the design aims at 65 mV per 1000 e- withi
 Model figures
 ~~~~~~~~~~~~~
 
-The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the model testbench (``signoff sim signoff/boadex.toml model --corner tt,slow,fast``) on revision 8881271, and the model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
+The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the model testbench (``signoff sim signoff/boadex.toml model --corner tt,slow,fast``) on revision 8881271, and the CI run of revision 4aed560 printed the same figures. The model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
 
 .. list-table::
    :header-rows: 1
