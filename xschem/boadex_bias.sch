@@ -386,41 +386,27 @@ C {devices/lab_pin.sym} 620 1020 0 0 {name=l287 lab=vref_s}
 C {devices/lab_pin.sym} 580 1050 0 0 {name=l288 lab=enb}
 C {devices/lab_pin.sym} 620 1080 0 0 {name=l289 lab=vss}
 C {devices/lab_pin.sym} 620 1050 0 0 {name=l290 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1050 0 0 {name=MPBL L=1 W=20 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {20 uA into 45k} 825 990 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 820 1020 0 0 {name=l291 lab=vdd_sw}
-C {devices/lab_pin.sym} 780 1050 0 0 {name=l292 lab=pb}
-C {devices/lab_pin.sym} 820 1080 0 0 {name=l293 lab=cbl}
-C {devices/lab_pin.sym} 820 1050 0 0 {name=l294 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1050 0 0 {name=MCBL L=0.5 W=20 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 1025 990 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1020 1020 0 0 {name=l295 lab=cbl}
-C {devices/lab_pin.sym} 980 1050 0 0 {name=l296 lab=pc}
-C {devices/lab_pin.sym} 1020 1080 0 0 {name=l297 lab=vb_raw}
-C {devices/lab_pin.sym} 1020 1050 0 0 {name=l298 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1050 0 0 {name=RBL L=43.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {45k, 0.90 V into the buffer} 1225 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1050 0 0 {name=RBLT L=86.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {90k, half of the supply, so VBL follows no resistor corner} 825 990 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 1020 0 0 {name=l291 lab=vdd_sw}
+C {devices/lab_pin.sym} 800 1080 0 0 {name=l292 lab=vb_raw}
+C {devices/lab_pin.sym} 780 1050 0 0 {name=l293 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1050 0 0 {name=RBL L=86.8 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {90k, 0.90 V into the buffer} 1225 990 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 1020 0 0 {name=l299 lab=vb_raw}
 C {devices/lab_pin.sym} 1200 1080 0 0 {name=l300 lab=vss}
 C {devices/lab_pin.sym} 1180 1050 0 0 {name=l301 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1050 0 0 {name=CBL model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
-T {RC filter, tau 45 ns} 1425 990 0 0 0.15 0.15 {}
+T {RC filter, tau 45 ns with 45k} 1425 990 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1400 1020 0 0 {name=l302 lab=vb_raw}
 C {devices/lab_pin.sym} 1400 1080 0 0 {name=l303 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1050 0 0 {name=MPPD L=1 W=5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {5 uA into 170k} 1625 990 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1620 1020 0 0 {name=l304 lab=vdd_sw}
-C {devices/lab_pin.sym} 1580 1050 0 0 {name=l305 lab=pb}
-C {devices/lab_pin.sym} 1620 1080 0 0 {name=l306 lab=cpd}
-C {devices/lab_pin.sym} 1620 1050 0 0 {name=l307 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1050 0 0 {name=MCPD L=0.5 W=5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 1825 990 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1820 1020 0 0 {name=l308 lab=cpd}
-C {devices/lab_pin.sym} 1780 1050 0 0 {name=l309 lab=pc}
-C {devices/lab_pin.sym} 1820 1080 0 0 {name=l310 lab=vref_pdh}
-C {devices/lab_pin.sym} 1820 1050 0 0 {name=l311 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1050 0 0 {name=RPDT L=181.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {185k, divider at 0.48 of the supply} 1625 990 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1600 1020 0 0 {name=l304 lab=vdd_sw}
+C {devices/lab_pin.sym} 1600 1080 0 0 {name=l305 lab=vref_pdh}
+C {devices/lab_pin.sym} 1580 1050 0 0 {name=l306 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RPD L=166.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {170k, 0.85 V} 25 1140 0 0 0.15 0.15 {}
+T {170k, 0.86 V} 25 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l312 lab=vref_pdh}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l313 lab=vss}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l314 lab=vss}
