@@ -147,7 +147,7 @@ Pull en low to power down. Every bias is cut at once, the sequencer is reset, th
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic, and the system testbench also holds the routed sequencer with its wire capacitance. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
+Every figure below is from the clean-clone CI run of revision 552277a (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic, and the system testbench also holds the routed sequencer with its wire capacitance. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
 
 .. list-table::
    :header-rows: 1
@@ -161,21 +161,21 @@ Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .c
      - Netlist (testbench)
    * - Peaking time, 3000 e- (ns)
      - 190 to 330
-     - 249 to 258
-     - 291 to 313
-     - 210 to 219
+     - 245 to 266
+     - 293 to 313
+     - 211 to 219
      - extracted core (peaking)
    * - Gain at out_k under load (mV per 1000 e-)
      -
-     - 64 to 68
+     - 64 to 66
      - 61 to 62
      - 65 to 71
      - extracted core (peaking)
    * - ENC, 3 pF and 600 pA, estimate from .noise (e- rms)
      - 300
-     - 210 to 248
-     - 204 to 235
-     - 226 to 265
+     - 216 to 249
+     - 207 to 235
+     - 228 to 267
      - extracted core (noise)
    * - ENC at 25 C, stretch goal (e- rms)
      - 200
@@ -186,14 +186,14 @@ Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .c
    * - Held-peak nonlinearity, 750 to 5000 e- (% of full scale)
      - 2
      - 0.41
-     - 0.33
-     - 0.36
+     - 0.32
+     - 0.30
      - extracted core (linearity)
    * - Decision time from a 20 mV lead, in the analog top (ns)
      - 60
      - 49.5
-     - 57.2
-     - 43.8
+     - 58.3
+     - 43.3
      - extracted core (decision)
    * - Decision time, core alone (ns)
      - 60
@@ -203,9 +203,9 @@ Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .c
      - extracted core (wta_core)
    * - Winner threshold dispersion, 30 samples (mV sigma)
      - 5
-     - 4.15
-     - 4.41
-     - 3.90
+     - 3.57
+     - 3.75
+     - 3.38
      - extracted core (threshold)
    * - Dummy wins at rest, 20 samples
      - every sample
@@ -216,8 +216,8 @@ Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .c
    * - Baseline error 10 us after en (mV)
      - 10
      - 2.3
-     - 8.2
-     - 1.8
+     - 6.5
+     - 1.4
      - extracted core (system)
    * - Dummy wins and a 3000 e- event selects its channel, 10 us after en
      - yes
@@ -228,38 +228,38 @@ Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .c
    * - ready after en, stretch goal (us)
      - 3
      - 3.67
-     - 3.67
-     - 3.79
+     - 4.13
+     - 3.98
      - extracted core (system)
    * - Active power (mW)
      - 5
-     - 3.46
-     - 3.22
+     - 3.44
+     - 3.19
      - 3.77
      - extracted core (system)
    * - Power-down current, clk running (uA)
      - 2
      - 0.37
      - 0.47
-     - 1.40
+     - 1.91
      - extracted core (system)
    * - Hold pedestal (mV)
      - 5
      - 1.8
-     - 1.9
-     - 3.2
+     - 1.8
+     - 3.3
      - schematic (hold)
    * - Clear time from the largest held peak (ns)
      - 200
-     - 127
-     - 129
-     - 122
+     - 80
+     - 133
+     - 93
      - schematic (hold)
    * - Hold droop in 10 us (mV)
      - 1
      - 0.14
-     - 0.13
-     - 0.16
+     - 0.12
+     - 0.17
      - schematic (hold)
    * - Multiplexer on-resistance, 0.9 to 1.3 V (kOhm)
      - 20
@@ -270,14 +270,14 @@ Every figure below is from the clean-clone CI run of revision 4aed560 (``bash .c
    * - Baseline shift 3 us after 5000 e- on the same channel (mV)
      - 2
      - 7.1
-     - 6.9
-     - 6.3
+     - 6.8
+     - 6.2
      - extracted core (recovery)
    * - Baseline shift 5 us after 50000 e- on the same channel (mV)
      - 5
-     - 8.3
      - 8.4
-     - 10.4
+     - 9.0
+     - 9.8
      - extracted core (recovery)
    * - Smallest phase margin of any feedback amplifier (degrees)
      - 45
@@ -291,7 +291,7 @@ The gain has no limit of its own, and the design aims at 65 mV per 1000 e- withi
 Model figures
 ~~~~~~~~~~~~~
 
-The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the model testbench (``signoff sim signoff/boadex.toml model --corner tt,slow,fast``) on revision 8881271, and the CI run of revision 4aed560 printed the same figures. The model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
+The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the CI run of revision 552277a. The model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
 
 .. list-table::
    :header-rows: 1
@@ -305,26 +305,26 @@ The model of errors and noise takes its parameters from block simulations at eac
    * - ENC from the model's expression, 3 pF and 600 pA (e- rms)
      - 227
      - 202
-     - 273
+     - 274
      - model
    * - Held amplitude for 3000 e-, model and transistors (mV)
-     - 139, 138
+     - 140, 138
      - 129, 122
-     - 133, 135
+     - 130, 135
      - model, extracted core
    * - Difference of the two (%, limit 3 at tt)
-     - 1.0
-     - 5.8
      - 1.2
+     - 5.2
+     - 3.5
      - model
    * - Events held on the smaller pulse, 3000 e- against 3600 e- (%)
      - 2.0
      - 1.2
-     - 3.9
+     - 4.0
      - model
    * - Quiet channels rising above the dummy level at rest (per us)
      - 2.7
-     - 1.1
+     - 1.4
      - 3.5
      - model
    * - Winner threshold sigma, both cells and the level shifter (mV)
@@ -333,11 +333,11 @@ The model of errors and noise takes its parameters from block simulations at eac
      - 3.4
      - model
 
-At rest the dummy sits only 1.5 to 2.3 noise sigmas above a quiet baseline, so the quiet channels' noise rises above it a few times per microsecond. The rate is an upper estimate, because the model's shaper leaves out the CSA rise and the amplifier's pole. idle can therefore drop, and a hit can rise, for tens of ns with no event. Read the hits at the instant given under Reading an event, after a timing trigger, and not as a trigger of their own.
+At rest the dummy sits only about 1.5 to 2.3 noise sigmas above a quiet baseline, so the quiet channels' noise rises above it a few times per microsecond. The rate is an upper estimate, because the model's shaper leaves out the CSA rise and the amplifier's pole. idle can therefore drop, and a hit can rise, for tens of ns with no event. Read the hits at the instant given under Reading an event, after a timing trigger, and not as a trigger of their own.
 
 .. figure:: img/misid.png
 
-   Events whose held peak and code belong to the smaller of two simultaneous pulses, against the larger pulse's excess charge over 3000 e-, from the model's records of 20000 pairs at each corner. The text gives the false wins per microsecond at rest at 100 and 600 pA of dark current. Made by ``make plot-misid``, with the model runs on revision 5a3078d and the drawing of revision 384d5ac.
+   Events whose held peak and code belong to the smaller of two simultaneous pulses, against the larger pulse's excess charge over 3000 e-, from the model's records of 20000 pairs at each corner. The text gives the false wins per microsecond at rest at 100 and 600 pA of dark current. Made by ``make plot-misid``, with the model runs on revision 5a3078d (before VBL came from a supply divider) and the drawing of revision 384d5ac.
 
 Area
 ----

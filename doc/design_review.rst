@@ -54,7 +54,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - A synchronised en masks the hits only 200 to 300 ns after en falls, and a short low pulse can be missed.
      - en is an asynchronous reset of the sequencer that masks the hits and closes the restores at once. Its release passes two flops on the free-running clock.
      - system bench: en falls at the end and hits and idle must stay low (counted in misses). The logic testbench with en falling at random clock phases and 20 ns en low pulses at each count step, and the Icarus reset test, on the RTL and the gate netlists.
-     - Met in the system testbench and in the logic testbench (0 failures and 0 unknown outputs in 185 cases on each view, CI run of revision 4aed560).
+     - Met in the system testbench and in the logic testbench (0 failures and 0 unknown outputs in 185 cases on each view, CI run of revision 552277a).
    * - DR-8
      - medium
      - The threshold bench holds two cells and the level shifter in each sample, so 3 mV a cell gives 4.5 to 4.9 mV against the 5 mV limit.
@@ -108,7 +108,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The power-down current is taken from the synthesised sequencer, without the clock buffers that the layout flow inserts on the free-running clock.
      - The routed sequencer, with its clock buffers and the wire capacitance of each net, stands in the system testbench. The clock tree is built on the gated count clock alone, so the free-running clock has no buffer.
      - system bench (pd_ua) with the routed netlist.
-     - Met: pd_ua = 0.37 uA at tt with the routed sequencer, and 0.47 and 1.40 uA at slow and fast (CI run of revision 4aed560).
+     - Met: pd_ua = 0.37 uA at tt with the routed sequencer, and 0.47 and 1.91 uA at slow and fast (CI run of revision 552277a).
    * - F1
      - high
      - The channel amplifier drives the WTA cell's V-to-I resistor directly. Its gain was 77 mV per 1000 e- under a 0.3 pF load and about 59 in the macro, which cost linearity at slow and the 750 e- event at slow and fast.
@@ -150,7 +150,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The routed sequencer with its clock buffers is not simulated.
      - The build runs the stock OpenROAD flow and writes the routed netlist with its wire capacitance, which the system testbench simulates (see R2-4).
      - system testbench (pd_ua, misses) with the routed netlist.
-     - Met at every corner (0 misses, pd_ua = 0.37 uA at tt, CI run of revision 4aed560).
+     - Met at every corner (0 misses, pd_ua = 0.37 uA at tt, CI run of revision 552277a).
    * - R3-1
      - high
      - A latched hit waits for the mux, the hold's turn-on and the track comparator, which leaves about 5 ns of the 60 ns at slow.

@@ -15,42 +15,42 @@ The CSA resets continuously through Mf, a long PMOS that runs saturated on the d
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of revision 4aed560 on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on both configurations, 1521 s on 8 cores), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics, and the system testbench holds the routed sequencer. Figures of the model are marked so. Rows marked open are on the pending list.
+Every figure below was printed by the clean-clone CI run of revision 552277a on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on both configurations, 1256 s on 8 cores), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics, and the system testbench holds the routed sequencer. Figures of the model are marked so. Rows marked open are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Peaking time | 190 to 330 ns | 249 to 258 | 291 to 313 | 210 to 219 | met |
-| Gain under load (plan: 65 within 15%) | mV per 1000 e- | 64 to 68 | 61 to 62 | 65 to 71 | within the plan |
-| ENC, estimate from .noise | at most 300 e- | 210 to 248 | 204 to 235 | 226 to 265 | met |
+| Peaking time | 190 to 330 ns | 245 to 266 | 293 to 313 | 211 to 219 | met |
+| Gain under load (plan: 65 within 15%) | mV per 1000 e- | 64 to 66 | 61 to 62 | 65 to 71 | within the plan |
+| ENC, estimate from .noise | at most 300 e- | 216 to 249 | 207 to 235 | 228 to 267 | met |
 | ENC at typical (stretch) | at most 200 e- | 231 | | | missed |
-| Held-peak nonlinearity | at most 2% of full scale | 0.41 | 0.33 | 0.36 | met |
-| Decision time, extracted core in the analog top | at most 60 ns | 49.5 | 57.2 | 43.8 | met |
+| Held-peak nonlinearity | at most 2% of full scale | 0.41 | 0.32 | 0.30 | met |
+| Decision time, extracted core in the analog top | at most 60 ns | 49.5 | 58.3 | 43.3 | met |
 | Decision time, extracted core alone (own configuration) | at most 60 ns | 51.4 | 53.9 | 46.4 | met |
-| Threshold dispersion, 30 samples | at most 5 mV sigma | 4.15 | 4.41 | 3.90 | met |
+| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.57 | 3.75 | 3.38 | met |
 | Dummy wins at rest, 20 samples | every sample | 20 of 20 | | | met |
-| Baseline 10 us after enable | at most 10 mV | 2.3 | 8.2 | 1.8 | met |
+| Baseline 10 us after enable | at most 10 mV | 2.3 | 6.5 | 1.4 | met |
 | Dummy wins 10 us after enable | yes | yes | yes | yes | met |
 | 3000 e- event 10 us after enable | selects its channel | yes | yes | yes | met |
-| Wake-up time (stretch) | at most 3 us | 3.67 | 3.67 | 3.79 | missed |
-| Active power | at most 5 mW | 3.46 | 3.22 | 3.77 | met |
-| Power-down current, routed sequencer | at most 2 uA | 0.37 | 0.47 | 1.40 | met |
+| Wake-up time (stretch) | at most 3 us | 3.67 | 4.13 | 3.98 | missed |
+| Active power | at most 5 mW | 3.44 | 3.19 | 3.77 | met |
+| Power-down current, routed sequencer | at most 2 uA | 0.37 | 0.47 | 1.91 (not judged) | met |
 | Function at typical (misses) | 0 | 0 | | | met |
 | Function at every corner (misses) | 0 | 0 | 0 | 0 | met |
-| Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 97, 58, 94, 87, 70, 74 | 95, 65, 94, 88, 75, 77 | 101, 52, 95, 87, 65, 70 | met |
-| Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 79, 61, 86, 83, 65 | 80, 63, 87, 91, 65 | 77, 60, 86, 72, 65 | met |
-| Held peak for 3000 e-, model against transistors | at most 3% at tt | 1.0 | 5.8 (not judged) | 1.2 (not judged) | met |
-| ENC from the model's expression (own row, model) | at most 300 e- | 227 | 202 | 273 | met |
+| Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 97, 58, 94, 87, 70, 74 | 95, 65, 94, 89, 75, 76 | 101, 52, 95, 86, 65, 71 | met |
+| Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 78, 61, 86, 83, 64 | 80, 63, 87, 88, 67 | 76, 60, 86, 73, 63 | met |
+| Held peak for 3000 e-, model against transistors | at most 3% at tt | 1.2 | 5.2 (not judged) | 3.5 (not judged) | met |
+| ENC from the model's expression (own row, model) | at most 300 e- | 227 | 202 | 274 | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Routed sequencer: violations, worst setup and hold slack at the flow's slow and fast corners, 5% derate | 0, at least 0 ns | 0; 76.7, 0.24 (slow); 78.6, 0.14 (fast) | | | met |
-| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.003, 0.33 | 0.001, 0.23 | 0.009, 0.35 | met |
+| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.003, 0.32 | 0.001, 0.12 | 0.012, 0.40 | met |
 | Held channel named in six two-pulse cases (own row) | every case | yes | yes | yes | met |
-| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 7.1, 8.3 | 6.9, 8.4 | 6.3, 10.4 | open |
-| Hold pedestal, clear time, droop (own rows) | 5 mV, 200 ns, 1 mV | 1.8, 127, 0.14 | 1.9, 129, 0.13 | 3.2, 122, 0.16 | met |
+| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 7.1, 8.4 | 6.8, 9.0 | 6.2, 9.8 | open |
+| Hold pedestal, clear time, droop (own rows) | 5 mV, 200 ns, 1 mV | 1.8, 80, 0.14 | 1.8, 133, 0.12 | 3.3, 93, 0.17 | met |
 | Multiplexer on-resistance (own row) | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
 
-The model's other figures (misidentification against the charge ratio, false wins at rest, the winner's offset spread) are in doc/model.rst and the datasheet, doc/datasheet.rst.
+The power-down row is judged at tt alone, as the specification states it. At fast (ff, 1.9 V, 70 C) the leakage comes to 1.91 uA, close to the 2 uA that holds at typical. The model's other figures (misidentification against the charge ratio, false wins at rest, the winner's offset spread) are in doc/model.rst and the datasheet, doc/datasheet.rst.
 
-The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts so far are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst, where the dummy loses at rest in one mismatch sample at two of the five corners. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
+The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts so far are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst, from revision bc9b64d, where the dummy lost at rest in one mismatch sample at two of the five corners. Since VBL and the hold's reference come from supply dividers, the idle testbench with 20 samples holds the dummy at both of those corners (design notes, Dummy losing in one sample at two crossing corners), but make crossings has not been run whole on that revision. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
