@@ -204,7 +204,7 @@ Channel output step when the multiplexer switches
 Dummy losing in one sample at two crossing corners
    make crossings on revision bc9b64d found one mismatch sample of 20 (sample 11) in which a channel wins at rest, at ss, 1.7 V and 0 C with resistors and capacitors low, and at ff, 1.9 V and 70 C with resistors and capacitors high. At the first corner the dummy sat only 11.5 mV above the baselines in the nominal sample, against 23 to 30 mV at the CI corners. An operating point of that corner (idle testbench, 8 us) showed the cause. VBL was 20 uA from iref through a kit resistor, so it fell with the resistor corner to 0.727 V, and the channel amplifiers and the level shifter, both referenced to it, lost headroom at ss and 0 C. The dummy sat 24 mV above VBL and channel 0 13 mV above it. At the second corner the dummy was 8.7 mV above the highest baseline in that sample, and the cell offsets of the winner-take-all core made up the rest.
 
-   VBL now comes from a divider of two equal kit resistors (90 kOhm each) on the switched supply, and the hold's reference from a divider at 0.48 of the supply, so both follow the supply and no resistor corner, and they draw 15 uA where the current sources drew 25 uA. At the first corner VBL is 0.835 V and the nominal dummy lead 15.2 mV. The idle testbench with 20 mismatch samples then held the dummy in every sample at both corners, with smallest leads of 1.2 mV and 11.6 mV (signoff sim runs of the crossings configuration). The draws differ from those of the earlier run, because the mismatch of a sample follows the netlist order (see Mismatch depends on the netlist order), so the two runs are not compared sample by sample. At ss and 0 C the channel baselines are still settling 8 us after enable, which takes part of the lead there. The other crossing testbenches were not run again after this change, so doc/crossings.rst is still that of revision bc9b64d. In the CI run of revision 552277a every row held at the CI corners, and the power-down current at fast (not judged, the row holds at tt) rose from 1.40 to 1.91 uA.
+   VBL now comes from a divider of two equal kit resistors (90 kOhm each) on the switched supply, and the hold's reference from a divider at 0.48 of the supply, so both follow the supply and no resistor corner, and they draw 15 uA where the current sources drew 25 uA. At the first corner VBL is 0.835 V and the dummy 15.2 mV above the highest baseline in the nominal sample. The idle testbench with 20 mismatch samples then held the dummy in every sample at both corners, with smallest margins of 1.2 mV and 11.6 mV (signoff sim runs of the crossings configuration). The draws differ from those of the earlier run, because the mismatch of a sample follows the netlist order (see Mismatch depends on the netlist order), so the two runs are not compared sample by sample. At ss and 0 C the channel baselines are still settling 8 us after enable, which takes part of the margin there. The other crossing testbenches were not run again after this change, so doc/crossings.rst is still that of revision bc9b64d. In the CI run of revision 552277a every row held at the CI corners, and the power-down current at fast (not judged, the row holds at tt) rose from 1.40 to 1.91 uA.
 
 Baseline recovery
 -----------------
