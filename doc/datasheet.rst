@@ -44,7 +44,7 @@ Ports
      - High returns the hold to its reference and stops its charging device.
    * - iref
      - analog input
-     - Reference current into the pin. Every bias is derived from it.
+     - Reference current into the pin. Every bias current is derived from it. The baseline VBL and the hold's reference are half of vdd and 0.48 of vdd.
    * - vdd, vss
      - supply
      - Supply and ground.
