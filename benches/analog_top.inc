@@ -2,6 +2,7 @@
 
 * supplies
 vdut vdd 0 {vdd}
+vsup_in vdd_in 0 {vdd_in}
 vdrv vdrv 0 {vdd}
 
 * detector inputs: 3 pF, dark current from the detector bias
@@ -33,7 +34,7 @@ xdrv_clear clear_b 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
 
 * macro without its sequencer, with the held-channel latch
 xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle
-+ raw0 raw1 raw2 raw3 raw4 track en pdh_clear iref rst_csa rst_amp unmask vdd 0 boadex_analog
++ raw0 raw1 raw2 raw3 raw4 track en pdh_clear iref rst_csa rst_amp unmask vdd_in vdd 0 boadex_analog
 xheld raw0 raw1 raw2 raw3 raw4 track clear unmask held0 held1 held2 pdh_clear vdd 0 boadex_held
 cpeak peak_out 0 2p
 

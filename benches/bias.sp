@@ -2,6 +2,7 @@ Boadex bias block
 
 * supplies and enable driver
 vdd vdd 0 {vdd}
+vsup_in vdd_in 0 {vdd_in}
 vdrv vdrv 0 {vdd}
 vena ena 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.02u 0)
 xdrv ena 0 0 vdrv vdrv en sky130_fd_sc_hd__inv_1
@@ -11,7 +12,7 @@ iiref 0 iref dc 10u
 ciref iref 0 1p
 
 x1 iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
++ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd_in vdd 0 boadex_bias
 
 * receiving diodes, 2.5 uA a finger
 vm_csa0 ib_csa0 d_csa0 0
@@ -78,7 +79,7 @@ iload vref_s 0 pwl(0 0 3u 0 3.01u 3u 3.5u 3u 3.51u -3u 4u -3u 4.01u 0)
 * channels 0 and 1 as real CSAs on their own supply, restore open, X on the shaper reference
 * They end ib_csa0 and ib_csa1 and show where Mf sits on the dark current.
 * Their supply is kept apart so that the bias current can be read alone.
-vddc vddc 0 {vdd}
+vddc vddc 0 {vdd_in}
 xrst vdrv 0 0 vdrv vdrv rst sky130_fd_sc_hd__inv_1
 .model ddark600 d(is=600p cjo=0 n=1 tnom=27)
 .model ddark100 d(is=100p cjo=0 n=1 tnom=27)

@@ -2,6 +2,7 @@ Boadex peak detect and hold
 
 * supplies, the hold cell on its own
 vdd vdd 0 {vdd}
+vsup_in vdd_in 0 {vdd_in}
 vddp vddp 0 {vdd}
 
 * bias block with its reference current
@@ -9,7 +10,7 @@ xen 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 iiref 0 iref dc 10u
 ciref iref 0 1p
 xb iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
++ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd_in vdd 0 boadex_bias
 
 * winner pulses on the dummy level: top of range (VBL + 0.38 V), 3000, 770 and 3000 e-
 * shape (t/tp)^2 exp(2 (1 - t/tp)) peaking 250 ns after each start

@@ -37,7 +37,7 @@ ip_pdh_ref 0 xdut_xpdh_vbuf dc 0 ac 0
 iiref_ch 0 iref_ch dc 10u
 ciref_ch iref_ch 0 1p
 xbias iref_ch en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
++ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd_in vdd 0 boadex_bias
 
 * unused bias outputs end in diodes
 xl_csa2 ib_csa2 ib_csa2 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,14 +60,14 @@ vdk1 px_csa kd1 0
 cdet_ch1 px_csa 0 3p
 
 * channel 0 as built, for the operating points
-xch ch_in out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd 0 boadex_channel
+xch ch_in out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd_in vdd 0 boadex_channel
 * wire estimate: WTA input, mux switch and routing on out0
 cwire0 out0 0 0.3p
 
 * Channel 1 carries the loop probes. A Tian probe needs a series source inside each loop, and
 * every loop closes inside a cell, so channel 1 is built from copies of the cells in which one
 * input gate (M1, MI1B, MI3B, M3) comes out on a port. The build writes them from the cells.
-xpc px_csa csa1 px_ota1 rst_csa vgmf ib_csa1 vdd 0 py_csa probe_csa
+xpc px_csa csa1 px_ota1 rst_csa vgmf ib_csa1 vdd_in 0 py_csa probe_csa
 xps px_ota1 px_ota3 rst_csa vref_s ib_shp1 vdd 0 py_ota1 py_ota3 probe_shaper
 xpa px_ota3 out1 rst_amp vbl ib_amp1 vdd 0 py_amp px_amp probe_amp
 * wire estimates, as in boadex_channel, and the out1 load as on out0

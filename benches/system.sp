@@ -19,6 +19,7 @@ Boadex whole macro with its sequencer
 
 * supplies
 vdut vdd 0 {vdd}
+vsup_in vdd_in 0 {vdd_in}
 vdrv vdrv 0 {vdd}
 
 * detector inputs: 3 pF, dark current from the detector bias
@@ -101,7 +102,7 @@ xdrv_clk clk_b 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1
 xdrv_clear clear_b 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
 
 * macro
-xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle held0 held1 held2 ready en clk clear iref vdd 0 boadex
+xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle held0 held1 held2 ready en clk clear iref vdd_in vdd 0 boadex
 cpeak peak_out 0 2p
 
 * digital outputs into kit inverters
@@ -128,6 +129,7 @@ cld_held2 held2 0 20f
 * their own, enabled with every restore open from the start. Its operating
 * point is the final baseline that the macro must reach after wake-up.
 vrsup rvdd 0 {vdd}
+vrsup_in rvdd_in 0 {vdd_in}
 vrdet0 rdet0 0 -1
 vrdet1 rdet1 0 -1
 drdark0 rdet0 rin0 ddark600 temp=27
@@ -139,9 +141,9 @@ criref riref 0 1p
 xrdrv_en 0 0 0 rvdd rvdd ren sky130_fd_sc_hd__inv_1
 xrdrv_rst rvdd 0 0 rvdd rvdd rrst sky130_fd_sc_hd__inv_1
 xrbias riref ren rvref_s rvbl rvref_pdh rvgmf rib_csa0 rib_csa1 rib_csa2 rib_csa3
-+ rib_shp0 rib_shp1 rib_shp2 rib_shp3 rib_amp0 rib_amp1 rib_amp2 rib_amp3 rib_ls rib_wta rib_pdh rvdd 0 boadex_bias
-xrch0 rin0 rout0 rrst rrst rvref_s rvbl rvgmf rib_csa0 rib_shp0 rib_amp0 rvdd 0 boadex_channel
-xrch1 rin1 rout1 rrst rrst rvref_s rvbl rvgmf rib_csa1 rib_shp1 rib_amp1 rvdd 0 boadex_channel
++ rib_shp0 rib_shp1 rib_shp2 rib_shp3 rib_amp0 rib_amp1 rib_amp2 rib_amp3 rib_ls rib_wta rib_pdh rvdd_in rvdd 0 boadex_bias
+xrch0 rin0 rout0 rrst rrst rvref_s rvbl rvgmf rib_csa0 rib_shp0 rib_amp0 rvdd_in rvdd 0 boadex_channel
+xrch1 rin1 rout1 rrst rrst rvref_s rvbl rvgmf rib_csa1 rib_shp1 rib_amp1 rvdd_in rvdd 0 boadex_channel
 xrls rdummy rrst rvbl rib_ls rvdd 0 boadex_level_shift
 crout0 rout0 0 60f
 crout1 rout1 0 60f

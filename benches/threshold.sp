@@ -2,6 +2,7 @@ WTA threshold of channel 0 against the dummy
 
 * supply
 vdd vdd 0 {vdd}
+vsup_in vdd_in 0 {vdd_in}
 
 * enable, unmask and restore from kit inverters, restore released
 vlow low 0 0
@@ -13,7 +14,7 @@ xinv_unmask low 0 0 vdd vdd unmask sky130_fd_sc_hd__inv_1
 iiref 0 iref dc 10u
 ciref iref 0 1p
 xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
++ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd_in vdd 0 boadex_bias
 
 * unused bias outputs end in their own diodes
 xd_csa0 ib_csa0 ib_csa0 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=11.48 ps=17.22

@@ -160,7 +160,7 @@ BIAS = """* reference current into the bias block
 iiref 0 iref dc 10u
 ciref iref 0 1p
 xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
++ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd_in vdd 0 boadex_bias
 """
 
 BIAS_LOADS = """* unused bias outputs end in their own diodes
@@ -228,6 +228,7 @@ def channel_deck(setup, netlist):
 
 * supplies
 vdd vdd 0 {{vdd}}
+vsup_in vdd_in 0 {{vdd_in}}
 vdrv vdrv 0 {{vdd}}
 
 * enable and restores through kit inverters
@@ -250,7 +251,7 @@ cdet0 in0 0 3p
 isig0 in0 0 dc 0 exp(0 {Q_SMALL * qe / 40e-9:.6e} 12u 1n 12u 40n) ac 1
 isig1 in0 0 dc 0 exp(0 {Q_LARGE * qe / 40e-9:.6e} 15u 1n 15u 40n)
 
-xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd 0 boadex_channel
+xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd_in vdd 0 boadex_channel
 
 .control
 save out0 vbl dummy vdk0#branch
@@ -350,6 +351,7 @@ def wta_deck(setup, netlist, cell_groups, ls_groups, delta_cell, delta_ls):
     return deck_head("Boadex model: winner-take-all offsets", setup) + f"""
 * supply
 vdd vdd 0 {{vdd}}
+vsup_in vdd_in 0 {{vdd_in}}
 
 * enable, unmask and restore released through kit inverters
 vlow low 0 0
@@ -428,6 +430,7 @@ def pdh_deck(setup, shape_points, rises):
     return deck_head("Boadex model: hold pedestal and transfer", setup) + f"""
 * supplies
 vdd vdd 0 {{vdd}}
+vsup_in vdd_in 0 {{vdd_in}}
 xen 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
 {BIAS}

@@ -4,6 +4,7 @@ Boadex shaped pulse for the datasheet
 
 * supplies
 vdd vdd 0 {vdd}
+vsup_in vdd_in 0 {vdd_in}
 vdrv vdrv 0 {vdd}
 
 * enable and restores through kit inverters
@@ -18,7 +19,7 @@ xra ra_n 0 0 vdrv vdrv rst_amp sky130_fd_sc_hd__inv_1
 iiref 0 iref dc 10u
 ciref iref 0 1p
 xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd 0 boadex_bias
++ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd_in vdd 0 boadex_bias
 
 .include benches/channel_load.inc
 
@@ -31,7 +32,7 @@ cdet0 in0 0 3p
 isig0 in0 0 dc 0 exp(0 12.32n 12u 1n 12u 40n)
 
 * channel 0 and its load
-xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd 0 boadex_channel
+xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd_in vdd 0 boadex_channel
 
 .save out0 vdd raw0
 .tran 1n 13u 0 4n

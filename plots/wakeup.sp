@@ -13,6 +13,7 @@ Boadex wake-up for the datasheet
 
 * supplies
 vdut vdd 0 {vdd}
+vsup_in vdd_in 0 {vdd_in}
 vdrv vdrv 0 {vdd}
 
 * detector inputs: 3 pF, dark current from the detector bias
@@ -46,7 +47,7 @@ xdrv_clk clk_b 0 0 vdrv vdrv clk sky130_fd_sc_hd__inv_1
 xdrv_clear clear_b 0 0 vdrv vdrv clear sky130_fd_sc_hd__inv_1
 
 * macro
-xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle held0 held1 held2 ready en clk clear iref vdd 0 boadex
+xdut in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle held0 held1 held2 ready en clk clear iref vdd_in vdd 0 boadex
 cpeak peak_out 0 2p
 
 * digital outputs into kit inverters

@@ -1,17 +1,17 @@
 * Boadex analog top
 
 .subckt boadex_analog in0 in1 in2 in3 peak_out hit0 hit1 hit2 hit3 idle
-+ raw0 raw1 raw2 raw3 raw4 track en pdh_clear iref rst_csa rst_amp unmask vdd vss
++ raw0 raw1 raw2 raw3 raw4 track en pdh_clear iref rst_csa rst_amp unmask vdd_in vdd vss
 
 * bias and references
 xbias iref en vref_s vbl vref_pdh vgmf ib_csa0 ib_csa1 ib_csa2 ib_csa3
-+ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd vss boadex_bias
++ ib_shp0 ib_shp1 ib_shp2 ib_shp3 ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh vdd_in vdd vss boadex_bias
 
 * channels
-xch0 in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd vss boadex_channel
-xch1 in1 out1 rst_csa rst_amp vref_s vbl vgmf ib_csa1 ib_shp1 ib_amp1 vdd vss boadex_channel
-xch2 in2 out2 rst_csa rst_amp vref_s vbl vgmf ib_csa2 ib_shp2 ib_amp2 vdd vss boadex_channel
-xch3 in3 out3 rst_csa rst_amp vref_s vbl vgmf ib_csa3 ib_shp3 ib_amp3 vdd vss boadex_channel
+xch0 in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd_in vdd vss boadex_channel
+xch1 in1 out1 rst_csa rst_amp vref_s vbl vgmf ib_csa1 ib_shp1 ib_amp1 vdd_in vdd vss boadex_channel
+xch2 in2 out2 rst_csa rst_amp vref_s vbl vgmf ib_csa2 ib_shp2 ib_amp2 vdd_in vdd vss boadex_channel
+xch3 in3 out3 rst_csa rst_amp vref_s vbl vgmf ib_csa3 ib_shp3 ib_amp3 vdd_in vdd vss boadex_channel
 
 * dummy level
 xls dummy rst_amp vbl ib_ls vdd vss boadex_level_shift

@@ -416,10 +416,10 @@ C {devices/lab_pin.sym} 200 1170 0 0 {name=l315 lab=vref_pdh}
 C {devices/lab_pin.sym} 200 1230 0 0 {name=l316 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MPREP L=0.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 T {csa input copy, 5 uA a finger} 425 1140 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l317 lab=vdd}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l317 lab=vdd_in}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l318 lab=in_rep}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l319 lab=s_rep}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l320 lab=vdd_in}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 1200 0 0 {name=RSH L=28 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {level shift at 10 uA} 625 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=l321 lab=s_rep}
@@ -430,79 +430,79 @@ T {enable switch, nA only} 825 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l324 lab=s_rep}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l325 lab=enb}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l326 lab=s_mf}
-C {devices/lab_pin.sym} 820 1200 0 0 {name=l327 lab=vdd}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l327 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MFR0 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {Mf copy, unit 1 of 12, 1.7 nA, body on vdd like Mf} 1025 1140 0 0 0.15 0.15 {}
+T {Mf copy, unit 1 of 12, 1.7 nA, body on vdd_in like Mf} 1025 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 1170 0 0 {name=l328 lab=s_mf}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l329 lab=g_rep}
 C {devices/lab_pin.sym} 1020 1230 0 0 {name=l330 lab=g_rep}
-C {devices/lab_pin.sym} 1020 1200 0 0 {name=l331 lab=vdd}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l331 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=MFR1 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 2 of 12} 1225 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l332 lab=s_mf}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l333 lab=g_rep}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l334 lab=g_rep}
-C {devices/lab_pin.sym} 1220 1200 0 0 {name=l335 lab=vdd}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l335 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1200 0 0 {name=MFR2 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 3 of 12} 1425 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 1170 0 0 {name=l336 lab=s_mf}
 C {devices/lab_pin.sym} 1380 1200 0 0 {name=l337 lab=g_rep}
 C {devices/lab_pin.sym} 1420 1230 0 0 {name=l338 lab=g_rep}
-C {devices/lab_pin.sym} 1420 1200 0 0 {name=l339 lab=vdd}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l339 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1200 0 0 {name=MFR3 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 4 of 12} 1625 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l340 lab=s_mf}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l341 lab=g_rep}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l342 lab=g_rep}
-C {devices/lab_pin.sym} 1620 1200 0 0 {name=l343 lab=vdd}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l343 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MFR4 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 5 of 12} 1825 1140 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l344 lab=s_mf}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l345 lab=g_rep}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l346 lab=g_rep}
-C {devices/lab_pin.sym} 1820 1200 0 0 {name=l347 lab=vdd}
+C {devices/lab_pin.sym} 1820 1200 0 0 {name=l347 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1350 0 0 {name=MFR5 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 6 of 12} 25 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l348 lab=s_mf}
 C {devices/lab_pin.sym} -20 1350 0 0 {name=l349 lab=g_rep}
 C {devices/lab_pin.sym} 20 1380 0 0 {name=l350 lab=g_rep}
-C {devices/lab_pin.sym} 20 1350 0 0 {name=l351 lab=vdd}
+C {devices/lab_pin.sym} 20 1350 0 0 {name=l351 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1350 0 0 {name=MFR6 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 7 of 12} 225 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 1320 0 0 {name=l352 lab=s_mf}
 C {devices/lab_pin.sym} 180 1350 0 0 {name=l353 lab=g_rep}
 C {devices/lab_pin.sym} 220 1380 0 0 {name=l354 lab=g_rep}
-C {devices/lab_pin.sym} 220 1350 0 0 {name=l355 lab=vdd}
+C {devices/lab_pin.sym} 220 1350 0 0 {name=l355 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1350 0 0 {name=MFR7 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 8 of 12} 425 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1320 0 0 {name=l356 lab=s_mf}
 C {devices/lab_pin.sym} 380 1350 0 0 {name=l357 lab=g_rep}
 C {devices/lab_pin.sym} 420 1380 0 0 {name=l358 lab=g_rep}
-C {devices/lab_pin.sym} 420 1350 0 0 {name=l359 lab=vdd}
+C {devices/lab_pin.sym} 420 1350 0 0 {name=l359 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1350 0 0 {name=MFR8 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 9 of 12} 625 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 1320 0 0 {name=l360 lab=s_mf}
 C {devices/lab_pin.sym} 580 1350 0 0 {name=l361 lab=g_rep}
 C {devices/lab_pin.sym} 620 1380 0 0 {name=l362 lab=g_rep}
-C {devices/lab_pin.sym} 620 1350 0 0 {name=l363 lab=vdd}
+C {devices/lab_pin.sym} 620 1350 0 0 {name=l363 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1350 0 0 {name=MFR9 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 10 of 12} 825 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1320 0 0 {name=l364 lab=s_mf}
 C {devices/lab_pin.sym} 780 1350 0 0 {name=l365 lab=g_rep}
 C {devices/lab_pin.sym} 820 1380 0 0 {name=l366 lab=g_rep}
-C {devices/lab_pin.sym} 820 1350 0 0 {name=l367 lab=vdd}
+C {devices/lab_pin.sym} 820 1350 0 0 {name=l367 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1350 0 0 {name=MFR10 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 11 of 12} 1025 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 1320 0 0 {name=l368 lab=s_mf}
 C {devices/lab_pin.sym} 980 1350 0 0 {name=l369 lab=g_rep}
 C {devices/lab_pin.sym} 1020 1380 0 0 {name=l370 lab=g_rep}
-C {devices/lab_pin.sym} 1020 1350 0 0 {name=l371 lab=vdd}
+C {devices/lab_pin.sym} 1020 1350 0 0 {name=l371 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1350 0 0 {name=MFR11 L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {Mf copy, unit 12 of 12} 1225 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1320 0 0 {name=l372 lab=s_mf}
 C {devices/lab_pin.sym} 1180 1350 0 0 {name=l373 lab=g_rep}
 C {devices/lab_pin.sym} 1220 1380 0 0 {name=l374 lab=g_rep}
-C {devices/lab_pin.sym} 1220 1350 0 0 {name=l375 lab=vdd}
+C {devices/lab_pin.sym} 1220 1350 0 0 {name=l375 lab=vdd_in}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1350 0 0 {name=MDGR L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {clamp, released late so g_rep rises from below} 1425 1290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 1320 0 0 {name=l376 lab=g_rep}
@@ -735,5 +735,6 @@ C {devices/opin.sym} -400 680 0 0 {name=p18 lab=ib_amp3}
 C {devices/opin.sym} -400 720 0 0 {name=p19 lab=ib_ls}
 C {devices/opin.sym} -400 760 0 0 {name=p20 lab=ib_wta}
 C {devices/opin.sym} -400 800 0 0 {name=p21 lab=ib_pdh}
-C {devices/iopin.sym} -400 840 0 0 {name=p22 lab=vdd}
+C {devices/iopin.sym} -400 840 0 0 {name=p24 lab=vdd_in}
+C {devices/iopin.sym} -400 860 0 0 {name=p22 lab=vdd}
 C {devices/iopin.sym} -400 880 0 0 {name=p23 lab=vss}
