@@ -112,7 +112,8 @@ test: all
 
 # run the whole macro at typical
 system: all
-	signoff sim signoff/boadex.toml system --corner tt --out build/system; status=$$?; \
+	@echo "system: whole-macro testbench at tt, about 12 minutes on one core"
+	@signoff sim signoff/boadex.toml system --corner tt --out build/system; status=$$?; \
 	awk -F' = ' '/^(winner|held_code|peak_out_mv|hold_rise_mv)_event[0-9]+ = / { \
 	    name = $$1; event = name; sub(/.*_event/, "", event); sub(/_event[0-9]+$$/, "", name); \
 	    value[event, name] = $$2; if (event + 1 > count) count = event + 1 } \
