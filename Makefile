@@ -78,22 +78,18 @@ build/probe/probe_bias.spice: build/xschem/boadex_bias.spice scripts/probe_cell.
 	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_bias --name probe_bias \
 	    --move XMBLI2=vbl_gate --move XMVSI2=vref_s_gate --move XMPF2=vgmf_gate
 
-build/probe/probe_level_shift.spice: build/xschem/boadex_level_shift.spice scripts/probe_cell.py
-	@mkdir -p build/probe
-	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_level_shift --name probe_level_shift \
-	    --move XM3=gate --expose n
-
 build/probe/probe_pdh.spice: build/xschem/boadex_pdh.spice scripts/probe_cell.py
 	@mkdir -p build/probe
 	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_pdh --name probe_pdh \
 	    --move XMR2=ref_gate --expose vbuf
 
-ANALOG_PROBES := build/probe/probe_bias.spice build/probe/probe_level_shift.spice build/probe/probe_pdh.spice
+# the dummy's amplifier is probed through the channel amplifier's probe copy
+ANALOG_PROBES := build/probe/probe_bias.spice build/probe/probe_amp.spice build/probe/probe_pdh.spice
 
 build/probe/probe_analog.spice: spice/boadex_analog.spice $(ANALOG_PROBES) scripts/probe_cell.py
 	@mkdir -p build/probe
 	$(PYTHON) scripts/probe_cell.py $< $@ --cell boadex_analog --name probe_analog \
-	    --swap xbias=build/probe/probe_bias.spice --swap xls=build/probe/probe_level_shift.spice \
+	    --swap xbias=build/probe/probe_bias.spice --swap xdummy=build/probe/probe_amp.spice \
 	    --swap xpdh=build/probe/probe_pdh.spice --expose vbl --expose vref_s --expose vgmf
 
 build/probe/analog_top.inc: benches/analog_top.inc build/probe/probe_analog.spice scripts/probe_cell.py

@@ -12,7 +12,8 @@ xl_shp3 ib_shp3 ib_shp3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58
 xa1 vref_s out1 rst_amp vbl ib_amp1 vdd 0 boadex_amp
 xa2 vref_s out2 rst_amp vbl ib_amp2 vdd 0 boadex_amp
 xa3 vref_s out3 rst_amp vbl ib_amp3 vdd 0 boadex_amp
-xls dummy rst_amp vbl ib_ls vdd 0 boadex_level_shift
+xls vbl vbl_dummy en vdd_in vdd 0 boadex_level_shift
+xdummy 0 dummy rst_amp vbl_dummy ib_ls vdd 0 boadex_amp
 
 * unmasked, clear released
 vload_n load_n 0 dc 0

@@ -9,7 +9,6 @@ Boadex loop gains and operating points
 * analog top in its bench environment, built from loop-probe copies of the
 * bias, level shifter and hold cells, so that its buffers carry the macro's loads
 .include build/probe/probe_bias.spice
-.include build/probe/probe_level_shift.spice
 .include build/probe/probe_pdh.spice
 .include build/probe/probe_analog.spice
 .include build/probe/analog_top.inc
@@ -28,8 +27,8 @@ vp_vref_s xdut_vref_s xdut_xbias_vref_s_gate dc 0 ac 0
 ip_vref_s 0 xdut_vref_s dc 0 ac 0
 vp_vgmf xdut_vgmf xdut_xbias_vgmf_gate dc 0 ac 0
 ip_vgmf 0 xdut_vgmf dc 0 ac 0
-vp_ls xdut_xls_n xdut_xls_gate dc 0 ac 0
-ip_ls 0 xdut_xls_n dc 0 ac 0
+vp_ls xdut_xdummy_n xdut_xdummy_gate dc 0 ac 0
+ip_ls 0 xdut_xdummy_n dc 0 ac 0
 vp_pdh_ref xdut_xpdh_vbuf xdut_xpdh_ref_gate dc 0 ac 0
 ip_pdh_ref 0 xdut_xpdh_vbuf dc 0 ac 0
 
@@ -68,7 +67,7 @@ cwire0 out0 0 0.3p
 * every loop closes inside a cell, so channel 1 is built from copies of the cells in which one
 * input gate (M1, MI1B, MI3B, M3) comes out on a port. The build writes them from the cells.
 xpc px_csa csa1 px_ota1 rst_csa vgmf ib_csa1 vdd_in 0 py_csa probe_csa
-xps px_ota1 px_ota3 rst_csa vref_s ib_shp1 vdd 0 py_ota1 py_ota3 probe_shaper
+xps px_ota1 px_ota3 rst_csa vref_s ib_shp1 vdd_in 0 py_ota1 py_ota3 probe_shaper
 xpa px_ota3 out1 rst_amp vbl ib_amp1 vdd 0 py_amp px_amp probe_amp
 * wire estimates, as in boadex_channel, and the out1 load as on out0
 cwx1 px_ota1 0 10f
@@ -110,7 +109,7 @@ save px_csa py_csa px_ota1 py_ota1 px_ota3 py_ota3 px_amp py_amp
 + vp_csa#branch vp_ota1#branch vp_ota3#branch vp_amp#branch
 + ch_in xch.csa xch.x vdk0#branch hold2
 + xdut_vbl xdut_xbias_vbl_gate xdut_vref_s xdut_xbias_vref_s_gate xdut_vgmf xdut_xbias_vgmf_gate
-+ xdut_xls_n xdut_xls_gate xdut_xpdh_vbuf xdut_xpdh_ref_gate
++ xdut_xdummy_n xdut_xdummy_gate xdut_xpdh_vbuf xdut_xpdh_ref_gate
 + vp_vbl#branch vp_vref_s#branch vp_vgmf#branch vp_ls#branch vp_pdh_ref#branch
 + vdrv i(vdet0) i(vdet1) i(vdet2) i(vdet3)
 
@@ -217,8 +216,8 @@ echo "shaper_pm_deg = $&shaper_pm_deg"
 * and with the restores closed and clear high (rest), where the filter bypasses
 * and the hold capacitor load the buffers
 set probes = ( vbl vref_s vgmf ls pdh_ref )
-set pxs = ( xdut_vbl xdut_vref_s xdut_vgmf xdut_xls_n xdut_xpdh_vbuf )
-set pys = ( xdut_xbias_vbl_gate xdut_xbias_vref_s_gate xdut_xbias_vgmf_gate xdut_xls_gate xdut_xpdh_ref_gate )
+set pxs = ( xdut_vbl xdut_vref_s xdut_vgmf xdut_xdummy_n xdut_xpdh_vbuf )
+set pys = ( xdut_xbias_vbl_gate xdut_xbias_vref_s_gate xdut_xbias_vgmf_gate xdut_xdummy_gate xdut_xpdh_ref_gate )
 set index = 0
 foreach name vbl_buffer vref_s_buffer vgmf_buffer level_shift pdh_ref
   let next = $index + 1

@@ -144,7 +144,8 @@ xrbias riref ren rvref_s rvbl rvref_pdh rvgmf rib_csa0 rib_csa1 rib_csa2 rib_csa
 + rib_shp0 rib_shp1 rib_shp2 rib_shp3 rib_amp0 rib_amp1 rib_amp2 rib_amp3 rib_ls rib_wta rib_pdh rvdd_in rvdd 0 boadex_bias
 xrch0 rin0 rout0 rrst rrst rvref_s rvbl rvgmf rib_csa0 rib_shp0 rib_amp0 rvdd_in rvdd 0 boadex_channel
 xrch1 rin1 rout1 rrst rrst rvref_s rvbl rvgmf rib_csa1 rib_shp1 rib_amp1 rvdd_in rvdd 0 boadex_channel
-xrls rdummy rrst rvbl rib_ls rvdd 0 boadex_level_shift
+xrls rvbl rvbl_dummy ren rvdd_in rvdd 0 boadex_level_shift
+xrdummy 0 rdummy rrst rvbl_dummy rib_ls rvdd 0 boadex_amp
 crout0 rout0 0 60f
 crout1 rout1 0 60f
 crdummy rdummy 0 60f

@@ -36,8 +36,9 @@ cvgmf vgmf 0 0.25p
 
 xinv_rst high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 
-* dummy level from its own shifter on the bias block's VBL
-xls in4 rst vbl ib_ls vdd 0 boadex_level_shift
+* dummy level: its offset and a copy of the channel amplifier on the bias block's VBL
+xls vbl vbl_dummy en vdd_in vdd 0 boadex_level_shift
+xdummy 0 in4 rst vbl_dummy ib_ls vdd 0 boadex_amp
 
 * quiet channels at VBL, channel 0 ramped across the dummy at 2 mV/us
 * A transient ramp is used instead of a DC sweep, because the bias block
@@ -63,7 +64,7 @@ cl3 hit3 0 20f
 cl4 hit4 0 20f
 
 .control
-save hit0 hit4 vbl in0 in4
+save hit0 hit4 vbl vbl_dummy in0 in4
 tran 20n 29u 0 50n
 
 * channel 0 threshold and the dummy level at that instant
@@ -71,15 +72,20 @@ meas tran tcross when v(hit0)=v(hit4) cross=1 from=1u
 meas tran v0 find v(in0) at=tcross
 meas tran v4 find v(in4) at=tcross
 meas tran vbl_v find v(vbl) at=tcross
+meas tran vls_v find v(vbl_dummy) at=tcross
 let excess = v0 - vbl_v
 let shift = v4 - vbl_v
 let offset_mv = 1000*(excess - 28m)
 let offset_cell_mv = 1000*(excess - shift)
 let offset_ls_mv = 1000*(shift - 28m)
+let offset_source_mv = 1000*(vls_v - vbl_v)
+let offset_amp_mv = 1000*(v4 - vls_v)
 
 echo "vbl_v = $&vbl_v"
 echo "offset_cell_mv = $&offset_cell_mv"
 echo "offset_ls_mv = $&offset_ls_mv"
+echo "offset_source_mv = $&offset_source_mv"
+echo "offset_amp_mv = $&offset_amp_mv"
 echo "offset_mv = $&offset_mv"
 .endc
 .end

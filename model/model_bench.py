@@ -308,12 +308,13 @@ def wta_deck(setup, netlist, cell_groups, ls_groups, delta_cell, delta_ls):
     lines = ["op", "let obs = v(xwta.c0) - v(xwta.c4)", "set obs_nom = $&obs",
              "let ls = v(in4)", "set ls_nom = $&ls"]
     for name in ["vbl_v = v(vbl)", "dummy_v = v(in4)", "vr0 = v(in0) - v(xwta.s0)",
-                 "vr4 = v(in4) - v(xwta.s4)", "vrls = v(xls.tail) - v(xls.soff)", "obs_nom = obs"]:
+                 "vr4 = v(in4) - v(xwta.s4)", "vrls = v(vbl_dummy) - v(vbl)", "obs_nom = obs"]:
         label = name.split(" = ")[0]
         lines.append(f"let {name}")
         lines.append(f'echo "{label} = $&{label}"')
     resistor = resistor_instance(netlist, "in0", "s0")
-    for label, path in (("rls_body", "xls.xr1.x0.rbody"), ("rls_head", "xls.xr1.x0.rhead"),
+    for label, path in (("rls_body", "xls.xroff.x0.rbody"), ("rls_head", "xls.xroff.x0.rhead"),
+                        ("rtop_body", "xls.xrtop.x0.rbody"), ("rtop_head", "xls.xrtop.x0.rhead"),
                         ("rwta_body", f"xwta.{resistor}.x0.rbody"), ("rwta_head", f"xwta.{resistor}.x0.rhead")):
         lines.append(f"let {label} = @r.{path}[resistance]")
         lines.append(f'echo "{label} = $&{label}"')
@@ -345,7 +346,7 @@ def wta_deck(setup, netlist, cell_groups, ls_groups, delta_cell, delta_ls):
     for index, group in enumerate(cell_groups):
         perturb(index, "xwta", group, delta_cell, "(v(xwta.c0) - v(xwta.c4))", "obs_")
     for index, group in enumerate(ls_groups):
-        perturb(index, "xls", group, delta_ls, "v(in4)", "ls_")
+        perturb(index, "xdummy", group, delta_ls, "v(in4)", "ls_")
 
     control = "\n".join(lines)
     return deck_head("Boadex model: winner-take-all offsets", setup) + f"""
@@ -365,8 +366,9 @@ xinv_rst high 0 0 vdd vdd rst sky130_fd_sc_hd__inv_1
 xd_pdh ib_pdh ib_pdh 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 cvref_pdh vref_pdh 0 0.1p
 
-* dummy level from its own shifter, channel 0 on the dummy level, the rest at VBL
-xls in4 rst vbl ib_ls vdd 0 boadex_level_shift
+* dummy level from its offset and amplifier, channel 0 on the dummy level, the rest at VBL
+xls vbl vbl_dummy en vdd_in vdd 0 boadex_level_shift
+xdummy 0 in4 rst vbl_dummy ib_ls vdd 0 boadex_amp
 e1 in1 0 vbl 0 1
 e2 in2 0 vbl 0 1
 e3 in3 0 vbl 0 1
@@ -606,9 +608,9 @@ def main():
     cell_groups = mos_groups(devices(netlist, "boadex_wta_core"),
                              lambda nets: (nets[0] in cell_nets or nets[2] in cell_nets)
                              and len({nets[0], nets[1], nets[2]}) > 1)
-    ls_groups = mos_groups(devices(netlist, "boadex_level_shift"),
+    ls_groups = mos_groups(devices(netlist, "boadex_amp"),
                            lambda nets: nets[1] not in ("rst", "rstb") and len({nets[0], nets[1], nets[2]}) > 1)
-    log(f"{len(cell_groups)} device groups in the two WTA cells, {len(ls_groups)} in the level shifter")
+    log(f"{len(cell_groups)} device groups in the two WTA cells, {len(ls_groups)} in the dummy's amplifier")
 
     runner = Runner(directory)
     runner.start("model_top", top_deck(setup))
@@ -663,7 +665,7 @@ def main():
     # winner-take-all: sensitivities and the kit's mismatch coefficients
     runner.wait("model_wta")
     names = ["vbl_v", "dummy_v", "vr0", "vr4", "vrls", "obs_nom", "slope_in", "rwta_body", "rwta_head",
-             "rls_body", "rls_head"]
+             "rls_body", "rls_head", "rtop_body", "rtop_head"]
     names += [f"obs_{i}" for i in range(len(cell_groups))] + [f"ls_{i}" for i in range(len(ls_groups))]
     wta = check_log(directory / "model_wta.log", names)
     if abs(wta["slope_in"]) < 1:
@@ -688,8 +690,11 @@ def main():
     cell_parts[0].append((wta["vr0"], r_sigma))
     cell_parts[4].append((wta["vr4"], r_sigma))
     ls_parts = [(wta[f"ls_{i}"], vth_sigma(group)) for i, group in enumerate(ls_groups)]
+    # The offset is V(ROFF) = V ROFF/(ROFF + RTOP), so each resistor moves it by about V(ROFF) dR/R.
     ls_parts.append((wta["vrls"], resistor_sigma(wta["rls_body"], wta["rls_head"],
-                                                  *resistor_size(netlist, "boadex_level_shift", "xr1"))))
+                                                  *resistor_size(netlist, "boadex_level_shift", "xroff"))))
+    ls_parts.append((wta["vrls"], resistor_sigma(wta["rtop_body"], wta["rtop_head"],
+                                                  *resistor_size(netlist, "boadex_level_shift", "xrtop"))))
     sigma_cell, sigma_threshold, sigma_ls = model.threshold_spread(cell_parts[0], cell_parts[4], ls_parts)
     dummy_offset = wta["dummy_v"] - wta["vbl_v"]
 

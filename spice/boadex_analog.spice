@@ -13,8 +13,11 @@ xch1 in1 out1 rst_csa rst_amp vref_s vbl vgmf ib_csa1 ib_shp1 ib_amp1 vdd_in vdd
 xch2 in2 out2 rst_csa rst_amp vref_s vbl vgmf ib_csa2 ib_shp2 ib_amp2 vdd_in vdd vss boadex_channel
 xch3 in3 out3 rst_csa rst_amp vref_s vbl vgmf ib_csa3 ib_shp3 ib_amp3 vdd_in vdd vss boadex_channel
 
-* dummy level
-xls dummy rst_amp vbl ib_ls vdd vss boadex_level_shift
+* dummy level: a copy of the channel amplifier on VBL raised by the offset
+* Its input capacitors return to vss, where the channels' shaper output Y
+* sits in ac, because the shaper holds Y on VREF_S and VREF_S is taken off vdd.
+xls vbl vbl_dummy en vdd_in vdd vss boadex_level_shift
+xdummy vss dummy rst_amp vbl_dummy ib_ls vdd vss boadex_amp
 
 * winner-take-all, multiplexer and hold
 xwta out0 out1 out2 out3 dummy unmask ib_wta hit0 hit1 hit2 hit3 idle

@@ -359,25 +359,18 @@ C {devices/lab_pin.sym} 1620 720 0 0 {name=l233 lab=ib_pdh}
 C {devices/lab_pin.sym} 1580 750 0 0 {name=l234 lab=enb}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 1620 750 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 750 0 0 {name=MPVS L=1 W=5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {5 uA into 80k} 1825 690 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1820 720 0 0 {name=l237 lab=vdd_sw}
-C {devices/lab_pin.sym} 1780 750 0 0 {name=l238 lab=pb}
-C {devices/lab_pin.sym} 1820 780 0 0 {name=l239 lab=cvs}
-C {devices/lab_pin.sym} 1820 750 0 0 {name=l240 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=MCVS L=0.5 W=5 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 25 840 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l241 lab=cvs}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l242 lab=pc}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l243 lab=vs_raw}
-C {devices/lab_pin.sym} 20 900 0 0 {name=l244 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 750 0 0 {name=RVST L=274 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {283k, VREF_S at 0.22 of vdd_in, so it follows neither vdd nor the resistor corner} 1825 690 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1800 720 0 0 {name=l237 lab=vdd_in_sw}
+C {devices/lab_pin.sym} 1800 780 0 0 {name=l239 lab=vs_raw}
+C {devices/lab_pin.sym} 1780 750 0 0 {name=l240 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 900 0 0 {name=RVS L=75.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {78k, buffer output at 0.40 V} 225 840 0 0 0.15 0.15 {}
+T {78k, 0.40 V into the buffer} 225 840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 200 870 0 0 {name=l245 lab=vs_raw}
 C {devices/lab_pin.sym} 200 930 0 0 {name=l246 lab=vss}
 C {devices/lab_pin.sym} 180 900 0 0 {name=l247 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=CVS model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {noise filter, tau 45 ns} 425 840 0 0 0.15 0.15 {}
+T {noise filter, tau 30 ns with 61k} 425 840 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 870 0 0 {name=l248 lab=vs_raw}
 C {devices/lab_pin.sym} 400 930 0 0 {name=l249 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1050 0 0 {name=MDVS L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -387,8 +380,8 @@ C {devices/lab_pin.sym} 580 1050 0 0 {name=l288 lab=enb}
 C {devices/lab_pin.sym} 620 1080 0 0 {name=l289 lab=vss}
 C {devices/lab_pin.sym} 620 1050 0 0 {name=l290 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 1050 0 0 {name=RBLT L=86.8 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {90k, half of the supply, so VBL follows no resistor corner} 825 990 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 800 1020 0 0 {name=l291 lab=vdd_sw}
+T {90k, half of vdd_in, so VBL follows neither vdd nor the resistor corner} 825 990 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 1020 0 0 {name=l291 lab=vdd_in_sw}
 C {devices/lab_pin.sym} 800 1080 0 0 {name=l292 lab=vb_raw}
 C {devices/lab_pin.sym} 780 1050 0 0 {name=l293 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1050 0 0 {name=RBL L=86.8 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -401,8 +394,8 @@ T {RC filter, tau 45 ns with 45k} 1425 990 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1400 1020 0 0 {name=l302 lab=vb_raw}
 C {devices/lab_pin.sym} 1400 1080 0 0 {name=l303 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1050 0 0 {name=RPDT L=181.0 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {185k, divider at 0.48 of the supply} 1625 990 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1600 1020 0 0 {name=l304 lab=vdd_sw}
+T {185k, divider at 0.48 of vdd_in} 1625 990 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1600 1020 0 0 {name=l304 lab=vdd_in_sw}
 C {devices/lab_pin.sym} 1600 1080 0 0 {name=l305 lab=vref_pdh}
 C {devices/lab_pin.sym} 1580 1050 0 0 {name=l306 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=RPD L=166.4 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -534,23 +527,23 @@ C {devices/lab_pin.sym} 180 1500 0 0 {name=l393 lab=nna}
 C {devices/lab_pin.sym} 220 1530 0 0 {name=l394 lab=vss}
 C {devices/lab_pin.sym} 220 1500 0 0 {name=l395 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MPT2 L=1 W=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {tail 4 uA} 425 1440 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 1470 0 0 {name=l396 lab=vdd_sw}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l397 lab=pb}
+T {tail 4 uA on vdd_in, so vgmf follows the CSA supply alone} 425 1440 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l396 lab=vdd_in}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l397 lab=ptf}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l398 lab=tf}
-C {devices/lab_pin.sym} 420 1500 0 0 {name=l399 lab=vdd}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l399 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=MPF1 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {long pair, low systematic offset} 625 1440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 1470 0 0 {name=l400 lab=tf}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l401 lab=g_rep}
 C {devices/lab_pin.sym} 620 1530 0 0 {name=l402 lab=af1}
-C {devices/lab_pin.sym} 620 1500 0 0 {name=l403 lab=vdd}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l403 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=MPF2 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matches MPF1, unity feedback} 825 1440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l404 lab=tf}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l405 lab=vgmf}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l406 lab=vgmf}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l407 lab=vdd}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l407 lab=vdd_in}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1500 0 0 {name=MNF1 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {mirror load} 1025 1440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 1470 0 0 {name=l408 lab=af1}
@@ -584,6 +577,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CDLY model=cap_mim_m3_1 W=16 
 T {0.5 pF, delay with RDLY} 2425 -60 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=ld4 lab=enb_late}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=ld5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MHIN L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {vdd_in header for the dividers, under 1 mV drop at 15 uA} 2625 -60 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=lhi1 lab=vdd_in}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=lhi2 lab=enb}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=lhi3 lab=vdd_in_sw}
+C {devices/lab_pin.sym} 2620 0 0 0 {name=lhi4 lab=vdd_in}
 T {VBL buffer} 0 1580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MBLT L=2 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail 10 uA, iref copy} 25 1640 0 0 0.15 0.15 {}
@@ -649,31 +648,31 @@ C {devices/lab_pin.sym} 2020 1670 0 0 {name=lw39 lab=vbl}
 C {devices/lab_pin.sym} 1980 1700 0 0 {name=lw40 lab=enb}
 C {devices/lab_pin.sym} 2020 1730 0 0 {name=lw41 lab=vss}
 C {devices/lab_pin.sym} 2020 1700 0 0 {name=lw42 lab=vss}
-T {VREF_S buffer} 0 1830 0 0 0.3 0.3 {}
+T {VREF_S buffer, on vdd_in so that a vdd step stays out of the shapers} 0 1830 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=MHVS L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {vdd_in header of the VREF_S buffer, apart from the dividers' so that its surge leaves VBL} 2825 -60 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=lhv1 lab=vdd_in}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=lhv2 lab=enb}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=lhv3 lab=vdd_in_vs}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=lhv4 lab=vdd_in}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1950 0 0 {name=MVST L=1 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {tail 10 uA} 25 1890 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1920 0 0 {name=lw43 lab=vdd_sw}
-C {devices/lab_pin.sym} -20 1950 0 0 {name=lw44 lab=pb}
-C {devices/lab_pin.sym} 20 1980 0 0 {name=lw45 lab=cvst}
-C {devices/lab_pin.sym} 20 1950 0 0 {name=lw46 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1950 0 0 {name=MVSTC L=0.5 W=10 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {cascode} 225 1890 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 1920 0 0 {name=lw47 lab=cvst}
-C {devices/lab_pin.sym} 180 1950 0 0 {name=lw48 lab=pc}
-C {devices/lab_pin.sym} 220 1980 0 0 {name=lw49 lab=vst}
-C {devices/lab_pin.sym} 220 1950 0 0 {name=lw50 lab=vdd}
+T {tail 10 uA from the vdd_in diode} 25 1890 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1920 0 0 {name=lw43 lab=vdd_in_vs}
+C {devices/lab_pin.sym} -20 1950 0 0 {name=lw44 lab=ptf}
+C {devices/lab_pin.sym} 20 1980 0 0 {name=lw45 lab=vst}
+C {devices/lab_pin.sym} 20 1950 0 0 {name=lw46 lab=vdd_in_vs}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1950 0 0 {name=MVSI1 L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {input pair, weak inversion} 425 1890 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1920 0 0 {name=lw51 lab=vst}
 C {devices/lab_pin.sym} 380 1950 0 0 {name=lw52 lab=vs_raw}
 C {devices/lab_pin.sym} 420 1980 0 0 {name=lw53 lab=vsb}
-C {devices/lab_pin.sym} 420 1950 0 0 {name=lw54 lab=vdd}
+C {devices/lab_pin.sym} 420 1950 0 0 {name=lw54 lab=vdd_in_vs}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1950 0 0 {name=MVSI2 L=1 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {matches MVSI1} 625 1890 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 620 1920 0 0 {name=lw55 lab=vst}
 C {devices/lab_pin.sym} 580 1950 0 0 {name=lw56 lab=vref_s}
 C {devices/lab_pin.sym} 620 1980 0 0 {name=lw57 lab=vsa}
-C {devices/lab_pin.sym} 620 1950 0 0 {name=lw58 lab=vdd}
+C {devices/lab_pin.sym} 620 1950 0 0 {name=lw58 lab=vdd_in_vs}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1950 0 0 {name=MVSNA L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {diode, 5 uA} 825 1890 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1920 0 0 {name=lw59 lab=vsa}
@@ -688,16 +687,16 @@ C {devices/lab_pin.sym} 1020 1980 0 0 {name=lw65 lab=vss}
 C {devices/lab_pin.sym} 1020 1950 0 0 {name=lw66 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1950 0 0 {name=MVSPC L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {diode, 5 uA} 1225 1890 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1220 1920 0 0 {name=lw67 lab=vdd_sw}
+C {devices/lab_pin.sym} 1220 1920 0 0 {name=lw67 lab=vdd_in_vs}
 C {devices/lab_pin.sym} 1180 1950 0 0 {name=lw68 lab=vsc}
 C {devices/lab_pin.sym} 1220 1980 0 0 {name=lw69 lab=vsc}
-C {devices/lab_pin.sym} 1220 1950 0 0 {name=lw70 lab=vdd}
+C {devices/lab_pin.sym} 1220 1950 0 0 {name=lw70 lab=vdd_in_vs}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1950 0 0 {name=MVSPO L=1 W=40 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {10 units, sources 100 uA at wake-up} 1425 1890 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1420 1920 0 0 {name=lw71 lab=vdd_sw}
+C {devices/lab_pin.sym} 1420 1920 0 0 {name=lw71 lab=vdd_in_vs}
 C {devices/lab_pin.sym} 1380 1950 0 0 {name=lw72 lab=vsc}
 C {devices/lab_pin.sym} 1420 1980 0 0 {name=lw73 lab=vref_s}
-C {devices/lab_pin.sym} 1420 1950 0 0 {name=lw74 lab=vdd}
+C {devices/lab_pin.sym} 1420 1950 0 0 {name=lw74 lab=vdd_in_vs}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1950 0 0 {name=MVSNB L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {diode, 5 uA} 1625 1890 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1920 0 0 {name=lw75 lab=vsb}
@@ -714,6 +713,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1950 0 0 {name=CVSO model=cap_mim_m3_1 W=
 T {5 pF, load pole stays dominant with the filters off} 2025 1890 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 1920 0 0 {name=lw83 lab=vref_s}
 C {devices/lab_pin.sym} 2000 1980 0 0 {name=lw84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MNTF L=2 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4 uA for the follower tail} 25 2040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 2070 0 0 {name=lt1 lab=ntf}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=lt2 lab=iref}
+C {devices/lab_pin.sym} 20 2130 0 0 {name=lt3 lab=vss}
+C {devices/lab_pin.sym} 20 2100 0 0 {name=lt4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=MSTF L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {enable switch} 225 2040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 2070 0 0 {name=lt5 lab=ptf}
+C {devices/lab_pin.sym} 180 2100 0 0 {name=lt6 lab=en}
+C {devices/lab_pin.sym} 220 2130 0 0 {name=lt7 lab=ntf}
+C {devices/lab_pin.sym} 220 2100 0 0 {name=lt8 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2100 0 0 {name=MPTD L=1 W=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {diode on vdd_in for the tail} 425 2040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 2070 0 0 {name=lt9 lab=vdd_in}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=lt10 lab=ptf}
+C {devices/lab_pin.sym} 420 2130 0 0 {name=lt11 lab=ptf}
+C {devices/lab_pin.sym} 420 2100 0 0 {name=lt12 lab=vdd_in}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=MPUT L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {power-down pull-up} 625 2040 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 620 2070 0 0 {name=lt13 lab=vdd_in}
+C {devices/lab_pin.sym} 580 2100 0 0 {name=lt14 lab=en}
+C {devices/lab_pin.sym} 620 2130 0 0 {name=lt15 lab=ptf}
+C {devices/lab_pin.sym} 620 2100 0 0 {name=lt16 lab=vdd_in}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vref_s}

@@ -4,325 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {Dummy level shifter} -400 -250 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {ib diode, 5 uA, as in the amplifier} 30 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=vss}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=ib}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=MT L=1 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail, 10 uA, amplifier copy} 250 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=tail}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l6 lab=vss}
-C {devices/lab_pin.sym} 200 0 0 0 {name=l7 lab=ib}
+T {Dummy offset} -400 -250 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {enable inverter} 30 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=enb}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=MEN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {enable inverter} 250 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=enb}
+C {devices/lab_pin.sym} 200 0 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} 240 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=M3 L=2 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {pair, 4x area of the amplifier for offset} 470 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 460 -30 0 0 {name=l9 lab=d1}
-C {devices/lab_pin.sym} 460 30 0 0 {name=l10 lab=soff}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l11 lab=n}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=M4 L=2 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {pair, 4x area of the amplifier for offset} 690 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 680 -30 0 0 {name=l13 lab=o1}
-C {devices/lab_pin.sym} 680 30 0 0 {name=l14 lab=tail}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l15 lab=vblf}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 880 0 0 0 {name=R1 L=19.6 model=res_high_po_1p41 spiceprefix=X mult=1}
-T {dummy offset, 5 uA x 4.2 kOhm, wide for matching} 910 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 880 -30 0 0 {name=l17 lab=soff}
-C {devices/lab_pin.sym} 880 30 0 0 {name=l18 lab=tail}
-C {devices/lab_pin.sym} 860 0 0 0 {name=l19 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 0 0 0 {name=RVB L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {VBL filter, amplifier copy} 1130 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l20 lab=vblf}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l21 lab=vbl}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 0 0 0 {name=CVB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-T {VBL filter, amplifier copy} 1350 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l23 lab=vblf}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=MSVBN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {filter bypass while restoring} 1570 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1560 -30 0 0 {name=l25 lab=vbl}
-C {devices/lab_pin.sym} 1560 30 0 0 {name=l26 lab=vblf}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l27 lab=rst}
-C {devices/lab_pin.sym} 1560 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MSVBP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {bypass, lvt half at 0.9 V, wide for the 5 pF at wake-up} 1790 -50 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1780 -30 0 0 {name=l29 lab=vblf}
-C {devices/lab_pin.sym} 1780 30 0 0 {name=l30 lab=vbl}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l31 lab=rstb}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 170 0 0 {name=M5 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror load, W/L of the amplifier, 16x area} 30 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 140 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l34 lab=d1}
-C {devices/lab_pin.sym} -20 170 0 0 {name=l35 lab=d1}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 170 0 0 {name=M6 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror load, W/L of the amplifier, 16x area} 250 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 240 140 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 240 200 0 0 {name=l38 lab=o1}
-C {devices/lab_pin.sym} 200 170 0 0 {name=l39 lab=d1}
-C {devices/lab_pin.sym} 240 170 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 170 0 0 {name=M7 L=0.5 W=24 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {output stage, amplifier copy} 470 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 460 140 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 460 200 0 0 {name=l42 lab=out}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l43 lab=o1}
-C {devices/lab_pin.sym} 460 170 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M8 L=1 W=24 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
-T {output sink, amplifier copy} 690 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 680 140 0 0 {name=l45 lab=out}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 640 170 0 0 {name=l47 lab=ib}
-C {devices/lab_pin.sym} 680 170 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 170 0 0 {name=CCa model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {Miller cap unit, 4x for the slower mirror pole} 910 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 880 140 0 0 {name=l49 lab=o1}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l50 lab=cz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 170 0 0 {name=CCb model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {Miller cap unit, 4x for the slower mirror pole} 1130 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 140 0 0 {name=l51 lab=o1}
-C {devices/lab_pin.sym} 1100 200 0 0 {name=l52 lab=cz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 170 0 0 {name=CCc model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {Miller cap unit, 4x for the slower mirror pole} 1350 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 140 0 0 {name=l53 lab=o1}
-C {devices/lab_pin.sym} 1320 200 0 0 {name=l54 lab=cz}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 170 0 0 {name=CCd model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {Miller cap unit, 4x for the slower mirror pole} 1570 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 140 0 0 {name=l55 lab=o1}
-C {devices/lab_pin.sym} 1540 200 0 0 {name=l56 lab=cz}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1760 170 0 0 {name=RZa L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {nulling resistor half, 0.27 MOhm with its twin, so the zero near 3 MHz holds the closed restore stable} 1790 120 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1760 140 0 0 {name=l57 lab=out}
-C {devices/lab_pin.sym} 1760 200 0 0 {name=l58 lab=cz}
-C {devices/lab_pin.sym} 1740 170 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 340 0 0 {name=RZb L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {nulling resistor half, 0.27 MOhm with its twin, so the zero near 3 MHz holds the closed restore stable} 30 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 310 0 0 {name=l60 lab=out}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l61 lab=cz}
-C {devices/lab_pin.sym} -20 340 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 340 0 0 {name=CFB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cfb, one unit} 250 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 310 0 0 {name=l63 lab=n}
-C {devices/lab_pin.sym} 220 370 0 0 {name=l64 lab=out}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 340 0 0 {name=MR L=20 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {DC feedback, amplifier copy} 470 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 460 310 0 0 {name=l65 lab=out}
-C {devices/lab_pin.sym} 460 370 0 0 {name=l66 lab=n}
-C {devices/lab_pin.sym} 420 340 0 0 {name=l67 lab=g}
-C {devices/lab_pin.sym} 460 340 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 340 0 0 {name=MRR L=1 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {replica sets Vsg of MR} 690 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 680 310 0 0 {name=l69 lab=out}
-C {devices/lab_pin.sym} 680 370 0 0 {name=l70 lab=g}
-C {devices/lab_pin.sym} 640 340 0 0 {name=l71 lab=g}
-C {devices/lab_pin.sym} 680 340 0 0 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 880 340 0 0 {name=MG L=2.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {replica current, about 100 nA} 910 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 900 310 0 0 {name=l73 lab=g}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 860 340 0 0 {name=l75 lab=ib}
-C {devices/lab_pin.sym} 900 340 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 340 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {restore, amplifier copy} 1130 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1120 310 0 0 {name=l77 lab=rs}
-C {devices/lab_pin.sym} 1120 370 0 0 {name=l78 lab=out}
-C {devices/lab_pin.sym} 1080 340 0 0 {name=l79 lab=rst}
-C {devices/lab_pin.sym} 1120 340 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 340 0 0 {name=MRP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {restore, lvt half at 0.9 V} 1350 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1340 310 0 0 {name=l81 lab=out}
-C {devices/lab_pin.sym} 1340 370 0 0 {name=l82 lab=rs}
-C {devices/lab_pin.sym} 1300 340 0 0 {name=l83 lab=rstb}
-C {devices/lab_pin.sym} 1340 340 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1540 340 0 0 {name=RRST L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {restore R, amplifier copy} 1570 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 310 0 0 {name=l85 lab=rs}
-C {devices/lab_pin.sym} 1540 370 0 0 {name=l86 lab=n}
-C {devices/lab_pin.sym} 1520 340 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 340 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {restore inverter} 1790 290 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1780 310 0 0 {name=l88 lab=vdd}
-C {devices/lab_pin.sym} 1780 370 0 0 {name=l89 lab=rstb}
-C {devices/lab_pin.sym} 1740 340 0 0 {name=l90 lab=rst}
-C {devices/lab_pin.sym} 1780 340 0 0 {name=l91 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 510 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {restore inverter} 30 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 480 0 0 {name=l92 lab=rstb}
-C {devices/lab_pin.sym} 20 540 0 0 {name=l93 lab=vss}
-C {devices/lab_pin.sym} -20 510 0 0 {name=l94 lab=rst}
-C {devices/lab_pin.sym} 20 510 0 0 {name=l95 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 510 0 0 {name=CIN1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 1, returned to vss} 250 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 480 0 0 {name=l96 lab=n}
-C {devices/lab_pin.sym} 220 540 0 0 {name=l97 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 510 0 0 {name=CIN2 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 2, returned to vss} 470 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 480 0 0 {name=l98 lab=n}
-C {devices/lab_pin.sym} 440 540 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 510 0 0 {name=CIN3 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 3, returned to vss} 690 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 660 480 0 0 {name=l100 lab=n}
-C {devices/lab_pin.sym} 660 540 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 510 0 0 {name=CIN4 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 4, returned to vss} 910 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 880 480 0 0 {name=l102 lab=n}
-C {devices/lab_pin.sym} 880 540 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 510 0 0 {name=CIN5 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 5, returned to vss} 1130 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 480 0 0 {name=l104 lab=n}
-C {devices/lab_pin.sym} 1100 540 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 510 0 0 {name=CIN6 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 6, returned to vss} 1350 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 480 0 0 {name=l106 lab=n}
-C {devices/lab_pin.sym} 1320 540 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 510 0 0 {name=CIN7 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 7, returned to vss} 1570 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 480 0 0 {name=l108 lab=n}
-C {devices/lab_pin.sym} 1540 540 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 510 0 0 {name=CIN8 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 8, returned to vss} 1790 460 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1760 480 0 0 {name=l110 lab=n}
-C {devices/lab_pin.sym} 1760 540 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 680 0 0 {name=CIN9 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 9, returned to vss} 30 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 650 0 0 {name=l112 lab=n}
-C {devices/lab_pin.sym} 0 710 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 680 0 0 {name=CIN10 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 10, returned to vss} 250 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 650 0 0 {name=l114 lab=n}
-C {devices/lab_pin.sym} 220 710 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 680 0 0 {name=CIN11 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 11, returned to vss} 470 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 650 0 0 {name=l116 lab=n}
-C {devices/lab_pin.sym} 440 710 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 680 0 0 {name=CIN12 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 12, returned to vss} 690 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 660 650 0 0 {name=l118 lab=n}
-C {devices/lab_pin.sym} 660 710 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 680 0 0 {name=CIN13 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 13, returned to vss} 910 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 880 650 0 0 {name=l120 lab=n}
-C {devices/lab_pin.sym} 880 710 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 680 0 0 {name=CIN14 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 14, returned to vss} 1130 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 650 0 0 {name=l122 lab=n}
-C {devices/lab_pin.sym} 1100 710 0 0 {name=l123 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 680 0 0 {name=CIN15 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 15, returned to vss} 1350 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 650 0 0 {name=l124 lab=n}
-C {devices/lab_pin.sym} 1320 710 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 680 0 0 {name=CIN16 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 16, returned to vss} 1570 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 650 0 0 {name=l126 lab=n}
-C {devices/lab_pin.sym} 1540 710 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 680 0 0 {name=CIN17 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 17, returned to vss} 1790 630 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1760 650 0 0 {name=l128 lab=n}
-C {devices/lab_pin.sym} 1760 710 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 850 0 0 {name=CIN18 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 18, returned to vss} 30 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 820 0 0 {name=l130 lab=n}
-C {devices/lab_pin.sym} 0 880 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 850 0 0 {name=CIN19 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 19, returned to vss} 250 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 820 0 0 {name=l132 lab=n}
-C {devices/lab_pin.sym} 220 880 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 850 0 0 {name=CIN20 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 20, returned to vss} 470 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 820 0 0 {name=l134 lab=n}
-C {devices/lab_pin.sym} 440 880 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 850 0 0 {name=CIN21 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 21, returned to vss} 690 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 660 820 0 0 {name=l136 lab=n}
-C {devices/lab_pin.sym} 660 880 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 850 0 0 {name=CIN22 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 22, returned to vss} 910 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 880 820 0 0 {name=l138 lab=n}
-C {devices/lab_pin.sym} 880 880 0 0 {name=l139 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 850 0 0 {name=CIN23 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 23, returned to vss} 1130 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 820 0 0 {name=l140 lab=n}
-C {devices/lab_pin.sym} 1100 880 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 850 0 0 {name=CIN24 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 24, returned to vss} 1350 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 820 0 0 {name=l142 lab=n}
-C {devices/lab_pin.sym} 1320 880 0 0 {name=l143 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 850 0 0 {name=CIN25 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 25, returned to vss} 1570 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 820 0 0 {name=l144 lab=n}
-C {devices/lab_pin.sym} 1540 880 0 0 {name=l145 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 850 0 0 {name=CIN26 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 26, returned to vss} 1790 800 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1760 820 0 0 {name=l146 lab=n}
-C {devices/lab_pin.sym} 1760 880 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1020 0 0 {name=CIN27 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 27, returned to vss} 30 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 990 0 0 {name=l148 lab=n}
-C {devices/lab_pin.sym} 0 1050 0 0 {name=l149 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1020 0 0 {name=CIN28 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 28, returned to vss} 250 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 990 0 0 {name=l150 lab=n}
-C {devices/lab_pin.sym} 220 1050 0 0 {name=l151 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1020 0 0 {name=CIN29 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 29, returned to vss} 470 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 990 0 0 {name=l152 lab=n}
-C {devices/lab_pin.sym} 440 1050 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1020 0 0 {name=CIN30 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 30, returned to vss} 690 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 660 990 0 0 {name=l154 lab=n}
-C {devices/lab_pin.sym} 660 1050 0 0 {name=l155 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1020 0 0 {name=CIN31 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 31, returned to vss} 910 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 880 990 0 0 {name=l156 lab=n}
-C {devices/lab_pin.sym} 880 1050 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1020 0 0 {name=CIN32 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 32, returned to vss} 1130 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 990 0 0 {name=l158 lab=n}
-C {devices/lab_pin.sym} 1100 1050 0 0 {name=l159 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1020 0 0 {name=CIN33 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 33, returned to vss} 1350 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1320 990 0 0 {name=l160 lab=n}
-C {devices/lab_pin.sym} 1320 1050 0 0 {name=l161 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 1020 0 0 {name=CIN34 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 34, returned to vss} 1570 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1540 990 0 0 {name=l162 lab=n}
-C {devices/lab_pin.sym} 1540 1050 0 0 {name=l163 lab=vss}
-C {devices/capa.sym} 1760 1020 0 0 {name=CW value=50f}
-T {wire estimate, dummy route to the WTA and mux} 1790 970 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1760 990 0 0 {name=l164 lab=out}
-C {devices/lab_pin.sym} 1760 1050 0 0 {name=l165 lab=vss}
-C {devices/opin.sym} -400 0 0 0 {name=p1 lab=out}
-C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=rst}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vbl}
-C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=ib}
+C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=MHD L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {vdd_in header, cuts the 3 uA in power-down} 470 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 460 -30 0 0 {name=l9 lab=vdd_in}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l10 lab=enb}
+C {devices/lab_pin.sym} 460 30 0 0 {name=l11 lab=top}
+C {devices/lab_pin.sym} 460 0 0 0 {name=l12 lab=vdd_in}
+C {sky130_fd_pr/res_high_po_1p41.sym} 660 0 0 0 {name=RTOP L=1298 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {299k, sets the current from vdd_in - VBL} 690 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 660 -30 0 0 {name=l13 lab=top}
+C {devices/lab_pin.sym} 660 30 0 0 {name=l14 lab=vls}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} 880 0 0 0 {name=ROFF L=40 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {9.5k, offset 0.031 of vdd_in - VBL, a ratio of like resistors} 910 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 880 -30 0 0 {name=l16 lab=vls}
+C {devices/lab_pin.sym} 880 30 0 0 {name=l17 lab=vbl}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l18 lab=vss}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=vbl}
+C {devices/opin.sym} -400 40 0 0 {name=p2 lab=vls}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=en}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=vdd_in}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1360 0 0 {name=CIN35 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 35, returned to vss} 30 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 1330 0 0 {name=lcin35a lab=n}
-C {devices/lab_pin.sym} 0 1390 0 0 {name=lcin35b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1360 0 0 {name=CIN36 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 36, returned to vss} 250 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 1330 0 0 {name=lcin36a lab=n}
-C {devices/lab_pin.sym} 220 1390 0 0 {name=lcin36b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1360 0 0 {name=CIN37 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 37, returned to vss} 470 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 440 1330 0 0 {name=lcin37a lab=n}
-C {devices/lab_pin.sym} 440 1390 0 0 {name=lcin37b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1360 0 0 {name=CIN38 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 38, returned to vss} 690 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 660 1330 0 0 {name=lcin38a lab=n}
-C {devices/lab_pin.sym} 660 1390 0 0 {name=lcin38b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1360 0 0 {name=CIN39 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 39, returned to vss} 910 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 880 1330 0 0 {name=lcin39a lab=n}
-C {devices/lab_pin.sym} 880 1390 0 0 {name=lcin39b lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1360 0 0 {name=CIN40 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {Cin unit 40, returned to vss} 1130 1310 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 1330 0 0 {name=lcin40a lab=n}
-C {devices/lab_pin.sym} 1100 1390 0 0 {name=lcin40b lab=vss}
