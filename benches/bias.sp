@@ -92,7 +92,7 @@ xcsa0 in600 out600 vref_s rst vgmf d_csa0 vddc 0 boadex_csa
 xcsa1 in100 out100 vref_s rst vgmf d_csa1 vddc 0 boadex_csa
 
 .control
-save vdd#branch vddc#branch vdd en in600 out600 in100 out100 vref_s vbl vref_pdh vgmf x1.in_rep
+save vdd#branch vsup_in#branch vddc#branch vdd en in600 out600 in100 out100 vref_s vbl vref_pdh vgmf x1.in_rep
 + ib_csa0 ib_csa1 ib_csa2 ib_csa3 ib_shp0 ib_shp1 ib_shp2 ib_shp3
 + ib_amp0 ib_amp1 ib_amp2 ib_amp3 ib_ls ib_wta ib_pdh
 + vm_csa0#branch vm_csa1#branch vm_csa2#branch vm_csa3#branch
@@ -124,23 +124,26 @@ echo "idark100_pa = $&idark100_pa"
 * power down, enable at 1 us, load step on vref_s
 tran 2n 4.5u
 meas tran ipd avg vdd#branch from=0.5u to=0.95u
-let pd_ua = -1e6*ipd
+meas tran ipd_in avg vsup_in#branch from=0.5u to=0.95u
+let pd_ua = -1e6*(ipd + ipd_in)
 echo "pd_ua = $&pd_ua"
 let half = v(vdd)[0]/2
 meas tran ten when v(en)=$&half rise=1
 meas tran idd avg vdd#branch from=2.8u to=2.95u
-let idd_ua = -1e6*idd
+meas tran idd_in avg vsup_in#branch from=2.8u to=2.95u
+let idd_ua = -1e6*(idd + idd_in)
+let idd_in_ua = -1e6*idd_in
 
-* output values and settling to 1 mV or 1 %, whichever is wider
-let settle_worst = 0
+* output values and settling to 1 mV of the value at 2.95 us
+let bias_settle_us = 0
 foreach n vgmf vref_s vbl vref_pdh
   meas tran vfin find v($n) at=2.95u
-  let tol = max(1m, 0.01*abs(vfin))
-  let err = abs(v($n) - vfin) - tol
+  let err = abs(v($n) - vfin) - 1m
   meas tran tlast when err=0 cross=last from=1u to=2.95u
   let tsettle = (tlast - ten)*1e6
   echo "{$n}_v = $&vfin"
   echo "settle_{$n}_us = $&tsettle"
+  let bias_settle_us = (tsettle gt bias_settle_us)*tsettle + (tsettle le bias_settle_us)*bias_settle_us
 end
 let iout = 0
 foreach n csa0 csa1 csa2 csa3 shp0 shp1 shp2 shp3 amp0 amp1 amp2 amp3 ls wta pdh
@@ -148,15 +151,17 @@ foreach n csa0 csa1 csa2 csa3 shp0 shp1 shp2 shp3 amp0 amp1 amp2 amp3 ls wta pdh
   meas tran ifin find vm_{$n}#branch at=2.95u
   let iua = ifin*1e6
   let iout = iout + iua
-  let tol = max(1m, 0.01*abs(vfin))
-  let err = abs(v(ib_$n) - vfin) - tol
+  let err = abs(v(ib_$n) - vfin) - 1m
   meas tran tlast when err=0 cross=last from=1u to=2.95u
   let tsettle = (tlast - ten)*1e6
   echo "ib_{$n}_ua = $&iua"
   echo "settle_ib_{$n}_us = $&tsettle"
+  let bias_settle_us = (tsettle gt bias_settle_us)*tsettle + (tsettle le bias_settle_us)*bias_settle_us
 end
+echo "bias_settle_us = $&bias_settle_us"
 let own_ua = idd_ua - iout
 echo "idd_ua = $&idd_ua"
+echo "idd_in_ua = $&idd_in_ua"
 echo "own_ua = $&own_ua"
 
 * shaper reference under 3 uA either way

@@ -17,14 +17,14 @@ C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=M3 L=1 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair, tail headroom at slow} 470 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=M3 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 8x area for the dummy copy offset} 470 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 -30 0 0 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l10 lab=n}
 C {devices/lab_pin.sym} 460 30 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=M4 L=1 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair, tail headroom at slow} 690 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=M4 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 8x area for the dummy copy offset} 690 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l13 lab=o1}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l14 lab=vblf}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l15 lab=tail}
@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} 1560 30 0 0 {name=l26 lab=vbl}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l27 lab=rstb}
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l28 lab=vblf}
 C {devices/lab_pin.sym} 1560 0 0 0 {name=l29 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 170 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror load, density of M7} 30 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 170 0 0 {name=M5 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, density of M7, 16x area for offset} 30 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l30 lab=d1}
 C {devices/lab_pin.sym} -20 170 0 0 {name=l31 lab=d1}
 C {devices/lab_pin.sym} 20 140 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 170 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror load, density of M7} 250 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 170 0 0 {name=M6 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, density of M7, 16x area for offset} 250 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l34 lab=o1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l35 lab=d1}
 C {devices/lab_pin.sym} 240 140 0 0 {name=l36 lab=vdd}
