@@ -50,14 +50,14 @@ C {devices/lab_pin.sym} 1560 30 0 0 {name=l26 lab=vbl}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l27 lab=rstb}
 C {devices/lab_pin.sym} 1560 -30 0 0 {name=l28 lab=vblf}
 C {devices/lab_pin.sym} 1560 0 0 0 {name=l29 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 170 0 0 {name=M5 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror load, density of M7, 16x area for offset} 30 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 170 0 0 {name=M5 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, density of M7, 4x area for offset} 30 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l30 lab=d1}
 C {devices/lab_pin.sym} -20 170 0 0 {name=l31 lab=d1}
 C {devices/lab_pin.sym} 20 140 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 170 0 0 {name=M6 L=2 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {mirror load, density of M7, 16x area for offset} 250 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 170 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, density of M7, 4x area for offset} 250 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 240 200 0 0 {name=l34 lab=o1}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l35 lab=d1}
 C {devices/lab_pin.sym} 240 140 0 0 {name=l36 lab=vdd}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 680 140 0 0 {name=l42 lab=out}
 C {devices/lab_pin.sym} 640 170 0 0 {name=l43 lab=ib}
 C {devices/lab_pin.sym} 680 200 0 0 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 680 170 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 170 0 0 {name=CC model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 170 0 0 {name=CC model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 T {Miller cap, sets GBW} 910 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 880 140 0 0 {name=l46 lab=o1}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l47 lab=cz}
