@@ -160,8 +160,8 @@ xrl_amp3 rib_amp3 rib_amp3 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0
 xrl_wta rib_wta rib_wta 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrl_pdh rib_pdh rib_pdh 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-.save i(vdut) i(vdet0) i(vdet1) i(vdet2) i(vdet3)
-.save v(vdd) v(en) v(ready) v(hit0) v(hit1) v(hit2) v(hit3) v(idle) v(peak_out)
+.save i(vdut) i(vsup_in) i(vdet0) i(vdet1) i(vdet2) i(vdet3)
+.save v(vdd) v(vdd_in) v(en) v(ready) v(hit0) v(hit1) v(hit2) v(hit3) v(idle) v(peak_out)
 .save v(held0) v(held1) v(held2)
 .save v(xdut.xana.out0) v(xdut.xana.out1) v(xdut.xana.out2) v(xdut.xana.out3) v(xdut.xana.dummy)
 .save v(xdut.xana.hold) v(xdut.xana.vref_s) v(xdut.xana.vbl) v(xdut.xana.vref_pdh) v(xdut.xana.vgmf)
@@ -218,9 +218,14 @@ echo "idark_pa3 = $&ipa3"
 * power-down and active supply
 meas tran ipd avg i(vdut) from=0.2u to=0.95u
 meas tran iact avg i(vdut) from=30u to=50u
-let pd_ua = -ipd*1e6
+meas tran ipd_in avg i(vsup_in) from=0.2u to=0.95u
+meas tran iact_in avg i(vsup_in) from=30u to=50u
+let pd_ua = -(ipd + ipd_in)*1e6
 meas tran vsup find v(vdd) at=1u
-let active_mw = -iact*vsup*1e3
+meas tran vsup_in find v(vdd_in) at=1u
+let active_mw = -(iact*vsup + iact_in*vsup_in)*1e3
+let active_in_mw = -iact_in*vsup_in*1e3
+echo "active_in_mw = $&active_in_mw"
 echo "pd_ua = $&pd_ua"
 echo "active_mw = $&active_mw"
 
