@@ -206,6 +206,31 @@ Dummy losing in one sample at two crossing corners
 
    VBL now comes from a divider of two equal kit resistors (90 kOhm each) on the switched supply, and the hold's reference from a divider at 0.48 of the supply, so both follow the supply and no resistor corner, and they draw 15 uA where the current sources drew 25 uA. At the first corner VBL is 0.835 V and the dummy 15.2 mV above the highest baseline in the nominal sample. The idle testbench with 20 mismatch samples then held the dummy in every sample at both corners, with smallest margins of 1.2 mV and 11.6 mV (signoff sim runs of the crossings configuration). The draws differ from those of the earlier run, because the mismatch of a sample follows the netlist order (see Mismatch depends on the netlist order), so the two runs are not compared sample by sample. At ss and 0 C the channel baselines are still settling 8 us after enable, which takes part of the margin there. The other crossing testbenches were not run again after this change, so doc/crossings.rst is still that of revision bc9b64d. In the CI run of revision 552277a every row held at the CI corners, and the power-down current at fast (not judged, the row holds at tt) rose from 1.40 to 1.91 uA.
 
+Supply rejection
+----------------
+
+The supply testbench (``signoff sim signoff/boadex.toml supply``) starts from the operating point at rest with the restores open and vdd_in steady. It steps vdd by 20 mV up at 2 us and down at 8 us with 100 ns edges, and takes the ripple transfers from an ac analysis of the same operating point. The figures below are at tt unless a corner is named.
+
+Every channel on its rail after a vdd step
+   With VBL and the hold's reference from dividers on vdd (revision bd54605 with the supply testbench added), the step moved every channel up 87 mV and the dummy 98 mV, still there 5 us after the edge, and the dummy's lead fell from 28.3 to 13.1 mV. Ripple reached out_k at 3.46 times and the dummy's lead at 1.26 times the ripple on vdd. Each amplifier multiplies a change of VBL by 1 + Cin/Cfb until its slow DC element catches up. VBL and the hold's reference now come from their dividers on vdd_in, behind a header of their own, and the step then left every output within 1.6 mV of rest 5 us after each edge. The channels still swung by 17 to 19 mV and the dummy by 9 to 10 mV.
+
+Level shifter slower than the channels
+   The former level shifter crossed over near 2 MHz against the channel amplifier's 13 MHz, so ripple on vdd moved the dummy 0.53 times and the channels 1.5 times, in different phase. The dummy is now an instance of boadex_amp with its input capacitors returned to vss, and boadex_level_shift only makes its reference. VBL drives a 9.5 kOhm resistor (ROFF) in series with 299 kOhm (RTOP) to a switched vdd_in, so the dummy's reference sits 0.031 of vdd_in - VBL above VBL (27.4 mV at tt). The offset is a ratio of like resistors and follows vdd_in alone, by 5.5% over its range. The dummy alone then rippled 0.19 times, like the amplifier, but the channels did not follow yet.
+
+VREF_S and the gate line on vdd
+   The ac analysis showed VREF_S moving 17 mV per volt of vdd and vgmf 5.4% at 1 MHz, with Y moving 1 to 4% from 1 kHz to 1 MHz, and every change of Y reaches out_k 40 times over. VREF_S was 5 uA from a vdd mirror into 78 kOhm. The mirror's reference sink sees the whole step on its drain, so every bias current from it moves by about 2% per volt. VREF_S now comes from a divider on the switched vdd_in (283 kOhm over 78 kOhm), and the gate-line follower runs on vdd_in with its tail from a vdd_in diode fed by an iref copy. vgmf then moved 0.06% at 1 MHz, but VREF_S still moved 11.5 mV per volt through its buffer, which rejects vdd by only 39 dB.
+
+Shaper on vdd
+   The shaper's lvt pairs have their wells on the supply, and the drain junctions of the OTA2 pair alone put about 20 fF from vdd onto Y, where C2 and the OTA2b load leave about 100 kOhm at 1 MHz. The shaper (spice/boadex_channel.spice) and the VREF_S buffer, behind its own header so that its wake-up surge leaves VBL alone, now run on vdd_in. The rows then held (revision dbeeda7): out_k rippled at most 0.136 times, the dummy's lead 0.068 times, the lead stayed at 0.92 of its value at rest through the step and every output was within 0.32 mV of rest 5 us after each edge. vdd_in now carries the CSAs, the shapers, the gate-line follower, VREF_S and the dividers, about 1.3 mA in all.
+
+Offset of the dummy's amplifier
+   With the dummy an exact copy of the amplifier, the threshold testbench with 30 samples gave 4.94 mV sigma for the amplifier part and 5.44 mV of dispersion at tt (revision dbeeda7), over the 5 mV limit. The pair grew from 10/1 to 40/2 and the mirror loads from 2/0.5 to 8/2, which gave 1.27 and 2.80 mV (revision 9f09db7). With the 5 um Miller capacitor the amplifier then peaked at 305 to 325 ns at slow (peaking testbench), and with a 4 um capacitor its margin with the restore closed fell to 42 degrees at fast (stability testbench), because the mirror pole came down 16 times. Widening the nulling resistor from 2 to 5 um moved it by less than a degree. With loads of 4/1 and a 4 um Miller capacitor the amplifier part was 2.22 mV, the dispersion 3.26 mV at tt, the peaking time 291 to 310 ns at slow and the margin with the restore closed 49.5 degrees at fast (revision 1ec2837).
+
+   That amplifier failed the supply rows, with out_k rippling 0.33 to 0.42 times at 1 MHz and the baselines 2.03 mV off rest 5 us after the step at slow (revision e85faab). The 40 um pair's gate-drain overlap couples the mirror diode node, which follows vdd, into n, and n carries about 1.05 pF, so about 1% of the ripple reached n and 41 times that reached out_k. The pair is now 20/4, with the same area and half the overlap. out_k then ripples at most 0.24 times and the baselines are within 1.25 mV of rest, while the amplifier part of the offset is 2.89 mV and the dispersion 3.71 mV at tt, the peaking time 302 to 321 ns at slow and the margin with the restore closed 50.3 degrees at fast. The amplifier part stays over the 1.5 mV planned. A cascode on the pair would shield n from the mirror and let the pair grow again.
+
+Bias settling to 1 mV
+   The bias testbench now gives the time by which every bias output stays within 1 mV of its value 2 us later. vgmf takes 0.86 us at tt and 1.27 us at slow, and VBL 0.52 and 0.68 us, against 0.5 us, so the bias_settle row misses. vgmf is set by a replica of nanoamp copies of Mf, whose gate capacitance it charges with 1.7 nA a copy, and VBL by its buffer charging the five 5 pF filters through their bypasses.
+
 Baseline recovery
 -----------------
 

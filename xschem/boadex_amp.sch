@@ -17,14 +17,14 @@ C {devices/lab_pin.sym} 240 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 240 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 240 0 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=M3 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair, 8x area for the dummy copy offset} 470 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=M3 L=4 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 8x area for the dummy copy offset, long so that little of the mirror node reaches n} 470 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 -30 0 0 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l10 lab=n}
 C {devices/lab_pin.sym} 460 30 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=M4 L=2 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt pair, 8x area for the dummy copy offset} 690 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 0 0 0 {name=M4 L=4 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt pair, 8x area for the dummy copy offset, long so that little of the mirror node reaches n} 690 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l13 lab=o1}
 C {devices/lab_pin.sym} 640 0 0 0 {name=l14 lab=vblf}
 C {devices/lab_pin.sym} 680 30 0 0 {name=l15 lab=tail}
