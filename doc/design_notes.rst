@@ -229,7 +229,7 @@ Offset of the dummy's amplifier
    That amplifier failed the supply rows, with out_k rippling 0.33 to 0.42 times at 1 MHz and the baselines 2.03 mV off rest 5 us after the step at slow (revision e85faab). The 40 um pair's gate-drain overlap couples the mirror diode node, which follows vdd, into n, and n carries about 1.05 pF, so about 1% of the ripple reached n and 41 times that reached out_k. The pair is now 20/4, with the same area and half the overlap. out_k then ripples at most 0.24 times and the baselines are within 1.25 mV of rest, while the amplifier part of the offset is 2.89 mV and the dispersion 3.71 mV at tt, the peaking time 302 to 321 ns at slow and the margin with the restore closed 50.3 degrees at fast. The amplifier part stays over the 1.5 mV planned. A cascode on the pair would shield n from the mirror and let the pair grow again.
 
 Gain up with the larger pair
-   The peaking testbench on revision e3629d4 gives 67.7 to 69.8 mV per 1000 e- at tt, 63.9 to 65.0 at slow and 70.1 to 75.8 at fast, about 5% above the former amplifier, and the supply testbench shows the same step (67.8 to 71.3 mV at tt). The longer pair and loads raise the first stage's gain, and the loop gain at the pulse frequencies under the WTA input's load is only a few, so the closed-loop gain moves toward Cin/Cfb. At fast and 0 C the gain is 75.8 mV against 74.75 mV, 15% over the planned 65. The 40 Cin units were chosen against the former loop gain, and 38 units would bring every corner back inside, but the amplifier's input network was not changed here.
+   The peaking testbench on revision e3629d4 gives 67.7 to 69.8 mV per 1000 e- at tt, 63.9 to 65.0 at slow and 70.1 to 75.8 at fast, about 5% above the former amplifier, and the supply testbench shows the same step (67.8 to 71.3 mV at tt). The longer pair and loads raise the first stage's gain, and the loop gain at the pulse frequencies under the WTA input's load is only a few, so the closed-loop gain moves toward Cin/Cfb. At fast and 0 C the gain is 75.8 mV against 74.75 mV, 15% over the planned 65. The 40 Cin units were chosen against the former loop gain, and 38 units would bring every corner back inside. The amplifier and the dummy now have 38 Cin units, and the peaking testbench gives 61.7 to 62.8 mV per 1000 e- at slow and 67.6 to 73.3 at fast, with the peaking time at 297 to 317 ns at slow (``signoff sim signoff/boadex.toml peaking --corner slow,fast`` on revision 84009be).
 
 Bias settling to 1 mV
    The bias testbench now gives the time by which every bias output stays within 1 mV of its value 2 us later. vgmf takes 0.86 us at tt and 1.27 us at slow, and VBL 0.52 and 0.68 us, against 0.5 us, so the bias_settle row misses. vgmf is set by a replica of nanoamp copies of Mf, whose gate capacitance it charges with 1.7 nA a copy, and VBL by its buffer charging the five 5 pF filters through their bypasses.
