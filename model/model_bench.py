@@ -314,7 +314,7 @@ def wta_deck(setup, netlist, cell_groups, ls_groups, delta_cell, delta_ls):
         lines.append(f'echo "{label} = $&{label}"')
     resistor = resistor_instance(netlist, "in0", "s0")
     for label, path in (("rls_body", "xls.xroff.x0.rbody"), ("rls_head", "xls.xroff.x0.rhead"),
-                        ("rtop_body", "xls.xrtop.x0.rbody"), ("rtop_head", "xls.xrtop.x0.rhead"),
+                        ("rtop_body", "xls.xrtop1.x0.rbody"), ("rtop_head", "xls.xrtop1.x0.rhead"),
                         ("rwta_body", f"xwta.{resistor}.x0.rbody"), ("rwta_head", f"xwta.{resistor}.x0.rhead")):
         lines.append(f"let {label} = @r.{path}[resistance]")
         lines.append(f'echo "{label} = $&{label}"')
@@ -693,8 +693,13 @@ def main():
     # The offset is V(ROFF) = V ROFF/(ROFF + RTOP), so each resistor moves it by about V(ROFF) dR/R.
     ls_parts.append((wta["vrls"], resistor_sigma(wta["rls_body"], wta["rls_head"],
                                                   *resistor_size(netlist, "boadex_level_shift", "xroff"))))
-    ls_parts.append((wta["vrls"], resistor_sigma(wta["rtop_body"], wta["rtop_head"],
-                                                  *resistor_size(netlist, "boadex_level_shift", "xrtop"))))
+    # RTOP is a string of units like ROFF, whose errors add in power.
+    rtop_units = sum(1 for name, *_ in devices(netlist, "boadex_level_shift") if name.startswith("xrtop"))
+    if rtop_units == 0:
+        raise ModelError("no RTOP units in boadex_level_shift")
+    rtop_sigma = resistor_sigma(wta["rtop_body"], wta["rtop_head"],
+                                *resistor_size(netlist, "boadex_level_shift", "xrtop1")) / math.sqrt(rtop_units)
+    ls_parts.append((wta["vrls"], rtop_sigma))
     sigma_cell, sigma_threshold, sigma_ls = model.threshold_spread(cell_parts[0], cell_parts[4], ls_parts)
     dummy_offset = wta["dummy_v"] - wta["vbl_v"]
 
