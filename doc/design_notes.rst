@@ -228,6 +228,9 @@ Offset of the dummy's amplifier
 
    That amplifier failed the supply rows, with out_k rippling 0.33 to 0.42 times at 1 MHz and the baselines 2.03 mV off rest 5 us after the step at slow (revision e85faab). The 40 um pair's gate-drain overlap couples the mirror diode node, which follows vdd, into n, and n carries about 1.05 pF, so about 1% of the ripple reached n and 41 times that reached out_k. The pair is now 20/4, with the same area and half the overlap. out_k then ripples at most 0.24 times and the baselines are within 1.25 mV of rest, while the amplifier part of the offset is 2.89 mV and the dispersion 3.71 mV at tt, the peaking time 302 to 321 ns at slow and the margin with the restore closed 50.3 degrees at fast. The amplifier part stays over the 1.5 mV planned. A cascode on the pair would shield n from the mirror and let the pair grow again.
 
+Offset ratio of unlike resistors
+   With RTOP one 1298 um resistor against a 40 um ROFF, the ratio 31.5 was no whole number of units, so the end resistance of each strip, which has a corner of its own, moved the offset. RTOP is now 32 units equal to ROFF, and the dummy's reference sits exactly 1/33 of vdd_in - VBL above VBL (27.3 mV at tt). The new units change the order of the mismatch draws, so the threshold testbench draws other samples (see Mismatch depends on the netlist order). With 30 samples it gives 4.53, 4.69 and 4.33 mV of dispersion at tt, slow and fast, of which the dummy amplifier's own offset is 3.55, 3.76 and 3.32 mV sigma and the offset resistors' 0.19 mV (``signoff sim signoff/boadex.toml threshold --samples 30`` on revision 25638b6). The row holds, but the amplifier's part is twice the 1.5 mV planned for the dummy and takes most of the margin.
+
 Gain up with the larger pair
    The peaking testbench on revision e3629d4 gives 67.7 to 69.8 mV per 1000 e- at tt, 63.9 to 65.0 at slow and 70.1 to 75.8 at fast, about 5% above the former amplifier, and the supply testbench shows the same step (67.8 to 71.3 mV at tt). The longer pair and loads raise the first stage's gain, and the loop gain at the pulse frequencies under the WTA input's load is only a few, so the closed-loop gain moves toward Cin/Cfb. At fast and 0 C the gain is 75.8 mV against 74.75 mV, 15% over the planned 65. The 40 Cin units were chosen against the former loop gain, and 38 units would bring every corner back inside. The amplifier and the dummy now have 38 Cin units, and the peaking testbench gives 61.7 to 62.8 mV per 1000 e- at slow and 67.6 to 73.3 at fast, with the peaking time at 297 to 317 ns at slow (``signoff sim signoff/boadex.toml peaking --corner slow,fast`` on revision 84009be).
 
