@@ -44,10 +44,13 @@ Ports
      - High returns the hold to its reference and stops its charging device.
    * - iref
      - analog input
-     - Reference current into the pin. Every bias current is derived from it. The baseline VBL and the hold's reference are half of vdd and 0.48 of vdd.
+     - Reference current into the pin. Every bias current is derived from it. The baseline VBL, the shaper reference VREF_S and the hold's reference are 0.5, 0.22 and 0.48 of vdd_in.
+   * - vdd_in
+     - supply
+     - Quiet supply of the CSAs, the shapers, the gate-line replica and its follower, the VREF_S buffer and the reference dividers.
    * - vdd, vss
      - supply
-     - Supply and ground.
+     - Supply of the channel and dummy amplifiers, the winner-take-all core, the multiplexer, the hold, the bias mirrors and the logic, and ground.
 
 Operating conditions
 --------------------
@@ -62,6 +65,9 @@ Operating conditions
    * - Supply vdd
      - 1.7 to 1.9 V
      - 1.8 V nominal
+   * - Supply vdd_in
+     - 1.7 to 1.9 V
+     - 1.8 V nominal, independent of vdd
    * - Temperature
      - 0 to 70 C
      -
