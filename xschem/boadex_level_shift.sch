@@ -197,18 +197,40 @@ C {sky130_fd_pr/nfet_01v8.sym} 660 1700 0 0 {name=MKN L=0.5 W=0.42 nf=1 mult=1 m
 T {knee inverter} 690 1650 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 1670 0 0 {name=lkmknd lab=h}
 C {devices/lab_pin.sym} 640 1700 0 0 {name=lkmkng lab=k}
-C {devices/lab_pin.sym} 680 1730 0 0 {name=lkmkns lab=vss}
+C {devices/lab_pin.sym} 680 1730 0 0 {name=lkmkns lab=ks}
 C {devices/lab_pin.sym} 680 1700 0 0 {name=lkmknb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1700 0 0 {name=MKU L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pulls g to out above the knee, so MR is off} 910 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 900 1730 0 0 {name=lkmkud lab=g}
-C {devices/lab_pin.sym} 860 1700 0 0 {name=lkmkug lab=h}
-C {devices/lab_pin.sym} 900 1670 0 0 {name=lkmkus lab=out}
-C {devices/lab_pin.sym} 900 1700 0 0 {name=lkmkub lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1700 0 0 {name=CG model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {0.3 pF, holds MR off through the pulse's tail} 1130 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1100 1670 0 0 {name=lkcgt lab=g}
-C {devices/lab_pin.sym} 1100 1730 0 0 {name=lkcgb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1700 0 0 {name=MKE L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {knee enable, off through wake-up} 910 1650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 900 1670 0 0 {name=lkmked lab=ks}
+C {devices/lab_pin.sym} 860 1700 0 0 {name=lkmkeg lab=ke}
+C {devices/lab_pin.sym} 900 1730 0 0 {name=lkmkes lab=vss}
+C {devices/lab_pin.sym} 900 1700 0 0 {name=lkmkeb lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1700 0 0 {name=MKC L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {enable timer current, about 50 nA} 1130 1650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1120 1730 0 0 {name=lkmkcd lab=ke}
+C {devices/lab_pin.sym} 1080 1700 0 0 {name=lkmkcg lab=td}
+C {devices/lab_pin.sym} 1120 1670 0 0 {name=lkmkcs lab=vdd}
+C {devices/lab_pin.sym} 1120 1700 0 0 {name=lkmkcb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1700 0 0 {name=MKR L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {timer reset while the restore is closed} 1350 1650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1340 1670 0 0 {name=lkmkrd lab=ke}
+C {devices/lab_pin.sym} 1300 1700 0 0 {name=lkmkrg lab=rst}
+C {devices/lab_pin.sym} 1340 1730 0 0 {name=lkmkrs lab=vss}
+C {devices/lab_pin.sym} 1340 1700 0 0 {name=lkmkrb lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 1700 0 0 {name=MKU L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {pulls g to out above the knee, so MR is off} 1570 1650 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1560 1730 0 0 {name=lkmkud lab=g}
+C {devices/lab_pin.sym} 1520 1700 0 0 {name=lkmkug lab=h}
+C {devices/lab_pin.sym} 1560 1670 0 0 {name=lkmkus lab=out}
+C {devices/lab_pin.sym} 1560 1700 0 0 {name=lkmkub lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1870 0 0 {name=CG model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {0.3 pF, holds MR off through the pulse's tail} 30 1820 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 1840 0 0 {name=lkcgt lab=g}
+C {devices/lab_pin.sym} 0 1900 0 0 {name=lkcgb lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1870 0 0 {name=CK model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+T {0.5 pF, enables the knee about 4 us after the restore opens} 250 1820 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 1840 0 0 {name=lkckt lab=ke}
+C {devices/lab_pin.sym} 220 1900 0 0 {name=lkckb lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 340 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {restore, amplifier copy} 1130 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1120 310 0 0 {name=l77 lab=rs}
