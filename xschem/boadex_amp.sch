@@ -100,123 +100,19 @@ C {devices/lab_pin.sym} -20 340 0 0 {name=l58 lab=g}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l59 lab=out}
 C {devices/lab_pin.sym} 20 340 0 0 {name=l60 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 220 340 0 0 {name=MG L=2.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {replica current, about 0.5 uA} 250 290 0 0 0.15 0.15 {}
+T {replica current, about 100 nA} 250 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 240 310 0 0 {name=l61 lab=g}
 C {devices/lab_pin.sym} 200 340 0 0 {name=l62 lab=ib}
 C {devices/lab_pin.sym} 240 370 0 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 240 340 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1530 0 0 {name=MGT L=5 W=1.68 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {knee bias, two MKS units} 30 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1500 0 0 {name=lkmgtd lab=td}
-C {devices/lab_pin.sym} -20 1530 0 0 {name=lkmgtg lab=ib}
-C {devices/lab_pin.sym} 20 1560 0 0 {name=lkmgts lab=vss}
-C {devices/lab_pin.sym} 20 1530 0 0 {name=lkmgtb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 1530 0 0 {name=MTD L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {knee mirror} 250 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 240 1560 0 0 {name=lkmtdd lab=td}
-C {devices/lab_pin.sym} 200 1530 0 0 {name=lkmtdg lab=td}
-C {devices/lab_pin.sym} 240 1500 0 0 {name=lkmtds lab=vdd}
-C {devices/lab_pin.sym} 240 1530 0 0 {name=lkmtdb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 440 1530 0 0 {name=MTT L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {knee tail, twice MKS} 470 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 460 1560 0 0 {name=lkmttd lab=tk}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=lkmttg lab=td}
-C {devices/lab_pin.sym} 460 1500 0 0 {name=lkmtts lab=vdd}
-C {devices/lab_pin.sym} 460 1530 0 0 {name=lkmttb lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 660 1530 0 0 {name=MKH L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {inverter load} 690 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 680 1560 0 0 {name=lkmkhd lab=h}
-C {devices/lab_pin.sym} 640 1530 0 0 {name=lkmkhg lab=td}
-C {devices/lab_pin.sym} 680 1500 0 0 {name=lkmkhs lab=vdd}
-C {devices/lab_pin.sym} 680 1530 0 0 {name=lkmkhb lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1530 0 0 {name=MFA L=2 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {follower keeps the knee pair's charge off n} 910 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 900 1500 0 0 {name=lkmfad lab=vdd}
-C {devices/lab_pin.sym} 860 1530 0 0 {name=lkmfag lab=n}
-C {devices/lab_pin.sym} 900 1560 0 0 {name=lkmfas lab=nf}
-C {devices/lab_pin.sym} 900 1530 0 0 {name=lkmfab lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1530 0 0 {name=MFB L=2 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {follower, twin of MFA} 1130 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1120 1500 0 0 {name=lkmfbd lab=vdd}
-C {devices/lab_pin.sym} 1080 1530 0 0 {name=lkmfbg lab=out}
-C {devices/lab_pin.sym} 1120 1560 0 0 {name=lkmfbs lab=of}
-C {devices/lab_pin.sym} 1120 1530 0 0 {name=lkmfbb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1530 0 0 {name=MSA L=5 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {follower sink, one unit} 1350 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1340 1500 0 0 {name=lkmsad lab=nf}
-C {devices/lab_pin.sym} 1300 1530 0 0 {name=lkmsag lab=ib}
-C {devices/lab_pin.sym} 1340 1560 0 0 {name=lkmsas lab=vss}
-C {devices/lab_pin.sym} 1340 1530 0 0 {name=lkmsab lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 1530 0 0 {name=MSB L=5 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {follower sink, one unit} 1570 1480 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1560 1500 0 0 {name=lkmsbd lab=of}
-C {devices/lab_pin.sym} 1520 1530 0 0 {name=lkmsbg lab=ib}
-C {devices/lab_pin.sym} 1560 1560 0 0 {name=lkmsbs lab=vss}
-C {devices/lab_pin.sym} 1560 1530 0 0 {name=lkmsbb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MKA L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {knee pair, n side} 30 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 1730 0 0 {name=lkmkad lab=k}
-C {devices/lab_pin.sym} -20 1700 0 0 {name=lkmkag lab=nf}
-C {devices/lab_pin.sym} 20 1670 0 0 {name=lkmkas lab=tk}
-C {devices/lab_pin.sym} 20 1700 0 0 {name=lkmkab lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 220 1700 0 0 {name=MKB L=1 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {twice MKA, puts the knee about 50 mV above n} 250 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 240 1730 0 0 {name=lkmkbd lab=vss}
-C {devices/lab_pin.sym} 200 1700 0 0 {name=lkmkbg lab=of}
-C {devices/lab_pin.sym} 240 1670 0 0 {name=lkmkbs lab=tk}
-C {devices/lab_pin.sym} 240 1700 0 0 {name=lkmkbb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 440 1700 0 0 {name=MKS L=5 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {knee reference, half the tail} 470 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 460 1670 0 0 {name=lkmksd lab=k}
-C {devices/lab_pin.sym} 420 1700 0 0 {name=lkmksg lab=ib}
-C {devices/lab_pin.sym} 460 1730 0 0 {name=lkmkss lab=vss}
-C {devices/lab_pin.sym} 460 1700 0 0 {name=lkmksb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 660 1700 0 0 {name=MKN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {knee inverter} 690 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 680 1670 0 0 {name=lkmknd lab=h}
-C {devices/lab_pin.sym} 640 1700 0 0 {name=lkmkng lab=k}
-C {devices/lab_pin.sym} 680 1730 0 0 {name=lkmkns lab=ks}
-C {devices/lab_pin.sym} 680 1700 0 0 {name=lkmknb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1700 0 0 {name=MKE L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {knee enable, off through wake-up} 910 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 900 1670 0 0 {name=lkmked lab=ks}
-C {devices/lab_pin.sym} 860 1700 0 0 {name=lkmkeg lab=ke}
-C {devices/lab_pin.sym} 900 1730 0 0 {name=lkmkes lab=vss}
-C {devices/lab_pin.sym} 900 1700 0 0 {name=lkmkeb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1700 0 0 {name=MKC L=16 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {enable timer current, about 50 nA} 1130 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1120 1730 0 0 {name=lkmkcd lab=ke}
-C {devices/lab_pin.sym} 1080 1700 0 0 {name=lkmkcg lab=td}
-C {devices/lab_pin.sym} 1120 1670 0 0 {name=lkmkcs lab=vdd}
-C {devices/lab_pin.sym} 1120 1700 0 0 {name=lkmkcb lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 1700 0 0 {name=MKR L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {timer reset while the restore is closed} 1350 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1340 1670 0 0 {name=lkmkrd lab=ke}
-C {devices/lab_pin.sym} 1300 1700 0 0 {name=lkmkrg lab=rst}
-C {devices/lab_pin.sym} 1340 1730 0 0 {name=lkmkrs lab=vss}
-C {devices/lab_pin.sym} 1340 1700 0 0 {name=lkmkrb lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 1700 0 0 {name=MKU L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {pulls g to out above the knee, so MR is off} 1570 1650 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1560 1730 0 0 {name=lkmkud lab=g}
-C {devices/lab_pin.sym} 1520 1700 0 0 {name=lkmkug lab=h}
-C {devices/lab_pin.sym} 1560 1670 0 0 {name=lkmkus lab=out}
-C {devices/lab_pin.sym} 1560 1700 0 0 {name=lkmkub lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1870 0 0 {name=CG model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {0.3 pF, holds MR off through the pulse's tail} 30 1820 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 1840 0 0 {name=lkcgt lab=g}
-C {devices/lab_pin.sym} 0 1900 0 0 {name=lkcgb lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1870 0 0 {name=CK model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-T {0.5 pF, enables the knee about 4 us after the restore opens} 250 1820 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 220 1840 0 0 {name=lkckt lab=ke}
-C {devices/lab_pin.sym} 220 1900 0 0 {name=lkckb lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 440 340 0 0 {name=MRN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {restore, small for low charge} 470 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 310 0 0 {name=l65 lab=rs}
 C {devices/lab_pin.sym} 420 340 0 0 {name=l66 lab=rst}
 C {devices/lab_pin.sym} 460 370 0 0 {name=l67 lab=out}
 C {devices/lab_pin.sym} 460 340 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 660 340 0 0 {name=MRP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {restore, standard Vt, an lvt half leaks into n with out at the rail} 690 290 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 340 0 0 {name=MRP L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {restore, lvt half conducts at 0.9 V} 690 290 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 680 370 0 0 {name=l69 lab=rs}
 C {devices/lab_pin.sym} 640 340 0 0 {name=l70 lab=rstb}
 C {devices/lab_pin.sym} 680 310 0 0 {name=l71 lab=out}
