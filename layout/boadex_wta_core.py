@@ -47,9 +47,8 @@ def mos(kind, w, l, nf):
 # Kit generator calls, one cell each, with the schematic's sizes per finger
 VARIANTS = {
     "wta_res": (RES, {"l": 5, "viagl": 100}),
-    "wta_cg": mos(PFET_LVT, 4, 2, 16),
-    "wta_cgrep": mos(PFET_LVT, 4, 2, 4),
-    "wta_mirror": mos(NFET, 4, 2, 18),
+    "wta_cg": mos(PFET_LVT, 4, 2, 8),
+    "wta_mirror": mos(NFET, 4, 4, 10),
     "wta_nmin": mos(NFET, 0.42, 0.15, 1),
     "wta_ncomp": mos(NFET, 2, 0.5, 2),
     "wta_ndrive": mos(NFET, 1, 0.15, 1),
@@ -60,7 +59,7 @@ VARIANTS = {
     "wta_pbias": mos(PFET, 4, 1, 8),
     "wta_pref": mos(PFET, 4, 1, 2),
     "wta_input": mos(PFET_LVT, 4, 2, 16),
-    "wta_output": mos(PFET_LVT, 4, 0.35, 1),
+    "wta_output": mos(PFET_LVT, 4, 0.5, 1),
     "wta_nbias": mos(NFET, 4, 1, 2),
     "wta_nrep": mos(NFET, 4, 1, 1),
     "wta_npd": mos(NFET, 4, 0.5, 1),
@@ -98,24 +97,24 @@ def cell_rows(k):
     w, wb, hb, x = f"w{k}", f"wb{k}", f"hb{k}", f"x{k}"
     raw, hit = f"raw{k}", f"hit{k}"
 
-    # mirror fingers in ABBA order between dummies, four fingers a letter
+    # mirror fingers in ABBA order between dummies
     mirror = Inst(f"MNO{k}", "wta_mirror",
-                  ["vss", "vss"] + [n, "vss"] * 2 + [v, "vss"] * 4 + [n, "vss"] * 2 + ["vss"],
-                  ["vss"] + [n] * 16 + ["vss"], "vss")
+                  ["vss", "vss", n, "vss", v, "vss", v, "vss", n, "vss", "vss"],
+                  ["vss"] + [n] * 8 + ["vss"], "vss")
 
     # The WTA node's drains are joined over the devices, the WTA output gate comes
     # down to that strap and one vertical joins the straps of the two rows. Every
     # femtofarad there slows the decision, because the node swings about 0.8 V on a
     # few uA.
     wta_input = fet(f"MA{k}", "wta_input", v, "vc", "vdd", "vdd", 16)
-    wta_output = fet(f"MW{k}", "wta_output", d, v, "vc", "vc")
+    wta_output = fet(f"MW{k}", "wta_output", d, v, "vc", "vdd")
     wta_output.gate_strap = wta_input
     for inst in (mirror, wta_input):
         inst.strap = v
         inst.landing = True
     return {
         "vtoi": [resistor(f"R{k}", f"in{k}", f"s{k}"),
-                 fet(f"MCG{k}", "wta_cg", n, "vg", f"s{k}", f"s{k}", 16)],
+                 fet(f"MCG{k}", "wta_cg", n, "vg", f"s{k}", f"s{k}", 8)],
         "mirror": [mirror],
         "compn": [fet(f"MPD{k}", "wta_nmin", n, "pd", "vss", "vss"),
                   Inst(f"MDC{k}", "wta_ncomp", [d, "vss", c], [d, d], "vss"),
@@ -143,11 +142,8 @@ def shared_rows():
     strips = ["vdd", "vdd", "vc", "vdd", "pb", "vdd", "vc", "vdd", "vdd"]
     gates = ["vdd"] + ["pb"] * 6 + ["vdd"]
     return {
-        "vtoi": [resistor("RREP0", "in4", "sr1"),
-                 resistor("RREP1", "sr1", "sr2"),
-                 resistor("RREP2", "sr2", "sr3"),
-                 resistor("RREP3", "sr3", "srep"),
-                 fet("MCGR", "wta_cgrep", "vg", "vg", "srep", "srep", 4)],
+        "vtoi": [resistor("RREP", "in4", "srep"),
+                 fet("MCGR", "wta_cg", "vg", "vg", "srep", "srep", 8)],
         "mirror": [fet("MB", "wta_nbias", "ib", "ib", "vss", "vss", 2),
                    fet("MBP", "wta_nbias", "pb", "ib", "vss", "vss", 2),
                    fet("MREP", "wta_nrep", "vg", "ib", "vss", "vss")],

@@ -30,33 +30,18 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l14 lab=vc}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l15 lab=pb}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MREP L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {replica current 2.5 uA, a quarter of a cell} 830 -60 0 0 0.2 0.2 {}
+T {rest current 2.5 uA} 830 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l17 lab=vg}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l19 lab=ib}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=RREP0 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {replica resistor, first of four units: 4 R at a quarter of the current} 1030 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 0 0 0 {name=RREP L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {replica of the input resistor} 1030 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l21 lab=in4}
-C {devices/lab_pin.sym} 1000 30 0 0 {name=l22 lab=sr1}
+C {devices/lab_pin.sym} 1000 30 0 0 {name=l22 lab=srep}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=RREP1 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {replica resistor unit} 1830 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l1001 lab=sr1}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l1002 lab=sr2}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l1003 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RREP2 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {replica resistor unit} 2030 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l1004 lab=sr2}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l1005 lab=sr3}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l1006 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 0 0 0 {name=RREP3 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {replica resistor unit} 2230 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l1007 lab=sr3}
-C {devices/lab_pin.sym} 2200 30 0 0 {name=l1008 lab=srep}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l1009 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MCGR L=2 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {replica common gate, a quarter of a cell, sets vg} 1230 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MCGR L=2 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {replica common gate, sets vg} 1230 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l24 lab=srep}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l25 lab=vg}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=vg}
@@ -74,24 +59,24 @@ C {devices/lab_pin.sym} 1620 30 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l34 lab=ib}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l35 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 300 0 0 {name=R0 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 5.5 kOhm: about 2 uA more for a 20 mV lead at 10 uA of rest current} 30 240 0 0 0.2 0.2 {}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l42 lab=in0}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l43 lab=s0}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MCG0 L=2 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {common gate, own well, 10 uA at rest for its gm, area for offset} 230 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=MCG0 L=2 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {common gate, own well, weak inversion, area for offset} 230 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l45 lab=s0}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l46 lab=n0}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l47 lab=vg}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l48 lab=s0}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN0 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 430 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN0 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 430 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l49 lab=n0}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l51 lab=n0}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MO0 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 630 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MO0 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 630 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l53 lab=v0}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l55 lab=n0}
@@ -102,12 +87,12 @@ C {devices/lab_pin.sym} 820 270 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l58 lab=v0}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l59 lab=vc}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l60 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MW0 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {WTA output, takes the tail, well on vc for the winner mirror headroom} 1030 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MW0 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {WTA output, takes the tail} 1030 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 270 0 0 {name=l61 lab=vc}
 C {devices/lab_pin.sym} 1020 330 0 0 {name=l62 lab=d0}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l63 lab=v0}
-C {devices/lab_pin.sym} 1020 300 0 0 {name=l64 lab=vc}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MPD0 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {power-down clamp} 1230 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l65 lab=n0}
@@ -211,24 +196,24 @@ C {devices/lab_pin.sym} 2220 480 0 0 {name=l130 lab=hit0}
 C {devices/lab_pin.sym} 2180 450 0 0 {name=l131 lab=hb0}
 C {devices/lab_pin.sym} 2220 450 0 0 {name=l132 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 750 0 0 {name=R1 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 5.5 kOhm: about 2 uA more for a 20 mV lead at 10 uA of rest current} 30 690 0 0 0.2 0.2 {}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 720 0 0 {name=l133 lab=in1}
 C {devices/lab_pin.sym} 0 780 0 0 {name=l134 lab=s1}
 C {devices/lab_pin.sym} -20 750 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 750 0 0 {name=MCG1 L=2 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {common gate, own well, 10 uA at rest for its gm, area for offset} 230 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 750 0 0 {name=MCG1 L=2 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {common gate, own well, weak inversion, area for offset} 230 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 720 0 0 {name=l136 lab=s1}
 C {devices/lab_pin.sym} 220 780 0 0 {name=l137 lab=n1}
 C {devices/lab_pin.sym} 180 750 0 0 {name=l138 lab=vg}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l139 lab=s1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MN1 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 430 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=MN1 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 430 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l140 lab=n1}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l141 lab=vss}
 C {devices/lab_pin.sym} 380 750 0 0 {name=l142 lab=n1}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l143 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MO1 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 630 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MO1 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 630 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 720 0 0 {name=l144 lab=v1}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 580 750 0 0 {name=l146 lab=n1}
@@ -239,12 +224,12 @@ C {devices/lab_pin.sym} 820 720 0 0 {name=l148 lab=vdd}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l149 lab=v1}
 C {devices/lab_pin.sym} 780 750 0 0 {name=l150 lab=vc}
 C {devices/lab_pin.sym} 820 750 0 0 {name=l151 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 750 0 0 {name=MW1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {WTA output, takes the tail, well on vc for the winner mirror headroom} 1030 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 750 0 0 {name=MW1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {WTA output, takes the tail} 1030 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 720 0 0 {name=l152 lab=vc}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l153 lab=d1}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l154 lab=v1}
-C {devices/lab_pin.sym} 1020 750 0 0 {name=l155 lab=vc}
+C {devices/lab_pin.sym} 1020 750 0 0 {name=l155 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MPD1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {power-down clamp} 1230 690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 720 0 0 {name=l156 lab=n1}
@@ -348,24 +333,24 @@ C {devices/lab_pin.sym} 2220 930 0 0 {name=l221 lab=hit1}
 C {devices/lab_pin.sym} 2180 900 0 0 {name=l222 lab=hb1}
 C {devices/lab_pin.sym} 2220 900 0 0 {name=l223 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1200 0 0 {name=R2 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 5.5 kOhm: about 2 uA more for a 20 mV lead at 10 uA of rest current} 30 1140 0 0 0.2 0.2 {}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l224 lab=in2}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l225 lab=s2}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l226 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MCG2 L=2 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {common gate, own well, 10 uA at rest for its gm, area for offset} 230 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=MCG2 L=2 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {common gate, own well, weak inversion, area for offset} 230 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 1170 0 0 {name=l227 lab=s2}
 C {devices/lab_pin.sym} 220 1230 0 0 {name=l228 lab=n2}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l229 lab=vg}
 C {devices/lab_pin.sym} 220 1200 0 0 {name=l230 lab=s2}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN2 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 430 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN2 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 430 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l231 lab=n2}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l232 lab=vss}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l233 lab=n2}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l234 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MO2 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 630 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MO2 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 630 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l235 lab=v2}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l236 lab=vss}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l237 lab=n2}
@@ -376,12 +361,12 @@ C {devices/lab_pin.sym} 820 1170 0 0 {name=l239 lab=vdd}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l240 lab=v2}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l241 lab=vc}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l242 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MW2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {WTA output, takes the tail, well on vc for the winner mirror headroom} 1030 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MW2 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {WTA output, takes the tail} 1030 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 1170 0 0 {name=l243 lab=vc}
 C {devices/lab_pin.sym} 1020 1230 0 0 {name=l244 lab=d2}
 C {devices/lab_pin.sym} 980 1200 0 0 {name=l245 lab=v2}
-C {devices/lab_pin.sym} 1020 1200 0 0 {name=l246 lab=vc}
+C {devices/lab_pin.sym} 1020 1200 0 0 {name=l246 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MPD2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {power-down clamp} 1230 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l247 lab=n2}
@@ -485,24 +470,24 @@ C {devices/lab_pin.sym} 2220 1380 0 0 {name=l312 lab=hit2}
 C {devices/lab_pin.sym} 2180 1350 0 0 {name=l313 lab=hb2}
 C {devices/lab_pin.sym} 2220 1350 0 0 {name=l314 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1650 0 0 {name=R3 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 5.5 kOhm: about 2 uA more for a 20 mV lead at 10 uA of rest current} 30 1590 0 0 0.2 0.2 {}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 1590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1620 0 0 {name=l315 lab=in3}
 C {devices/lab_pin.sym} 0 1680 0 0 {name=l316 lab=s3}
 C {devices/lab_pin.sym} -20 1650 0 0 {name=l317 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1650 0 0 {name=MCG3 L=2 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {common gate, own well, 10 uA at rest for its gm, area for offset} 230 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1650 0 0 {name=MCG3 L=2 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {common gate, own well, weak inversion, area for offset} 230 1590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 1620 0 0 {name=l318 lab=s3}
 C {devices/lab_pin.sym} 220 1680 0 0 {name=l319 lab=n3}
 C {devices/lab_pin.sym} 180 1650 0 0 {name=l320 lab=vg}
 C {devices/lab_pin.sym} 220 1650 0 0 {name=l321 lab=s3}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1650 0 0 {name=MN3 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 430 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1650 0 0 {name=MN3 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 430 1590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 1620 0 0 {name=l322 lab=n3}
 C {devices/lab_pin.sym} 420 1680 0 0 {name=l323 lab=vss}
 C {devices/lab_pin.sym} 380 1650 0 0 {name=l324 lab=n3}
 C {devices/lab_pin.sym} 420 1650 0 0 {name=l325 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1650 0 0 {name=MO3 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 630 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1650 0 0 {name=MO3 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 630 1590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 1620 0 0 {name=l326 lab=v3}
 C {devices/lab_pin.sym} 620 1680 0 0 {name=l327 lab=vss}
 C {devices/lab_pin.sym} 580 1650 0 0 {name=l328 lab=n3}
@@ -513,12 +498,12 @@ C {devices/lab_pin.sym} 820 1620 0 0 {name=l330 lab=vdd}
 C {devices/lab_pin.sym} 820 1680 0 0 {name=l331 lab=v3}
 C {devices/lab_pin.sym} 780 1650 0 0 {name=l332 lab=vc}
 C {devices/lab_pin.sym} 820 1650 0 0 {name=l333 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1650 0 0 {name=MW3 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {WTA output, takes the tail, well on vc for the winner mirror headroom} 1030 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1650 0 0 {name=MW3 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {WTA output, takes the tail} 1030 1590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 1620 0 0 {name=l334 lab=vc}
 C {devices/lab_pin.sym} 1020 1680 0 0 {name=l335 lab=d3}
 C {devices/lab_pin.sym} 980 1650 0 0 {name=l336 lab=v3}
-C {devices/lab_pin.sym} 1020 1650 0 0 {name=l337 lab=vc}
+C {devices/lab_pin.sym} 1020 1650 0 0 {name=l337 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1650 0 0 {name=MPD3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {power-down clamp} 1230 1590 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 1620 0 0 {name=l338 lab=n3}
@@ -622,24 +607,24 @@ C {devices/lab_pin.sym} 2220 1830 0 0 {name=l403 lab=hit3}
 C {devices/lab_pin.sym} 2180 1800 0 0 {name=l404 lab=hb3}
 C {devices/lab_pin.sym} 2220 1800 0 0 {name=l405 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 2100 0 0 {name=R4 L=5 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {V-to-I, 5.5 kOhm: about 2 uA more for a 20 mV lead at 10 uA of rest current} 30 2040 0 0 0.2 0.2 {}
+T {V-to-I, 5.5 kOhm: 3.6 uA for a 20 mV lead, and less offset from the mirrors} 30 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 2070 0 0 {name=l406 lab=in4}
 C {devices/lab_pin.sym} 0 2130 0 0 {name=l407 lab=s4}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l408 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MCG4 L=2 W=64 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {common gate, own well, 10 uA at rest for its gm, area for offset} 230 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MCG4 L=2 W=32 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {common gate, own well, weak inversion, area for offset} 230 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 2070 0 0 {name=l409 lab=s4}
 C {devices/lab_pin.sym} 220 2130 0 0 {name=l410 lab=n4}
 C {devices/lab_pin.sym} 180 2100 0 0 {name=l411 lab=vg}
 C {devices/lab_pin.sym} 220 2100 0 0 {name=l412 lab=s4}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MN4 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 430 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=MN4 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 430 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 2070 0 0 {name=l413 lab=n4}
 C {devices/lab_pin.sym} 420 2130 0 0 {name=l414 lab=vss}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l415 lab=n4}
 C {devices/lab_pin.sym} 420 2100 0 0 {name=l416 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MO4 L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {mirror, area for offset, short enough to keep the common gate saturated at slow} 630 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MO4 L=4 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror, long L and area for offset} 630 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 2070 0 0 {name=l417 lab=v4}
 C {devices/lab_pin.sym} 620 2130 0 0 {name=l418 lab=vss}
 C {devices/lab_pin.sym} 580 2100 0 0 {name=l419 lab=n4}
@@ -650,12 +635,12 @@ C {devices/lab_pin.sym} 820 2070 0 0 {name=l421 lab=vdd}
 C {devices/lab_pin.sym} 820 2130 0 0 {name=l422 lab=v4}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l423 lab=vc}
 C {devices/lab_pin.sym} 820 2100 0 0 {name=l424 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2100 0 0 {name=MW4 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {WTA output, takes the tail, well on vc for the winner mirror headroom} 1030 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2100 0 0 {name=MW4 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {WTA output, takes the tail} 1030 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 2070 0 0 {name=l425 lab=vc}
 C {devices/lab_pin.sym} 1020 2130 0 0 {name=l426 lab=d4}
 C {devices/lab_pin.sym} 980 2100 0 0 {name=l427 lab=v4}
-C {devices/lab_pin.sym} 1020 2100 0 0 {name=l428 lab=vc}
+C {devices/lab_pin.sym} 1020 2100 0 0 {name=l428 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=MPD4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {power-down clamp} 1230 2040 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 2070 0 0 {name=l429 lab=n4}
