@@ -93,6 +93,13 @@ Baseline after a full-scale pulse
 
    The knee circuit also moved the baselines with mismatch. In the idle testbench the smallest lead of the dummy over the highest channel baseline in 20 mismatch samples at tt fell from 14.6 mV to 6.3 mV (CI runs before and after the change). At the crossing corners (make crossings) the dummy lost at rest in 2 of 20 samples at ss and 70 C, 1 at ff and 0 C, 4 at ss with resistors and capacitors low, and 12 at ff and 70 C with resistors and capacitors high, where the worst sample gave -64.8 mV. Without the knee circuit the same idle testbench at ff and 70 C with resistors and capacitors high gives a 29.2 mV lead (nominal sample). With MR nearly off at rest, the leakage into n at 70 C has only the knee pair's offset-dependent conductance to return through, which is the likely cause. A dummy that loses at rest raises false hits, which costs more than a slow baseline after a large pulse, so the knee circuit was taken out again. The recovery rows stay open with the kept element, and the next step is a knee circuit whose conductance at rest does not depend on the pair's offset.
 
+Knee detector with a built-in threshold
+   Three more attempts followed, each with MR, MRR and MG of the kept element, so that MR alone sets the conductance at rest. Followers copy n and out, and a standard-Vt pair whose out side is twice as wide as its n side compares them. At rest the pair leaves its output low by a built-in threshold, and once out is about 50 mV above n (mean of 20 samples 48 to 59 mV, sigma 4.7 to 5.0 mV over the corners, from a DC sweep of the detector alone outside the project) it pulls the gate of MR to out, so MR carries nothing for the rest of the pulse. A 0.3 pF capacitor keeps MR off through the pulse's tail, and the restore pfet MRP is standard-Vt, because the lvt device leaked from out into n with out at the rail during an overload.
+
+   The first cut met both recovery rows on the former amplifier (pair 10/1), but at ff, 1.9 V and 70 C with resistors and capacitors high the dummy lost at rest in 7 of 20 mismatch samples. In the worst sample one channel's output rose 48 mV above n while its restore was still closed, the detector fired and held MR off after the restore opened. The second cut holds the detector off until 3.7 to 4.3 us after the restore opens, through a timer of its own (0.5 pF charged from the detector's mirror and reset while the restore is closed). On the former amplifier it gave -1.03, -1.36 and -1.69 mV 3 us after 5000 e- and -1.71, +2.10 and -2.38 mV 5 us after 50000 e- at tt, slow and fast (recovery testbench on revision 515bc21), and the dummy held the win in every one of 20 samples at the two crossing corners where the first cut lost.
+
+   The third attempt put the second cut into the amplifier with the grown pair and loads (see Offset of the dummy's amplifier). The recovery testbench gave 0.95 to 1.46 mV after 5000 e- but 6.57 mV after 50000 e- at slow, and the margin with the restore closed fell to 41.6 degrees at fast and that of the dummy to 42.3 degrees (stability testbench), because the followers load n and out and the standard-Vt MRP adds resistance to the restore path. A 5 um Miller capacitor would restore the margin but took the peaking time at slow and 70 C to 333 ns. The knee detector is therefore not in this revision, the kept element stays, and recovery_fullscale and recovery_overload stay on the pending list. The next step is the detector's followers on the grown amplifier with less load on n, and the margin checked with the restore closed before the recovery rows.
+
 Winner-take-all
 ---------------
 
