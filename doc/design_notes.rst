@@ -239,7 +239,7 @@ Offset ratio of unlike resistors
    With RTOP one 1298 um resistor against a 40 um ROFF, the ratio 31.5 was no whole number of units, so the end resistance of each strip, which has a corner of its own, moved the offset. RTOP is now 32 units equal to ROFF, and the dummy's reference sits exactly 1/33 of vdd_in - VBL above VBL (27.3 mV at tt). The new units change the order of the mismatch draws, so the threshold testbench draws other samples (see Mismatch depends on the netlist order). With 30 samples it gives 4.53, 4.69 and 4.33 mV of dispersion at tt, slow and fast, of which the dummy amplifier's own offset is 3.55, 3.76 and 3.32 mV sigma and the offset resistors' 0.19 mV (``signoff sim signoff/boadex.toml threshold --samples 30`` on revision 25638b6). The row holds, but the amplifier's part is twice the 1.5 mV planned for the dummy and takes most of the margin.
 
 Gain up with the larger pair
-   The peaking testbench on revision e3629d4 gives 67.7 to 69.8 mV per 1000 e- at tt, 63.9 to 65.0 at slow and 70.1 to 75.8 at fast, about 5% above the former amplifier, and the supply testbench shows the same step (67.8 to 71.3 mV at tt). The longer pair and loads raise the first stage's gain, and the loop gain at the pulse frequencies under the WTA input's load is only a few, so the closed-loop gain moves toward Cin/Cfb. At fast and 0 C the gain is 75.8 mV against 74.75 mV, 15% over the planned 65. The 40 Cin units were chosen against the former loop gain, and 38 units would bring every corner back inside. The amplifier and the dummy now have 38 Cin units, and the peaking testbench gives 61.7 to 62.8 mV per 1000 e- at slow and 67.6 to 73.3 at fast, with the peaking time at 297 to 317 ns at slow (``signoff sim signoff/boadex.toml peaking --corner slow,fast`` on revision 84009be).
+   The peaking testbench on revision e3629d4 gives 67.7 to 69.8 mV per 1000 e- at tt, 63.9 to 65.0 at slow and 70.1 to 75.8 at fast, about 5% above the former amplifier, and the supply testbench shows the same step (67.8 to 71.3 mV at tt). The longer pair and loads raise the first stage's gain, and the loop gain at the pulse frequencies under the WTA input's load is only a few, so the closed-loop gain moves toward Cin/Cfb. At fast and 0 C the gain is 75.8 mV against 74.75 mV, 15% over the planned 65. The 40 Cin units were chosen against the former loop gain, and 38 units would bring every corner back inside, and gave 61.7 to 62.8 mV per 1000 e- at slow and 67.6 to 73.3 at fast (``signoff sim signoff/boadex.toml peaking --corner slow,fast`` on revision 84009be). In the clean-clone CI run of revision 9969710, however, a 750 e- event 5 us after an overload at fast was named but not held (recovery_named), and in the decision testbench at tt 2450 e- passing a held 2400 e- by 1% near its peak read code 2 (hold_names_channel). With 40 units both rows held again (``signoff sim`` of recovery at fast and decision at tt on the working tree after 9969710), so the amplifier keeps 40 units, and the gain at fast and 0 C stays up to 75.8 mV per 1000 e-, just over the planned 15%.
 
 Bias settling to 1 mV
    The bias testbench now gives the time by which every bias output stays within 1 mV of its value 2 us later. vgmf takes 0.86 us at tt and 1.27 us at slow, and VBL 0.52 and 0.68 us, against 0.5 us, so the bias_settle row misses. vgmf is set by a replica of nanoamp copies of Mf, whose gate capacitance it charges with 1.7 nA a copy, and VBL by its buffer charging the five 5 pF filters through their bypasses.
@@ -279,6 +279,9 @@ Winner loop rings with a stiff input
 
 Decision time over the limit at slow
    With the stronger channel amplifier and the new two-pulse cases, the decision testbench gave 60.1 ns at slow on the extracted core (43.6 ns on the schematic core), against 60 ns. The V-to-I resistors and their replica are now 5 um long instead of 8 um (about 5.5 kOhm), so a 20 mV lead gives about 60% more difference current, and the decision at slow takes 57.2 ns. The mirror part of each cell's offset, referred to the input through the resistor, falls with it.
+
+Faster core with more rest current
+   A core whose common-gate devices run at 10 uA at rest from a replica at a quarter of a cell's current (four replica resistor units at a quarter of the current), with shorter mirrors and the WTA output devices' well on the common node, was drawn again by the layout script (revision 3e01a28 of a trial branch). In the threshold testbench at the crossing corners (make crossings with that core, stopped part-way) the cell part of the offset rose from 2.6 mV to 4.8 to 5.1 mV sigma, because the shorter mirrors give more current error for the same lead, and the dispersion was 6.8, 6.9 and 7.4 mV at ff and 70 C with 1.7 V, ff and 0 C, and ss and 70 C, over the 5 mV limit. The faster core is therefore not in this revision. The kept core takes 57.3 ns at slow in the macro (CI run of revision 9969710), so the decision row holds with little margin, and the dropout when a channel overtakes a decaying winner is still there. The overtake cases were not run at 1 ns and 0.5 ns steps on the kept core.
 
 Held channel
 ------------

@@ -293,3 +293,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1360 0 0 {name=CIN38 model=cap_mim_m3_1 W=
 T {Cin unit 38, gain from the unit count} 690 1310 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 660 1330 0 0 {name=lcin38a lab=y}
 C {devices/lab_pin.sym} 660 1390 0 0 {name=lcin38b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1360 0 0 {name=CIN39 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 39, gain from the unit count} 910 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 880 1330 0 0 {name=lcin39a lab=y}
+C {devices/lab_pin.sym} 880 1390 0 0 {name=lcin39b lab=n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1360 0 0 {name=CIN40 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {Cin unit 40, gain from the unit count} 1130 1310 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1100 1330 0 0 {name=lcin40a lab=y}
+C {devices/lab_pin.sym} 1100 1390 0 0 {name=lcin40b lab=n}
