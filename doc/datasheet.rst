@@ -150,6 +150,11 @@ Power-down
 
 Pull en low to power down. Every bias is cut at once, the sequencer is reset, the hits and idle are masked, ready falls, held[2:0] reads 4 and the restores close. clk may keep running, and the power-down current is given with it running. While the macro is powered down nothing holds the inputs, and the dark current pulls them down. The next wake-up restores them, so run the full wake-up after every rise of en.
 
+Supply and decoupling
+~~~~~~~~~~~~~~~~~~~~~
+
+vdd_in feeds the CSAs, the shapers and the references, and every microvolt between vdd_in and the detectors' return electrode puts 19 e- into each input (supply testbench, vdd_in_e_per_uv). Take vdd_in from a quiet regulator of its own, keep digital supplies off it, and decouple it to the detectors' return. A flat noise density of 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (43.5 e- for each nV/rtHz, supply testbench on revision e3629d4). Steps and ripple on vdd are rejected: a 20 mV step leaves every baseline and the dummy within 1.23 mV of rest 5 us later, and ripple from 1 kHz to 1 MHz reaches out_k at most 0.243 times and the dummy's lead over a channel at most 0.072 times (CI run of revision 9969710, at tt, slow and fast).
+
 Electrical characteristics
 --------------------------
 

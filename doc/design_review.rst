@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the specification and the plan, and again by a second reading of the plan. Each finding below is a failing case that they could show, with the fix taken into the design and the test or run that covers it. The status column says what the latest recorded run shows. "Open" means that the covering test exists and misses, or that the part is not built yet, and the item is then on the pending list of the sign-off configuration.
+The plan was reviewed before design by reviewers who had only the specification and the plan, and again by a second reading of the plan. Each finding below is a failing case that they could show, with the fix taken into the design and the test or run that covers it. Findings R5-1 to R5-9 come from one reviewer who had only the specification and the plan as changed for vdd_in, the reference dividers and the dummy amplifier, and who worked the cases by hand. The status column says what the latest recorded run shows. "Open" means that the covering test exists and misses, or that the part is not built yet, and the item is then on the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -175,3 +175,123 @@ The plan was reviewed before design by reviewers who had only the specification 
      - held is 4 while unmask is low, and the hold is cleared while unmask is low.
      - system testbench (en falling with clear low and rising again).
      - Met at every corner: after the re-wake held is 4 and the dummy wins.
+   * - F8
+     - high
+     - A step of +20 mV on vdd at rest moved the dummy 119 mV (tt) and 190 mV (slow) and every channel output to its rail, and the dummy lost the win.
+     - The pin vdd_in supplies the CSAs and the replica and follower of the Mf and Mz gate line. VBL, VREF_S and the hold's reference come from dividers of like kit resistors on vdd_in. The shapers and the VREF_S buffer also run on vdd_in, because the wells and drain junctions of their lvt pairs coupled vdd onto Y (design notes, Supply rejection).
+     - supply testbench at every corner: supply_step_lead, supply_step_settle, supply_ripple_out and supply_ripple_lead, rows of the project's own configuration.
+     - Met at every corner in the CI run of revision 9969710: the dummy's lead stays at 0.9 or more of its value at rest through the step, and every output is within 1.23 mV of rest 5 us after each edge.
+   * - F9
+     - high
+     - The decision took 58.3 ns at slow on the extracted core in the macro, and a hit dropped out for about 2 ns when a channel overtook a decaying winner.
+     - A core with its cells at 10 uA of rest current from a quarter-scale replica and shorter mirrors was drawn again, but its cell offset doubled and the dispersion reached 6.8 to 7.4 mV at the crossing corners, so the kept core stays (design notes, Faster core with more rest current).
+     - decision and wta_core at every corner, and the overtake cases of the decision testbench at 1 ns and 0.5 ns steps (design notes, Winner-take-all core).
+     - Open: 57.3 ns at slow in the macro (CI run of revision 9969710), inside the 60 ns limit but not the 45 ns aimed at. The dropout and the 0.5 ns step comparison are not done.
+   * - F10
+     - high
+     - 4 us after a 50000 e- overload its channel sat 12 mV (tt) and 20 mV (fast) low, where a 750 e- event leads the dummy by 19 to 21 mV.
+     - Three knee detectors with a built-in threshold were tried (design notes, Knee detector with a built-in threshold). The second met both rows and held the dummy in mismatch on the former amplifier, but with the grown OTA it missed the overload row at slow and took the restore margin to 41.6 degrees, so the kept element stays.
+     - recovery testbench at every corner, idle with 20 samples at tt and at the crossing corners.
+     - Open: 5.8 to 7.1 mV after 5000 e- and 5.7 to 9.8 mV after 50000 e- (CI run of revision 9969710). Both rows are on the pending list with eleven recorded attempts.
+   * - F11
+     - medium
+     - The dummy sits only 1.5 to 2.3 noise sigmas above a quiet baseline, and ENC is 231 e- at tt.
+     - Lower the CSA's noise. This is later work on the channel and is not part of this revision.
+     - noise and model at every corner.
+     - Open: ENC at typical is 233 e- against the 200 e- stretch row (noise testbench on revision e3629d4).
+   * - F12
+     - low
+     - doc/crossings.rst was from revision bc9b64d, before the dividers.
+     - make crossings run whole again, with vdd_in at the other end of its range from vdd as two further corners and the bias testbench among the crossings.
+     - make crossings.
+     - Partly done: make crossings was started on the final design but stopped, because it could not finish beside the CI run. doc/crossings.rst is still from revision bc9b64d.
+   * - F13
+     - low
+     - The bias testbench was run by no row, so CI never ran it.
+     - A row of the project's own configuration, bias_settle: every bias output within 1 mV of its value 2 us later, at most 0.5 us after enable.
+     - bias testbench at every corner.
+     - Open: vgmf takes 0.86, 1.27 and 0.75 us at tt, slow and fast, because its replica charges the gate capacitance of the Mf copies with nanoamps (bias testbench on revision e3629d4). The row is on the pending list.
+   * - F14
+     - low
+     - make system printed its awk recipe and nothing for about seven minutes.
+     - The recipe is quiet, and a first line names the testbench and its time (about 12 minutes on one core).
+     - make system in a clean clone.
+     - Fixed.
+   * - D-1
+     - high
+     - With VBL at half of vdd, a 20 mV supply step moved each amplifier's filtered VBL, so out_k and the dummy moved 150 to 230 mV for tens of microseconds.
+     - As F8. VBL is half of vdd_in.
+     - As F8.
+     - Met at every corner in the CI run of revision 9969710: the dummy's lead stays at 0.9 or more of its value at rest through the step, and every output is within 1.23 mV of rest 5 us after each edge.
+   * - D-2
+     - high
+     - Supply ripple reached out_k 2.5 to 6 times amplified from 10 to 100 kHz, and the hold's reference moved 0.48 times.
+     - As F8.
+     - The ripple rows of the supply testbench.
+     - Met at every corner (CI run of revision 9969710): out_k ripples at most 0.243 times and the dummy's lead 0.072 times the ripple on vdd.
+   * - D-3
+     - low
+     - The no-event level of peak_out followed vdd at 0.5 V/V.
+     - As F8. The hold's reference is 0.48 of vdd_in, and the datasheet tells you to read the no-event level each frame.
+     - Datasheet.
+     - Fixed: the level follows vdd_in, not vdd.
+   * - R4-1
+     - high
+     - With the level shifter's amplifier crossing over near 2 MHz against the channel amplifier's 10 MHz, ripple at 1 MHz moved the dummy's lead 3.6 mV against 1 mV, and a falling 20 mV step took up to 13 mV of a 28 mV lead.
+     - The dummy is a second instance of boadex_amp, whose reference is VBL raised by 1/33 of vdd_in - VBL through a string of like kit resistors (boadex_level_shift). The amplifier's pair and loads grew so that the copy keeps the dispersion row.
+     - supply testbench at every corner, threshold (offset_amp_mv, offset_source_mv) and stability (level_shift_pm_deg).
+     - Met in the supply testbench (CI run of revision 9969710). The dummy amplifier's own offset is 3.3 to 3.8 mV sigma against the 1.5 mV planned, and the dispersion is 4.33 to 4.69 mV (threshold testbench, revision 25638b6).
+   * - R5-1
+     - high
+     - Ripple or steps on vdd_in reach the four channels but not the dummy: 18.7 e- per microvolt into each input with the detectors returned to ground, so a step of 19 to 28 uV puts every channel level with the dummy. With the detectors' return decoupled to vdd_in, VREF_S at 0.22 of vdd_in would move Y, and so out_k, 0.22 Cin/Cfb times.
+     - No change to the circuit. The input charge per microvolt is physics of the input and cannot be rejected, so vdd_in is the quiet rail that you decouple to the detectors' return. VREF_S reaches each shaper and amplifier through a local RC filter of about 57 ms, which the amplifier's DC element follows, so the VREF_S path is slow. The datasheet states the vdd_in density that adds 10% to the ENC and the input charge per microvolt.
+     - supply testbench (vdd_in_e_per_uv, vdd_in_enc_per_nv) at every corner. A vdd_in step with the detectors returned to vdd_in was not run.
+     - Open as a limit of the input stage, stated in the datasheet.
+   * - R5-2
+     - high
+     - PMOS biases that come from vdd into blocks on vdd_in see Vsg change by vdd_in - vdd, up to 0.2 V, and 27 to 59% of tail current per 20 mV step.
+     - Built so before the finding: the shaper makes its PMOS tail bias from its own NMOS diode and a PMOS diode on vdd_in, the CSA its loads from its own diode, and the gate-line follower and the VREF_S buffer take their tails from vdd_in diodes fed by iref copies.
+     - make crossings at ss, 0 C, vdd 1.7 V, vdd_in 1.9 V and at ff, 70 C, vdd 1.9 V, vdd_in 1.7 V.
+     - Not run on the final revision (see F12).
+   * - R5-3
+     - medium
+     - No corner separates vdd and vdd_in. At ss, 0 C, vdd 1.7 V and vdd_in 1.9 V, VBL is 0.95 V and out_k reaches 1.32 V, and the mux must pass 0.85 to 1.32 V.
+     - Two crossing corners (ss_in_high and ff_in_low) in crossings/boadex_crossings.toml.
+     - make crossings. The switch testbench still sweeps 0.9 to 1.3 V.
+     - Not run on the final revision (see F12).
+   * - R5-4
+     - medium
+     - The dummy's lead against the gain spread: a 750 e- event at the lowest gain leads a dummy at vdd_in 1.9 V by only 12 mV, and the lead's static sigma is about 4.3 mV with the dummy amplifier's offset in it.
+     - No change. The threshold testbench now holds the dummy amplifier (offset_amp_mv) and the 750 e- events of the recovery and system testbenches are named at every corner.
+     - threshold, recovery and system at every corner, idle at the crossing corners.
+     - Open as a margin: dispersion 4.33 to 4.69 mV sigma, of which 3.3 to 3.8 mV is the dummy amplifier (revision 25638b6).
+   * - R5-5
+     - medium
+     - The gate-line replica charges its node with nanoamps and may not settle within 0.5 us of enable.
+     - No change yet. The bias_settle row shows it.
+     - bias testbench (bias_settle_us) at every corner, wake_settle in the system testbench.
+     - Open: 0.86 to 1.27 us (see F13). The baselines still settle within 10 mV by 10 us.
+   * - R5-6
+     - medium
+     - The larger OTA pair loads n and costs closed-loop bandwidth, and with it the peaking time.
+     - The pair is 20/4, the loads 4/1 and the Miller capacitor 4 um square. A 5 um capacitor pushed the peaking time at slow and 70 C to 333 ns.
+     - peaking at every corner and at 0 and 70 C, stability.
+     - Met: 302 to 321 ns at slow and a restore margin of 50.3 degrees at fast (peaking and stability testbenches on revision e3629d4).
+   * - R5-7
+     - low
+     - The level-shift ratio 299/9.5 is no whole number of like units, so it follows the strips' end resistance.
+     - RTOP is 32 units equal to ROFF, so the offset is 1/33 of vdd_in - VBL.
+     - threshold (offset_source_mv).
+     - Fixed: 0.18 to 0.20 mV sigma (revision 25638b6).
+   * - R5-8
+     - low
+     - In power-down in_k drifts below ground while the input device's source stays on vdd_in, up to about 2.3 V of gate-source voltage, and the vdd_in headers are driven from vdd logic.
+     - No change in this revision. The datasheet does not claim more than the kit's ratings.
+     - bias testbench (pd_ua) at the crossing corners with vdd_in apart from vdd.
+     - Not run on the final revision (see F12). The power-down current at tt with vdd_in counted is 0.37 uA (system testbench).
+   * - R5-9
+     - low
+     - The plan's current sum and the gain from Y to out_k are stale, and the VREF_S buffer's margin is given with the X switches in one state only.
+     - No change.
+     - stability (vref_s_buffer_pm_deg, restores closed).
+     - Open: the margin with the X switches open is not run.

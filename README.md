@@ -50,6 +50,8 @@ Every figure below was printed by the clean-clone CI run of revision 552277a on 
 
 The power-down row is judged at tt alone, as the specification states it. At fast (ff, 1.9 V, 70 C) the leakage comes to 1.91 uA, close to the 2 uA that holds at typical. The model's other figures (misidentification against the charge ratio, false wins at rest, the winner's offset spread) are in doc/model.rst and the datasheet, doc/datasheet.rst.
 
+This revision adds vdd_in and the supply testbench. In the clean-clone CI run of revision 9969710 a 20 mV step on vdd left the dummy at least 0.9 of its lead at rest, every output was within 1.23 mV of rest 5 us after each edge, and ripple from 1 kHz to 1 MHz reached out_k at most 0.243 times and the dummy's lead 0.072 times (rows supply_step_lead, supply_step_settle, supply_ripple_out and supply_ripple_lead, met at every corner). Each microvolt between vdd_in and the detectors' return puts 19 e- into each input, and a flat density of about 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (supply testbench on revision e3629d4). The new bias_settle row misses (the gate line takes 0.75 to 1.27 us) and is on the pending list. That CI run had 38 Cin units in the amplifier and lost recovery_named at fast and hold_names_channel at tt, and its system testbench at tt timed out on a machine shared with other runs, so the amplifier is back at 40 units and the table below is still that of revision 552277a. With 40 units, recovery at fast, decision at tt and system at tt were run again and met their rows (3.45 mW active and 0.37 uA powered down with vdd_in counted).
+
 The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts so far are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst, from revision bc9b64d, where the dummy lost at rest in one mismatch sample at two of the five corners. Since VBL and the hold's reference come from supply dividers, the idle testbench with 20 samples holds the dummy at both of those corners (design notes, Dummy losing in one sample at two crossing corners), but make crossings has not been run whole on that revision. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
@@ -66,7 +68,7 @@ make area       # the area estimate of doc/datasheet.rst
 
 `make system` ends with one line for each event of the system testbench, for example `event 3: winner 3, held 3, peak_out 304 mV, hold rise 94 mV`. The winner is the channel whose hit is high 390 ns after the winning pulse starts (4 for the dummy, -1 for none and -2 for more than one), held is held[2:0] 1.5 us after that start, peak_out is the held output and the hold rise is the hold node's rise over its cleared level.
 
-`make crossings` runs the peaking, stability, hold, switch, idle and threshold testbenches at ss and 70 C, ff and 0 C, ff at 70 C and 1.7 V, and the MOS corners against the opposite resistor and capacitor corners, and writes doc/crossings.rst from their printouts.
+`make crossings` runs the peaking, stability, hold, switch, idle and threshold testbenches at ss and 70 C, ff and 0 C, ff at 70 C and 1.7 V, the MOS corners against the opposite resistor and capacitor corners, and vdd_in at the other end of its range from vdd (ss, 0 C, vdd 1.7 V, vdd_in 1.9 V and ff, 70 C, vdd 1.9 V, vdd_in 1.7 V), and writes doc/crossings.rst from their printouts. The bias testbench is among them.
 
 ## Ports
 
