@@ -228,7 +228,7 @@ VREF_S and the gate line on vdd
    The ac analysis showed VREF_S moving 17 mV per volt of vdd and vgmf 5.4% at 1 MHz, with Y moving 1 to 4% from 1 kHz to 1 MHz, and every change of Y reaches out_k 40 times over. VREF_S was 5 uA from a vdd mirror into 78 kOhm. The mirror's reference sink sees the whole step on its drain, so every bias current from it moves by about 2% per volt. VREF_S now comes from a divider on the switched vdd_in (283 kOhm over 78 kOhm), and the gate-line follower runs on vdd_in with its tail from a vdd_in diode fed by an iref copy. vgmf then moved 0.06% at 1 MHz, but VREF_S still moved 11.5 mV per volt through its buffer, which rejects vdd by only 39 dB.
 
 Shaper on vdd
-   The shaper's lvt pairs have their wells on the supply, and the drain junctions of the OTA2 pair alone put about 20 fF from vdd onto Y, where C2 and the OTA2b load leave about 100 kOhm at 1 MHz. The shaper (spice/boadex_channel.spice) and the VREF_S buffer, behind its own header so that its wake-up surge leaves VBL alone, now run on vdd_in. The rows then held (revision dbeeda7): out_k rippled at most 0.136 times, the dummy's lead 0.068 times, the lead stayed at 0.92 of its value at rest through the step and every output was within 0.32 mV of rest 5 us after each edge. vdd_in now carries the CSAs, the shapers, the gate-line follower, VREF_S and the dividers, about 1.3 mA in all.
+   The shaper's lvt pairs have their wells on the supply, and the drain junctions of the OTA2 pair alone put about 20 fF from vdd onto Y, where C2 and the OTA2b load leave about 100 kOhm at 1 MHz. The shaper (spice/boadex_channel.spice) and the VREF_S buffer, behind its own header so that its wake-up surge leaves VBL alone, now run on vdd_in. The rows then held (revision dbeeda7): out_k rippled at most 0.136 times, the dummy's lead 0.068 times, the dummy's lead stayed at 0.92 of its value at rest through the step and every output was within 0.32 mV of rest 5 us after each edge. vdd_in now carries the CSAs, the shapers, the gate-line follower, VREF_S and the dividers, about 1.3 mA in all.
 
 Offset of the dummy's amplifier
    With the dummy an exact copy of the amplifier, the threshold testbench with 30 samples gave 4.94 mV sigma for the amplifier part and 5.44 mV of dispersion at tt (revision dbeeda7), over the 5 mV limit. The pair grew from 10/1 to 40/2 and the mirror loads from 2/0.5 to 8/2, which gave 1.27 and 2.80 mV (revision 9f09db7). With the 5 um Miller capacitor the amplifier then peaked at 305 to 325 ns at slow (peaking testbench), and with a 4 um capacitor its margin with the restore closed fell to 42 degrees at fast (stability testbench), because the mirror pole came down 16 times. Widening the nulling resistor from 2 to 5 um moved it by less than a degree. With loads of 4/1 and a 4 um Miller capacitor the amplifier part was 2.22 mV, the dispersion 3.26 mV at tt, the peaking time 291 to 310 ns at slow and the margin with the restore closed 49.5 degrees at fast (revision 1ec2837).

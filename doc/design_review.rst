@@ -261,7 +261,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Not run on the final revision (see F12).
    * - R5-4
      - medium
-     - The dummy's lead against the gain spread: a 750 e- event at the lowest gain leads a dummy at vdd_in 1.9 V by only 12 mV, and the lead's static sigma is about 4.3 mV with the dummy amplifier's offset in it.
+     - The dummy's lead against the gain spread: a 750 e- event at the lowest gain leads a dummy at vdd_in 1.9 V by only 12 mV, and the static sigma of that margin is about 4.3 mV with the dummy amplifier's offset in it.
      - No change. The threshold testbench now holds the dummy amplifier (offset_amp_mv) and the 750 e- events of the recovery and system testbenches are named at every corner.
      - threshold, recovery and system at every corner, idle at the crossing corners.
      - Open as a margin: dispersion 4.33 to 4.69 mV sigma, of which 3.3 to 3.8 mV is the dummy amplifier (revision 25638b6).
