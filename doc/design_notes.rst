@@ -163,6 +163,15 @@ Slow gate line at slow
 Replica current against settling
    At 0.8 nA a replica copy, vgmf took 1.8 us to settle at slow, because the settling time follows the current per copy over the gate capacitance. The replica runs at 1.7 nA a copy, above the 0.6 to 1 nA first planned.
 
+Larger replica no faster
+   With 36 copies at 60 nA instead of 12 at 20 nA, the same current per copy, vgmf settled in 0.84 us at tt and 1.48 us at slow against 0.86 and 1.27 us (bias testbench on a trial netlist after revision ffb1e84). The copies make about two thirds of the replica gate's capacitance, so the node's time constant, the gate capacitance of a copy times n·UT over its current (about 0.18 us), hardly changes with their number. The three times larger current also drops 26 mV more across the enable switch MSMF at slow and moved vgmf_op_v from 0.192 to 0.166 V. The replica keeps 12 copies.
+
+Driven replica gates overshooting at enable
+   A second follower was made to drive the copies' gates from their drains, so that the 20 nA charges only the drain node (tens of fF). At tt the drain node rose to 1.44 V within 80 ns of the clamp release, because the copies carry microamps while their gates are low and the follower slews their gates at about 10 V/us. Once the gates caught up, only the 20 nA sink could pull the drain back, and vgmf swung by 30 mV with a period of about 1.5 us for 7 us. With less than about 10 fF on the drain node the loop also oscillated at fast. The copies' drain charge follows their gate (about 1 fF a copy at fast), which works against the drain capacitance, so the loop is stable only with more capacitance on the drain than that coupling.
+
+Follower offset pumping the replica
+   With the copies diode-connected through a switch for about the first 100 ns and the second follower on, the follower's own offset (up to 38 mV at slow) drove current through the switch and lifted the node above its final value. vgmf then settled in 0.62 us at slow and 0.53 us at fast. The follower's output is now kept off the copies' gates during that phase.
+
 Sequencer and benches
 ---------------------
 
@@ -242,7 +251,63 @@ Gain up with the larger pair
    The peaking testbench on revision e3629d4 gives 67.7 to 69.8 mV per 1000 e- at tt, 63.9 to 65.0 at slow and 70.1 to 75.8 at fast, about 5% above the former amplifier, and the supply testbench shows the same step (67.8 to 71.3 mV at tt). The longer pair and loads raise the first stage's gain, and the loop gain at the pulse frequencies under the WTA input's load is only a few, so the closed-loop gain moves toward Cin/Cfb. At fast and 0 C the gain is 75.8 mV against 74.75 mV, 15% over the planned 65. The 40 Cin units were chosen against the former loop gain, and 38 units would bring every corner back inside, and gave 61.7 to 62.8 mV per 1000 e- at slow and 67.6 to 73.3 at fast (``signoff sim signoff/boadex.toml peaking --corner slow,fast`` on revision 84009be). In the clean-clone CI run of revision 9969710, however, a 750 e- event 5 us after an overload at fast was named but not held (recovery_named), and in the decision testbench at tt 2450 e- passing a held 2400 e- by 1% near its peak read code 2 (hold_names_channel). With 40 units both rows held again (``signoff sim`` of recovery at fast and decision at tt on the working tree after 9969710), so the amplifier keeps 40 units, and the gain at fast and 0 C stays up to 75.8 mV per 1000 e-, just over the planned 15%.
 
 Bias settling to 1 mV
-   The bias testbench now gives the time by which every bias output stays within 1 mV of its value 2 us later. vgmf takes 0.86 us at tt and 1.27 us at slow, and VBL 0.52 and 0.68 us, against 0.5 us, so the bias_settle row misses. vgmf is set by a replica of nanoamp copies of Mf, whose gate capacitance it charges with 1.7 nA a copy, and VBL by its buffer charging the five 5 pF filters through their bypasses.
+   The bias testbench gives the time by which every bias output stays within 1 mV of its value 2 us later. In the CI run of revision 9969710, vgmf took 0.86 us at tt and 1.27 us at slow, and VBL 0.52 and 0.68 us, so the bias_settle row missed. The replica's gate settled with the gate capacitance of a copy times n·UT over its current (about 0.18 us at tt), whatever the number of copies (see Larger replica no faster). VBL was slewed by its buffer at about 90 uA into the 30 pF of CBLO and the five filters behind their bypasses, and then followed its input divider, whose filter had a time constant of 45 ns.
+
+   The copies' gates are now driven from their drains by a second follower (MPT3, MPG1, MPG2, MNG1, MNG2), so the 20 nA charges only the drain node d_rep and CDR. A wake-up phase of about 180 ns after enable (RDLY2 and CDLY2, buffered to p1) comes first. During the phase the copies are diode-connected through MSDG as before, the follower's output is held off their gates by MSGF, and MBY1 and MBY2 bypass the enable switch MSMF, so the gate rises from below as fast as the copies can charge it. At the end of the phase the follower takes the gates over and MSMF alone carries the copies' current, as before. The same phase adds 40 uA to the VBL buffer's tail (MBLB, MSB1, MSB2), and CBL is halved, so its input filter settles in 22 ns. The follower on vgmf and its probe are unchanged.
+
+   With this, ``signoff sim signoff/boadex.toml bias --corner tt,slow,fast`` on revision 71106b9 gives the figures below. The CSA currents (settle_ib) now take longer than before (0.08 us), because the boost's removal moves the iref node, but they stay below vgmf.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+      * - bias_settle_us
+        - 0.336
+        - 0.403
+        - 0.334
+      * - settle_vgmf_us
+        - 0.336
+        - 0.403
+        - 0.334
+      * - settle_vbl_us
+        - 0.253
+        - 0.389
+        - 0.225
+      * - settle_vref_s_us
+        - 0.319
+        - 0.363
+        - 0.302
+      * - settle_vref_pdh_us
+        - 0.184
+        - 0.218
+        - 0.153
+      * - Slowest settle_ib
+        - 0.265
+        - 0.300
+        - 0.256
+      * - vgmf_op_v, before 0.45492, 0.19199, 0.79350
+        - 0.45515
+        - 0.19308
+        - 0.79336
+      * - out_in_600pa_mv, before 243.05, 290.66, 188.59
+        - 243.24
+        - 291.58
+        - 188.47
+      * - own_ua, before 175.6, 165.9, 187.3
+        - 180.0
+        - 170.1
+        - 191.7
+      * - pd_ua, before 0.0014, 0.0001, 0.217
+        - 0.0018
+        - 0.0001
+        - 0.252
+
+   in600_v, in100_v, VBL, VREF_S and the hold's reference are unchanged. vgmf rose by 1.1 mV at slow, because the second follower's offset (38 mV at slow) sits between the copies' gates and drains. The block draws 4.3 uA more (the second follower), and it drew about three times the 60 uA of the plan already. At the crossing corners (``signoff sim crossings/boadex_crossings.toml bias`` on the same revision) the worst figure is 0.463 us at ss_in_high (vgmf), followed by 0.436 us at ss_hot and 0.408 us at ff_rc_high.
+
+   ``signoff sim`` of the stability, supply, noise and idle testbenches at tt, slow and fast on revision 71106b9 shows the stability, supply and noise rows holding. The bias part of the ENC at the three corners is 30.0, 28.6 and 36.1 e- (30.1, 28.6 and 36.0 e- before), and enc_e is 233.0, 205.7 and 270.0 e-, as before. The idle testbench's ringing rows hold, but with 20 mismatch samples the dummy loses in sample 3 at slow (dummy_margin_mv 4.3). The nominal margin at slow is 21.80 mV, as before. The 19 new devices of the bias block come ahead of the channels in the netlist and change the draws of every later device (see Mismatch depends on the netlist order). Sample 1 at slow now gives 20.26 mV, close to the 20.27 mV that sample 3 gave before, so the draws have moved, but the row misses.
 
 Baseline recovery
 -----------------
