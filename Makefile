@@ -127,7 +127,7 @@ clean:
 # run each block's shortest bench at the crossing corners, outside CI
 # (make -j 4 crossings CROSS_JOBS=2 keeps eight ngspice runs going)
 CROSS_CORNERS := ss_hot ff_cold ff_hot_low ss_rc_low ff_rc_high ss_in_high ff_in_low
-CROSS_BENCHES := peaking stability hold switch idle threshold bias
+CROSS_BENCHES := peaking stability hold switch idle threshold bias supply
 CROSS_JOBS ?= 1
 CROSS_LOGS := $(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),build/crossings/$(bench)@$(corner).log))
 
