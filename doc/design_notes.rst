@@ -281,7 +281,52 @@ Decision time over the limit at slow
    With the stronger channel amplifier and the new two-pulse cases, the decision testbench gave 60.1 ns at slow on the extracted core (43.6 ns on the schematic core), against 60 ns. The V-to-I resistors and their replica are now 5 um long instead of 8 um (about 5.5 kOhm), so a 20 mV lead gives about 60% more difference current, and the decision at slow takes 57.2 ns. The mirror part of each cell's offset, referred to the input through the resistor, falls with it.
 
 Faster core with more rest current
-   A core whose common-gate devices run at 10 uA at rest from a replica at a quarter of a cell's current (four replica resistor units at a quarter of the current), with shorter mirrors and the WTA output devices' well on the common node, was drawn again by the layout script (revision 3e01a28 of a trial branch). In the threshold testbench at the crossing corners (make crossings with that core, stopped part-way) the cell part of the offset rose from 2.6 mV to 4.8 to 5.1 mV sigma, because the shorter mirrors give more current error for the same lead, and the dispersion was 6.8, 6.9 and 7.4 mV at ff and 70 C with 1.7 V, ff and 0 C, and ss and 70 C, over the 5 mV limit. The faster core is therefore not in this revision. The kept core takes 57.3 ns at slow in the macro (CI run of revision 9969710), so the decision row holds with little margin, and the dropout when a channel overtakes a decaying winner is still there. The overtake cases were not run at 1 ns and 0.5 ns steps on the kept core.
+   A core whose common-gate devices run at 10 uA at rest from a replica at a quarter of a cell's current (four replica resistor units at a quarter of the current), with shorter mirrors and the WTA output devices' well on the common node, was drawn again by the layout script (revision 3e01a28 of a trial branch). In the threshold testbench at the crossing corners (make crossings with that core, stopped part-way) the cell part of the offset rose from 2.6 mV to 4.8 to 5.1 mV sigma, because the shorter mirrors give more current error for the same lead, and the dispersion was 6.8, 6.9 and 7.4 mV at ff and 70 C with 1.7 V, ff and 0 C, and ss and 70 C, over the 5 mV limit. That core was not kept. The core before the loser clamp below took 57.3 ns at slow in the macro (CI run of revision 9969710).
+
+Where the decision time goes
+   With the core nodes saved in a copy of the decision testbench (revision ffb1e84, slow, run outside CI), the event alone against the dummy reached its 20 mV lead at 6075.6 ns. The losing cell's v0 sat at 1.53 V and the dummy's v4 at 0.29 V, because MA sources the winner's current into a cell that sinks less and runs into its triode region. At the 20 mV lead the mirror gate n0 was only 3 mV above n4, since about 0.75 pF of mirror gate on 1.35 uA lags by 10 to 20 ns. v0 then took 44 ns to come down to the dummy's level. Only then did MW0 take the tail, vc fall and v4 rise. hit0 rose 48.8 ns and idle fell 56.5 ns after the lead, so the comparator and the inverters take about 2 ns and the time is in the swing of the losing WTA node. The same swing is 1.02 V at tt and 0.68 V at fast, where the winner's node sits at 0.67 V and 1.12 V.
+
+Loser clamp
+   Each WTA node now has a clamp MK_k (lvt PMOS, 0.42/2, well on vc) from v_k to vss, with its gate on vwr. vwr is set by MWR, a copy of the WTA output device at the same current density, diode-connected from vc and biased at 1.25 uA from ib (MWS). vwr sits at the winner's level, so a losing node is held about a threshold voltage above it and MK_k is off at the winner. The WTA output devices MW_k and the new devices share one well on vc, which lifts the winner's level at slow from 0.29 V to 0.40 V. The losing node at slow now swings about 0.7 V instead of 1.24 V. The core takes 1.25 uA more. The input devices, mirrors, common-gate devices and V-to-I resistors are unchanged, so the gain under load is not affected.
+
+Wide clamp lost the dummy at fast
+   A clamp of W = 2 um (L = 0.5 um) with the damping capacitor halved to 1 pF, added by hand to the extraction of revision ffb1e84, gave 41.5 ns at slow in the decision testbench. At fast the losing nodes stood only 0.14 V above the winner's, the four losers shared the tail, and the dummy's current fell below half the tail, so idle stayed low at rest for the whole run. The clamp is 0.42 um wide. Halving the capacitor (1.4 ns at slow) and a 15 uA tail (0.3 ns) gave too little to keep.
+
+Short clamp raised the offset
+   The drawn clamp of L = 0.5 um gave 47.2 ns at slow in the decision testbench and 41.6, 47.3 and 31.6 ns for the core alone, but the threshold testbench at ff and 70 C with 1.7 V (`signoff sim crossings/boadex_crossings.toml threshold --corner ff_hot_low --samples 30`) gave a dispersion of 5.63 mV with 4.33 mV in the cell part, against 4.59 and 3.04 mV for the core of revision ffb1e84. The same 30 draws with the clamps' gates tied to vc gave 2.9 mV in the cell part, so the clamps conducted at the crossing. Drain-induced barrier lowering gives the short clamp at about 1 V of drain voltage a lower threshold than its diode-connected replica. At L = 2 um the cell part was 2.7 mV in the 22 of those draws that were run, and the long clamp is kept. It costs about 3 ns at slow.
+
+Core with the loser clamp
+   The figures below are from revision 55fa3fb. The decision rows come from `signoff sim signoff/boadex.toml decision --corner tt,slow,fast`, the core alone from `signoff run signoff/boadex_wta_core.toml` (DRC, LVS and the planted fault met), and the dispersion from `signoff sim signoff/boadex.toml threshold --samples 30` and `signoff sim crossings/boadex_crossings.toml threshold --samples 30`.
+
+   ===================================== ======= ======= =======
+   Figure                                tt      slow    fast
+   ===================================== ======= ======= =======
+   Decision in the macro, worst case     44.9    50.2    40.3
+   Event alone against the dummy         44.9    50.2    39.2
+   3000 e- against 2400 e- at once       17.4    26.3    16.5
+   Overtaking pulse                      36.7    40.6    33.1
+   Larger pulse 600 ns later             42.3    43.1    32.6
+   Larger pulse 800 ns later             36.4    49.6    40.3
+   Core alone (own configuration)        46.8    50.2    42.4
+   Dispersion, 30 samples (mV)           4.32    4.47    4.13
+   Cell part of the offset (mV)          2.70    2.68    2.69
+   ===================================== ======= ======= =======
+
+   Times are in ns from the 20 mV lead to a valid hit. held_channel_named is 1 at every corner. The idle testbench (`signoff sim signoff/boadex.toml idle`) gives 0.004, 0.002 and 0.015 mV of common-node ringing and 0.35, 0.14 and 0.41 mV at the multiplexer output at tt, slow and fast, and the dummy wins at rest in 20 of 20 mismatch samples at tt. At the crossing corners the dispersion is 4.14 mV at ff and 70 C with 1.7 V, 4.15 mV at ff and 0 C, and 4.50 mV at ss and 70 C (cell part 2.68, 2.70 and 2.72 mV). The core of revision ffb1e84 gave 4.59, 4.60 and 4.89 mV there (cell part 3.04, 3.08 and 3.06 mV).
+
+   The overtake cases were run at slow with 1 ns and with 0.5 ns of maximum step, in copies of the decision testbench that signoff wrote for revision 55fa3fb, with the step changed and the hits written out, run outside CI with ngspice. The two agree within 0.5 ns, so the 1 ns step of the testbench is kept.
+
+   ============================== ======== ========
+   Case (ns)                      1 ns     0.5 ns
+   ============================== ======== ========
+   Overtaking pulse               40.58    40.51
+   Larger pulse 600 ns later      43.06    43.49
+   Larger pulse 800 ns later      49.57    49.50
+   ============================== ======== ========
+
+   At both steps every hit rises once and falls once in each case, so the 2 ns dropout of the core before the clamp, seen when a channel overtakes a decaying winner, is gone at slow. Hit waveforms were not written out at tt and fast for this core.
+
+   The decision takes 50.2 ns at slow, so the 45 ns aimed at is not reached. What is left is the mirror's lag and the remaining swing of about 0.7 V on the losing node.
 
 Held channel
 ------------
