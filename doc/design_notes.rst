@@ -324,7 +324,7 @@ Core with the loser clamp
    Larger pulse 800 ns later      49.57    49.50
    ============================== ======== ========
 
-   At both steps every hit rises once and falls once in each case, so the 2 ns dropout of the core before the clamp, seen when a channel overtakes a decaying winner, is gone at slow. Hit waveforms were not written out at tt and fast for this core.
+   At both steps every hit rises once and falls once in each case, so the 2 ns dropout of the core before the clamp, seen when a channel overtakes a decaying winner, is gone at slow. A copy at fast with the 1 ns step shows the same. Hit waveforms were not written out at tt for this core.
 
    The decision takes 50.2 ns at slow, so the 45 ns aimed at is not reached. What is left is the mirror's lag and the remaining swing of about 0.7 V on the losing node.
 
