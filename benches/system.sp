@@ -11,9 +11,10 @@ Boadex whole macro with its sequencer
 
 * The sequencer's kit cells miscount at the default tolerance, so the run
 * starts tight and relaxes once the clock has stopped. It is tight again from
-* each event's onset until its hold has stopped charging, and while the clock
-* runs for the second wake-up. At the default tolerance the two-pulse cases
-* held a wrong peak and code, and the hits took up to 70 ns.
+* each event's onset until its hold has stopped charging, and from the second
+* wake-up to the end. At the default tolerance the two-pulse cases held a wrong
+* peak and code, the hits took up to 70 ns, and at slow the held code changed
+* after the second wake-up with every latch input steady.
 .option reltol=1e-4
 .param ten = 1u
 
@@ -179,7 +180,7 @@ foreach at 9u 11.15u 12u 52.95u 53.8u 55.95u 56.8u 58.95u 59.8u 61.95u 62.9u 64.
 end
 run
 compose tight_from values 11.15e-6 52.95e-6 55.95e-6 58.95e-6 61.95e-6 64.95e-6 67.95e-6 70.95e-6 73.8e-6
-compose tight_to values 12e-6 53.8e-6 56.8e-6 59.8e-6 62.9e-6 65.8e-6 69.4e-6 72.2e-6 78.2e-6
+compose tight_to values 12e-6 53.8e-6 56.8e-6 59.8e-6 62.9e-6 65.8e-6 69.4e-6 72.2e-6 84.1e-6
 let now = time[length(time)-1]
 while now < 83.99e-6
   let tight = 0

@@ -184,9 +184,9 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F9
      - high
      - The decision took 58.3 ns at slow on the extracted core in the macro, and a hit dropped out for about 2 ns when a channel overtook a decaying winner.
-     - A core with its cells at 10 uA of rest current from a quarter-scale replica and shorter mirrors was drawn again, but its cell offset doubled and the dispersion reached 6.8 to 7.4 mV at the crossing corners, so the kept core stays (design notes, Faster core with more rest current).
-     - decision and wta_core at every corner, and the overtake cases of the decision testbench at 1 ns and 0.5 ns steps (design notes, Winner-take-all core).
-     - Open: 57.3 ns at slow in the macro (CI run of revision 9969710), inside the 60 ns limit but not the 45 ns aimed at. The dropout and the 0.5 ns step comparison are not done.
+     - Each losing WTA node is clamped a threshold above a replica of the winner's level, so it swings about 0.7 V instead of 1.24 V at slow, and the core was drawn again. A core with more rest current and shorter mirrors was faster but doubled the cell offset and was not kept (design notes, Winner-take-all core).
+     - decision and wta_core at every corner, threshold with 30 samples at every corner and at three crossing corners, and the overtake cases of the decision testbench at 1 ns and 0.5 ns steps.
+     - Partly met: 44.9, 50.2 and 40.3 ns at tt, slow and fast in the macro (decision testbench on revision 55fa3fb), inside the 60 ns limit but over the 45 ns aimed at, with the dispersion at 4.13 to 4.47 mV. Each hit rises once in the overtake cases at slow and fast, and the 1 ns and 0.5 ns runs agree within 0.5 ns. The dropout at tt was not checked with the hits written out.
    * - F10
      - high
      - 4 us after a 50000 e- overload its channel sat 12 mV (tt) and 20 mV (fast) low, where a 750 e- event leads the dummy by 19 to 21 mV.
@@ -210,7 +210,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The bias testbench was run by no row, so CI never ran it.
      - A row of the project's own configuration, bias_settle: every bias output within 1 mV of its value 2 us later, at most 0.5 us after enable.
      - bias testbench at every corner.
-     - Open: vgmf takes 0.86, 1.27 and 0.75 us at tt, slow and fast, because its replica charges the gate capacitance of the Mf copies with nanoamps (bias testbench on revision e3629d4). The row is on the pending list.
+     - Met: 0.336, 0.403 and 0.334 us at tt, slow and fast, and at most 0.463 us at the crossing corners (bias testbench on revision 71106b9). A second follower drives the replica copies' gates after a wake-up phase of about 180 ns inside the bias block (design notes, Bias settling to 1 mV).
    * - F14
      - low
      - make system printed its awk recipe and nothing for about seven minutes.
@@ -268,9 +268,9 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - R5-5
      - medium
      - The gate-line replica charges its node with nanoamps and may not settle within 0.5 us of enable.
-     - No change yet. The bias_settle row shows it.
+     - As F13.
      - bias testbench (bias_settle_us) at every corner, wake_settle in the system testbench.
-     - Open: 0.86 to 1.27 us (see F13). The baselines still settle within 10 mV by 10 us.
+     - Met: 0.334 to 0.403 us (see F13).
    * - R5-6
      - medium
      - The larger OTA pair loads n and costs closed-loop bandwidth, and with it the peaking time.
