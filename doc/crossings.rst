@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-Written by scripts/crossings_table.py from the printouts of make crossings on revision bc9b64d. Each row is judged against its limit in the sign-off configuration at a corner that CI does not run.
+Written by scripts/crossings_table.py from the printouts of make crossings on revision bf7c1fc. Each row is judged against its limit in the sign-off configuration at a corner that CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -12,19 +12,24 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
      - Value
      - Verdict
    * - ff_cold
+     - bias
+     - bias_settle
+     - 0.2545 us
+     - met
+   * - ff_cold
      - hold
      - hold_pedestal
-     - 0.2405 mV
+     - 0.3125 mV
      - met
    * - ff_cold
      - hold
      - hold_clear
-     - 117.709 ns
+     - 90.859 ns
      - met
    * - ff_cold
      - hold
      - hold_droop
-     - 0.143 mV
+     - 0.149 mV
      - met
    * - ff_cold
      - idle
@@ -34,72 +39,92 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_cold
      - idle
      - wta_ringing
-     - 0.006 mV
+     - 0.007 mV
      - met
    * - ff_cold
      - idle
      - mux_ringing
-     - 0.2263 mV
+     - 0.3204 mV
      - met
    * - ff_cold
      - peaking
      - peaking_time
-     - 210.03 ns
+     - 209.13 ns
      - met
    * - ff_cold
      - stability
      - csa_stability
-     - 99.2682 deg
+     - 99.027 deg
      - met
    * - ff_cold
      - stability
      - csa_restore_stability
-     - 52.901 deg
+     - 52.9525 deg
      - met
    * - ff_cold
      - stability
      - shaper_stability
-     - 94.5717 deg
+     - 94.7852 deg
      - met
    * - ff_cold
      - stability
      - amp_stability
-     - 85.9367 deg
+     - 72.1273 deg
      - met
    * - ff_cold
      - stability
      - amp_restore_stability
-     - 66.475 deg
+     - 51.0031 deg
      - met
    * - ff_cold
      - stability
      - pdh_stability
-     - 70.5045 deg
+     - 71.3709 deg
      - met
    * - ff_cold
      - stability
      - vbl_buffer_stability
-     - 77.1485 deg
+     - 76.658 deg
      - met
    * - ff_cold
      - stability
      - vref_s_buffer_stability
-     - 58.1056 deg
+     - 57.4347 deg
      - met
    * - ff_cold
      - stability
      - vgmf_buffer_stability
-     - 85.8502 deg
+     - 86.0074 deg
      - met
    * - ff_cold
      - stability
      - level_shift_stability
-     - 76.4432 deg
+     - 46.9131 deg
      - met
    * - ff_cold
      - stability
      - pdh_ref_stability
-     - 66.4717 deg
+     - 62.4235 deg
+     - met
+   * - ff_cold
+     - supply
+     - supply_step_lead
+     - 0.935967
+     - met
+   * - ff_cold
+     - supply
+     - supply_step_settle
+     - 0.1762 mV
+     - met
+   * - ff_cold
+     - supply
+     - supply_ripple_out
+     - 0.256278 V/V
+     - met
+   * - ff_cold
+     - supply
+     - supply_ripple_lead
+     - 0.0646495 V/V
      - met
    * - ff_cold
      - switch
@@ -109,22 +134,27 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_cold
      - threshold
      - dispersion
-     - 3.945149 mV
+     - 3.638941 mV
+     - met
+   * - ff_hot_low
+     - bias
+     - bias_settle
+     - 0.339582 us
      - met
    * - ff_hot_low
      - hold
      - hold_pedestal
-     - 3.0509 mV
+     - 3.085 mV
      - met
    * - ff_hot_low
      - hold
      - hold_clear
-     - 120.585 ns
+     - 69.52 ns
      - met
    * - ff_hot_low
      - hold
      - hold_droop
-     - 0.167 mV
+     - 0.168 mV
      - met
    * - ff_hot_low
      - idle
@@ -134,72 +164,92 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_hot_low
      - idle
      - wta_ringing
-     - 0.012 mV
+     - 0.013 mV
      - met
    * - ff_hot_low
      - idle
      - mux_ringing
-     - 0.3266 mV
+     - 0.3665 mV
      - met
    * - ff_hot_low
      - peaking
      - peaking_time
-     - 208.39 ns
+     - 219.15 ns
      - met
    * - ff_hot_low
      - stability
      - csa_stability
-     - 101.555 deg
+     - 101.581 deg
      - met
    * - ff_hot_low
      - stability
      - csa_restore_stability
-     - 52.8644 deg
+     - 52.8623 deg
      - met
    * - ff_hot_low
      - stability
      - shaper_stability
-     - 95.3114 deg
+     - 95.2697 deg
      - met
    * - ff_hot_low
      - stability
      - amp_stability
-     - 86.4252 deg
+     - 74.0456 deg
      - met
    * - ff_hot_low
      - stability
      - amp_restore_stability
-     - 64.7379 deg
+     - 49.9383 deg
      - met
    * - ff_hot_low
      - stability
      - pdh_stability
-     - 71.671 deg
+     - 71.8119 deg
      - met
    * - ff_hot_low
      - stability
      - vbl_buffer_stability
-     - 77.1359 deg
+     - 76.7535 deg
      - met
    * - ff_hot_low
      - stability
      - vref_s_buffer_stability
-     - 62.6083 deg
+     - 62.0208 deg
      - met
    * - ff_hot_low
      - stability
      - vgmf_buffer_stability
-     - 86.2996 deg
+     - 86.4826 deg
      - met
    * - ff_hot_low
      - stability
      - level_shift_stability
-     - 71.6743 deg
+     - 45.6368 deg
      - met
    * - ff_hot_low
      - stability
      - pdh_ref_stability
-     - 65.6139 deg
+     - 64.1279 deg
+     - met
+   * - ff_hot_low
+     - supply
+     - supply_step_lead
+     - 0.914118
+     - met
+   * - ff_hot_low
+     - supply
+     - supply_step_settle
+     - 0.259 mV
+     - met
+   * - ff_hot_low
+     - supply
+     - supply_ripple_out
+     - 0.260759 V/V
+     - met
+   * - ff_hot_low
+     - supply
+     - supply_ripple_lead
+     - 0.0836066 V/V
      - met
    * - ff_hot_low
      - switch
@@ -209,22 +259,152 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_hot_low
      - threshold
      - dispersion
-     - 3.889433 mV
+     - 3.606815 mV
+     - met
+   * - ff_in_low
+     - bias
+     - bias_settle
+     - 0.333277 us
+     - met
+   * - ff_in_low
+     - hold
+     - hold_pedestal
+     - 3.2254 mV
+     - met
+   * - ff_in_low
+     - hold
+     - hold_clear
+     - 95.929 ns
+     - met
+   * - ff_in_low
+     - hold
+     - hold_droop
+     - 0.163 mV
+     - met
+   * - ff_in_low
+     - idle
+     - idle_mismatch
+     - 1
+     - met
+   * - ff_in_low
+     - idle
+     - wta_ringing
+     - 0.01 mV
+     - met
+   * - ff_in_low
+     - idle
+     - mux_ringing
+     - 0.343 mV
+     - met
+   * - ff_in_low
+     - peaking
+     - peaking_time
+     - 211.07 ns
+     - met
+   * - ff_in_low
+     - stability
+     - csa_stability
+     - 101.55 deg
+     - met
+   * - ff_in_low
+     - stability
+     - csa_restore_stability
+     - 52.7429 deg
+     - met
+   * - ff_in_low
+     - stability
+     - shaper_stability
+     - 95.2477 deg
+     - met
+   * - ff_in_low
+     - stability
+     - amp_stability
+     - 74.266 deg
+     - met
+   * - ff_in_low
+     - stability
+     - amp_restore_stability
+     - 50.2873 deg
+     - met
+   * - ff_in_low
+     - stability
+     - pdh_stability
+     - 70.3561 deg
+     - met
+   * - ff_in_low
+     - stability
+     - vbl_buffer_stability
+     - 76.4135 deg
+     - met
+   * - ff_in_low
+     - stability
+     - vref_s_buffer_stability
+     - 62.031 deg
+     - met
+   * - ff_in_low
+     - stability
+     - vgmf_buffer_stability
+     - 86.5022 deg
+     - met
+   * - ff_in_low
+     - stability
+     - level_shift_stability
+     - 46.0532 deg
+     - met
+   * - ff_in_low
+     - stability
+     - pdh_ref_stability
+     - 63.9643 deg
+     - met
+   * - ff_in_low
+     - supply
+     - supply_step_lead
+     - 0.917535
+     - met
+   * - ff_in_low
+     - supply
+     - supply_step_settle
+     - 0.2746 mV
+     - met
+   * - ff_in_low
+     - supply
+     - supply_ripple_out
+     - 0.247301 V/V
+     - met
+   * - ff_in_low
+     - supply
+     - supply_ripple_lead
+     - 0.0700856 V/V
+     - met
+   * - ff_in_low
+     - switch
+     - mux_resistance
+     - 2.6918 kOhm
+     - met
+   * - ff_in_low
+     - threshold
+     - dispersion
+     - 3.629329 mV
+     - met
+   * - ff_rc_high
+     - bias
+     - bias_settle
+     - 0.408352 us
      - met
    * - ff_rc_high
      - hold
      - hold_pedestal
-     - 2.801 mV
+     - 2.7821 mV
      - met
    * - ff_rc_high
      - hold
      - hold_clear
-     - 92.756 ns
+     - 83.794 ns
      - met
    * - ff_rc_high
      - hold
      - hold_droop
-     - 0.136 mV
+     - 0.131 mV
      - met
    * - ff_rc_high
      - idle
@@ -234,72 +414,92 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_rc_high
      - idle
      - wta_ringing
-     - 0.013 mV
+     - 2.711 mV
      - met
    * - ff_rc_high
      - idle
      - mux_ringing
-     - 0.547 mV
-     - met
+     - 35.3839 mV
+     - missed
    * - ff_rc_high
      - peaking
      - peaking_time
-     - 296.24 ns
+     - 318.18 ns
      - met
    * - ff_rc_high
      - stability
      - csa_stability
-     - 95.5482 deg
+     - 95.8836 deg
      - met
    * - ff_rc_high
      - stability
      - csa_restore_stability
-     - 63.0851 deg
+     - 62.8867 deg
      - met
    * - ff_rc_high
      - stability
      - shaper_stability
-     - 94.0742 deg
+     - 94.5194 deg
      - met
    * - ff_rc_high
      - stability
      - amp_stability
-     - 88.2367 deg
+     - 78.3145 deg
      - met
    * - ff_rc_high
      - stability
      - amp_restore_stability
-     - 74.1935 deg
+     - 62.8699 deg
      - met
    * - ff_rc_high
      - stability
      - pdh_stability
-     - 76.2909 deg
+     - 75.3669 deg
      - met
    * - ff_rc_high
      - stability
      - vbl_buffer_stability
-     - 79.416 deg
+     - 79.3922 deg
      - met
    * - ff_rc_high
      - stability
      - vref_s_buffer_stability
-     - 63.1466 deg
+     - 63.9516 deg
      - met
    * - ff_rc_high
      - stability
      - vgmf_buffer_stability
-     - 86.3341 deg
+     - 86.4017 deg
      - met
    * - ff_rc_high
      - stability
      - level_shift_stability
-     - 91.5131 deg
+     - 58.1252 deg
      - met
    * - ff_rc_high
      - stability
      - pdh_ref_stability
-     - 63.9652 deg
+     - 63.763 deg
+     - met
+   * - ff_rc_high
+     - supply
+     - supply_step_lead
+     - 0.910201
+     - met
+   * - ff_rc_high
+     - supply
+     - supply_step_settle
+     - 0.3571 mV
+     - met
+   * - ff_rc_high
+     - supply
+     - supply_ripple_out
+     - 0.178749 V/V
+     - met
+   * - ff_rc_high
+     - supply
+     - supply_ripple_lead
+     - 0.0611083 V/V
      - met
    * - ff_rc_high
      - switch
@@ -309,97 +509,122 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_rc_high
      - threshold
      - dispersion
-     - 4.288346 mV
+     - 3.72003 mV
+     - met
+   * - ss_hot
+     - bias
+     - bias_settle
+     - 0.436 us
      - met
    * - ss_hot
      - hold
      - hold_pedestal
-     - 4.225 mV
+     - 4.0222 mV
      - met
    * - ss_hot
      - hold
      - hold_clear
-     - 124.146 ns
+     - 122.464 ns
      - met
    * - ss_hot
      - hold
      - hold_droop
-     - 0.15 mV
+     - 0.136 mV
      - met
    * - ss_hot
      - idle
      - idle_mismatch
-     - 1
-     - met
+     - 0
+     - missed
    * - ss_hot
      - idle
      - wta_ringing
-     - 0.003 mV
+     - 0.004 mV
      - met
    * - ss_hot
      - idle
      - mux_ringing
-     - 0.378 mV
+     - 0.2555 mV
      - met
    * - ss_hot
      - peaking
      - peaking_time
-     - 312.52 ns
+     - 319.38 ns
      - met
    * - ss_hot
      - stability
      - csa_stability
-     - 95.8396 deg
+     - 96.0882 deg
      - met
    * - ss_hot
      - stability
      - csa_restore_stability
-     - 63.2247 deg
+     - 62.8434 deg
      - met
    * - ss_hot
      - stability
      - shaper_stability
-     - 93.8055 deg
+     - 93.7779 deg
      - met
    * - ss_hot
      - stability
      - amp_stability
-     - 88.6419 deg
+     - 78.8191 deg
      - met
    * - ss_hot
      - stability
      - amp_restore_stability
-     - 73.1002 deg
+     - 62.1987 deg
      - met
    * - ss_hot
      - stability
      - pdh_stability
-     - 77.3012 deg
+     - 76.1888 deg
      - met
    * - ss_hot
      - stability
      - vbl_buffer_stability
-     - 80.1924 deg
+     - 80.0212 deg
      - met
    * - ss_hot
      - stability
      - vref_s_buffer_stability
-     - 63.6916 deg
+     - 64.4305 deg
      - met
    * - ss_hot
      - stability
      - vgmf_buffer_stability
-     - 86.4616 deg
+     - 85.832 deg
      - met
    * - ss_hot
      - stability
      - level_shift_stability
-     - 85.9486 deg
+     - 54.7341 deg
      - met
    * - ss_hot
      - stability
      - pdh_ref_stability
-     - 65.0651 deg
+     - 66.6186 deg
+     - met
+   * - ss_hot
+     - supply
+     - supply_step_lead
+     - 0.90298
+     - met
+   * - ss_hot
+     - supply
+     - supply_step_settle
+     - 1.3322 mV
+     - met
+   * - ss_hot
+     - supply
+     - supply_ripple_out
+     - 0.20791 V/V
+     - met
+   * - ss_hot
+     - supply
+     - supply_ripple_lead
+     - 0.0806879 V/V
      - met
    * - ss_hot
      - switch
@@ -409,97 +634,247 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - threshold
      - dispersion
-     - 4.297132 mV
+     - 3.795592 mV
+     - met
+   * - ss_in_high
+     - bias
+     - bias_settle
+     - 0.463472 us
+     - met
+   * - ss_in_high
+     - hold
+     - hold_pedestal
+     - 1.8708 mV
+     - met
+   * - ss_in_high
+     - hold
+     - hold_clear
+     - 133.076 ns
+     - met
+   * - ss_in_high
+     - hold
+     - hold_droop
+     - 0.132 mV
+     - met
+   * - ss_in_high
+     - idle
+     - idle_mismatch
+     - 1
+     - met
+   * - ss_in_high
+     - idle
+     - wta_ringing
+     - 0.003 mV
+     - met
+   * - ss_in_high
+     - idle
+     - mux_ringing
+     - 0.2654 mV
+     - met
+   * - ss_in_high
+     - peaking
+     - peaking_time
+     - 314.61 ns
+     - met
+   * - ss_in_high
+     - stability
+     - csa_stability
+     - 94.08 deg
+     - met
+   * - ss_in_high
+     - stability
+     - csa_restore_stability
+     - 63.7293 deg
+     - met
+   * - ss_in_high
+     - stability
+     - shaper_stability
+     - 93.5928 deg
+     - met
+   * - ss_in_high
+     - stability
+     - amp_stability
+     - 78.0078 deg
+     - met
+   * - ss_in_high
+     - stability
+     - amp_restore_stability
+     - 63.4998 deg
+     - met
+   * - ss_in_high
+     - stability
+     - pdh_stability
+     - 76.4482 deg
+     - met
+   * - ss_in_high
+     - stability
+     - vbl_buffer_stability
+     - 80.188 deg
+     - met
+   * - ss_in_high
+     - stability
+     - vref_s_buffer_stability
+     - 62.6643 deg
+     - met
+   * - ss_in_high
+     - stability
+     - vgmf_buffer_stability
+     - 85.6731 deg
+     - met
+   * - ss_in_high
+     - stability
+     - level_shift_stability
+     - 57.2964 deg
+     - met
+   * - ss_in_high
+     - stability
+     - pdh_ref_stability
+     - 64.4499 deg
+     - met
+   * - ss_in_high
+     - supply
+     - supply_step_lead
+     - 0.922427
+     - met
+   * - ss_in_high
+     - supply
+     - supply_step_settle
+     - 1.1082 mV
+     - met
+   * - ss_in_high
+     - supply
+     - supply_ripple_out
+     - 0.210221 V/V
+     - met
+   * - ss_in_high
+     - supply
+     - supply_ripple_lead
+     - 0.0737658 V/V
+     - met
+   * - ss_in_high
+     - switch
+     - mux_resistance
+     - 7.57805 kOhm
+     - met
+   * - ss_in_high
+     - threshold
+     - dispersion
+     - 3.822707 mV
+     - met
+   * - ss_rc_low
+     - bias
+     - bias_settle
+     - 0.390746 us
      - met
    * - ss_rc_low
      - hold
      - hold_pedestal
-     - 1.7472 mV
+     - 2.1163 mV
      - met
    * - ss_rc_low
      - hold
      - hold_clear
-     - 87.376 ns
+     - 102.48 ns
      - met
    * - ss_rc_low
      - hold
      - hold_droop
-     - 0.1423 mV
+     - 0.157 mV
      - met
    * - ss_rc_low
      - idle
      - idle_mismatch
-     - 0
-     - missed
+     - 1
+     - met
    * - ss_rc_low
      - idle
      - wta_ringing
-     - 0.01 mV
+     - 0.003 mV
      - met
    * - ss_rc_low
      - idle
      - mux_ringing
-     - 0.1054 mV
+     - 0.1967 mV
      - met
    * - ss_rc_low
      - peaking
      - peaking_time
-     - 218.81 ns
+     - 223.96 ns
      - met
    * - ss_rc_low
      - stability
      - csa_stability
-     - 99.7856 deg
+     - 99.5619 deg
      - met
    * - ss_rc_low
      - stability
      - csa_restore_stability
-     - 53.7238 deg
+     - 53.8943 deg
      - met
    * - ss_rc_low
      - stability
      - shaper_stability
-     - 94.3063 deg
+     - 94.5234 deg
      - met
    * - ss_rc_low
      - stability
      - amp_stability
-     - 88.7803 deg
+     - 73.4583 deg
      - met
    * - ss_rc_low
      - stability
      - amp_restore_stability
-     - 66.2528 deg
+     - 51.1318 deg
      - met
    * - ss_rc_low
      - stability
      - pdh_stability
-     - 70.8908 deg
+     - 71.7608 deg
      - met
    * - ss_rc_low
      - stability
      - vbl_buffer_stability
-     - 78.2524 deg
+     - 77.3496 deg
      - met
    * - ss_rc_low
      - stability
      - vref_s_buffer_stability
-     - 58.959 deg
+     - 58.701 deg
      - met
    * - ss_rc_low
      - stability
      - vgmf_buffer_stability
-     - 99.3472 deg
+     - 92.512 deg
      - met
    * - ss_rc_low
      - stability
      - level_shift_stability
-     - 69.5828 deg
-     - met
+     - 44.6804 deg
+     - missed
    * - ss_rc_low
      - stability
      - pdh_ref_stability
-     - 72.9007 deg
+     - 65.5496 deg
+     - met
+   * - ss_rc_low
+     - supply
+     - supply_step_lead
+     - 0.925847
+     - met
+   * - ss_rc_low
+     - supply
+     - supply_step_settle
+     - 1.1583 mV
+     - met
+   * - ss_rc_low
+     - supply
+     - supply_ripple_out
+     - 0.290615 V/V
+     - met
+   * - ss_rc_low
+     - supply
+     - supply_ripple_lead
+     - 0.0923795 V/V
      - met
    * - ss_rc_low
      - switch
@@ -509,5 +884,5 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_rc_low
      - threshold
      - dispersion
-     - 3.912826 mV
+     - 3.746988 mV
      - met

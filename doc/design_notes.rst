@@ -228,6 +228,15 @@ Dummy losing in one sample at two crossing corners
 
    VBL now comes from a divider of two equal kit resistors (90 kOhm each) on the switched supply, and the hold's reference from a divider at 0.48 of the supply, so both follow the supply and no resistor corner, and they draw 15 uA where the current sources drew 25 uA. At the first corner VBL is 0.835 V and the dummy 15.2 mV above the highest baseline in the nominal sample. The idle testbench with 20 mismatch samples then held the dummy in every sample at both corners, with smallest margins of 1.2 mV and 11.6 mV (signoff sim runs of the crossings configuration). The draws differ from those of the earlier run, because the mismatch of a sample follows the netlist order (see Mismatch depends on the netlist order), so the two runs are not compared sample by sample. At ss and 0 C the channel baselines are still settling 8 us after enable, which takes part of the margin there. The other crossing testbenches were not run again after this change, so doc/crossings.rst is still that of revision bc9b64d. In the CI run of revision 552277a every row held at the CI corners, and the power-down current at fast (not judged, the row holds at tt) rose from 1.40 to 1.91 uA.
 
+Crossing corners of revision bf7c1fc
+   make crossings on revision bf7c1fc (doc/crossings.rst) met every row at the seven crossing corners but four. Every supply row holds at both corners with vdd_in apart from vdd.
+
+   At ff, 70 C and 1.9 V with resistors and capacitors high (ff_rc_high), the idle testbench gave 35.4 mV of multiplexer ringing in the nominal sample, and a channel won at rest in 12 of 20 mismatch samples. Node voltages of the nominal sample (a copy of the idle testbench run with ngspice, core nodes saved) show the cause. After the restores open, the baselines of the two 600 pA channels settle from above, and at their V-to-I inputs they stand 13 mV above the dummy at 3.4 us and cross below it only at about 6 us. Until then the two equal channels share the tail, no raw flag is set, and the multiplexer output stays at 1.009 V. It steps to the dummy's level at 6.53 us, which the ringing figure counts. The same corner with the winner-take-all core of revision ffb1e84 gave 59.8 mV, and with the bias block of that revision 35.4 mV, so neither change of this revision is the cause. At revision bc9b64d the corner gave 0.55 mV. The baseline settling after wake-up at 70 C is slower since the amplifier and the supply changes of the revisions between, and the idle testbench judges it 4 to 5 us after the amplifier restore opens.
+
+   At ss, 70 C and 1.7 V (ss_hot) the dummy lost at rest in mismatch sample 3, which also loses at slow (see Bias settling to 1 mV). In that sample the dummy sits 17.7 mV lower than in sample 1, and the four baselines spread over 32 mV, so one channel stands 4.5 mV above it. At ss, 0 C and 1.7 V with resistors and capacitors low (ss_rc_low) the level shifter's margin is 44.7 degrees against 45.
+
+   None of these corners is run in CI, and the rows are not changed. The next step is the baseline settling after wake-up at 70 C, together with the recovery rows (see Baseline recovery).
+
 Supply rejection
 ----------------
 
