@@ -353,7 +353,7 @@ At rest the dummy sits only about 1.5 to 2.3 noise sigmas above a quiet baseline
 Area
 ----
 
-The estimate below is written by ``make area`` (``scripts/area_estimate.py``) from the netlists that the build writes at revision 03355da. For each block it sums the gate and diffusion area of every MOS device, the area of every MIM capacitor, the body area of every poly resistor and the size of every standard cell, and multiplies each sum by the layout factor given below the table. The winner-take-all core is drawn, and its bounding box is measured from the layout. The drawn core came out at twice its own estimate, so read the estimates of the blocks that are not drawn yet as lower bounds. The macro's own wiring between the blocks is not counted.
+The estimate below is written by ``make area`` (``scripts/area_estimate.py``) from the netlists that the build writes at revision 1d05050. For each block it sums the gate and diffusion area of every MOS device, the area of every MIM capacitor, the body area of every poly resistor and the size of every standard cell, and multiplies each sum by the layout factor given below the table. The winner-take-all core is drawn, and its bounding box is measured from the layout. The drawn core came out at twice its own estimate, so read the estimates of the blocks that are not drawn yet as lower bounds. The macro's own wiring between the blocks is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -366,19 +366,19 @@ The estimate below is written by ``make area`` (``scripts/area_estimate.py``) fr
      - Standard cells (um2)
      - Estimate (um2)
    * - boadex_amp
-     - 4
-     - 524
-     - 12109
-     - 5603
+     - 5
+     - 1425
+     - 15091
+     - 7004
      - 0
-     - 34646
+     - 46331
    * - boadex_bias
      - 1
-     - 770
-     - 6053
-     - 143
+     - 840
+     - 6352
+     - 436
      - 0
-     - 11378
+     - 12922
    * - boadex_csa
      - 4
      - 3443
@@ -395,11 +395,11 @@ The estimate below is written by ``make area`` (``scripts/area_estimate.py``) fr
      - 111
    * - boadex_level_shift
      - 1
-     - 231
-     - 3102
-     - 1848
+     - 2
      - 0
-     - 10502
+     - 1861
+     - 0
+     - 5591
    * - boadex_mux
      - 1
      - 22
@@ -437,18 +437,18 @@ The estimate below is written by ``make area`` (``scripts/area_estimate.py``) fr
      - 9846 (drawn 290.6 x 68.2 um, 19819)
    * - Total
      - 
-     - 8314
-     - 53436
-     - 27580
+     - 9056
+     - 53615
+     - 29287
      - 528
-     - 186257
+     - 194576
    * - Total with the drawn blocks
      - 
      - 
      - 
      - 
      - 
-     - 196230
+     - 204549
 
 Layout factors: 4 for MOS devices, 1.3 for MIM capacitors, 3 for poly resistors and 1.5 for standard cells.
 

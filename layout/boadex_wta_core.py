@@ -60,9 +60,6 @@ VARIANTS = {
     "wta_pref": mos(PFET, 4, 1, 2),
     "wta_input": mos(PFET_LVT, 4, 2, 16),
     "wta_output": mos(PFET_LVT, 4, 0.5, 1),
-    "wta_clamp": mos(PFET_LVT, 0.42, 2, 1),
-    "wta_replica": mos(PFET_LVT, 0.42, 0.5, 1),
-    "wta_nsink": mos(NFET, 2, 1, 1),
     "wta_nbias": mos(NFET, 4, 1, 2),
     "wta_nrep": mos(NFET, 4, 1, 1),
     "wta_npd": mos(NFET, 4, 0.5, 1),
@@ -110,7 +107,7 @@ def cell_rows(k):
     # femtofarad there slows the decision, because the node swings about 0.8 V on a
     # few uA.
     wta_input = fet(f"MA{k}", "wta_input", v, "vc", "vdd", "vdd", 16)
-    wta_output = fet(f"MW{k}", "wta_output", d, v, "vc", "vc")
+    wta_output = fet(f"MW{k}", "wta_output", d, v, "vc", "vdd")
     wta_output.gate_strap = wta_input
     for inst in (mirror, wta_input):
         inst.strap = v
@@ -135,7 +132,7 @@ def cell_rows(k):
                   fet(f"MNAP{k}", "wta_pmin", hb, w, "vdd", "vdd"),
                   fet(f"MNBP{k}", "wta_pmin", hb, "unmask", "vdd", "vdd"),
                   fet(f"MI4P{k}", "wta_pdrive", hit, hb, "vdd", "vdd")],
-        "wta": [wta_input, wta_output, fet(f"MK{k}", "wta_clamp", "vss", "vwr", v, "vc")],
+        "wta": [wta_input, wta_output],
     }
 
 
@@ -149,12 +146,10 @@ def shared_rows():
                  fet("MCGR", "wta_cg", "vg", "vg", "srep", "srep", 8)],
         "mirror": [fet("MB", "wta_nbias", "ib", "ib", "vss", "vss", 2),
                    fet("MBP", "wta_nbias", "pb", "ib", "vss", "vss", 2),
-                   fet("MREP", "wta_nrep", "vg", "ib", "vss", "vss"),
-                   fet("MWS", "wta_nsink", "vwr", "ib", "vss", "vss")],
+                   fet("MREP", "wta_nrep", "vg", "ib", "vss", "vss")],
         "compn": [fet("MPDN", "wta_npd", "pd", "ib", "vss", "vss")],
         "compp": [Inst("MPBIAS", "wta_pbias", strips, gates, "vdd")],
-        "wta": [fet("MPDP", "wta_ppd", "pd", "vss", "vdd", "vdd"),
-                fet("MWR", "wta_replica", "vwr", "vwr", "vc", "vc")],
+        "wta": [fet("MPDP", "wta_ppd", "pd", "vss", "vdd", "vdd")],
     }
 
 
