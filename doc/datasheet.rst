@@ -353,7 +353,7 @@ At rest the dummy sits only about 1.5 to 2.3 noise sigmas above a quiet baseline
 Area
 ----
 
-The estimate below is written by ``make area`` (``scripts/area_estimate.py``) from the netlists that the build writes at revision 1d05050. For each block it sums the gate and diffusion area of every MOS device, the area of every MIM capacitor, the body area of every poly resistor and the size of every standard cell, and multiplies each sum by the layout factor given below the table. The winner-take-all core is drawn, and its bounding box is measured from the layout. The drawn core came out at twice its own estimate, so read the estimates of the blocks that are not drawn yet as lower bounds. The macro's own wiring between the blocks is not counted.
+The estimate below is written by ``make area`` (``scripts/area_estimate.py``) from the netlists that the build writes at revision 49419d0. For each block it sums the gate and diffusion area of every MOS device, the area of every MIM capacitor, the body area of every poly resistor and the size of every standard cell, and multiplies each sum by the layout factor given below the table. The winner-take-all core is drawn, and its bounding box is measured from the layout. The drawn core came out at twice its own estimate, so read the estimates of the blocks that are not drawn yet as lower bounds. The macro's own wiring between the blocks is not counted.
 
 .. list-table::
    :header-rows: 1

@@ -367,7 +367,7 @@ Where the decision time goes
    With the core nodes saved in a copy of the decision testbench (revision ffb1e84, slow, run outside CI), the event alone against the dummy reached its 20 mV lead at 6075.6 ns. The losing cell's v0 sat at 1.53 V and the dummy's v4 at 0.29 V, because MA sources the winner's current into a cell that sinks less and runs into its triode region. At the 20 mV lead the mirror gate n0 was only 3 mV above n4, since about 0.75 pF of mirror gate on 1.35 uA lags by 10 to 20 ns. v0 then took 44 ns to come down to the dummy's level. Only then did MW0 take the tail, vc fall and v4 rise. hit0 rose 48.8 ns and idle fell 56.5 ns after the lead, so the comparator and the inverters take about 2 ns and the time is in the swing of the losing WTA node. The same swing is 1.02 V at tt and 0.68 V at fast, where the winner's node sits at 0.67 V and 1.12 V.
 
 Loser clamp
-   Each WTA node now has a clamp MK_k (lvt PMOS, 0.42/2, well on vc) from v_k to vss, with its gate on vwr. vwr is set by MWR, a copy of the WTA output device at the same current density, diode-connected from vc and biased at 1.25 uA from ib (MWS). vwr sits at the winner's level, so a losing node is held about a threshold voltage above it and MK_k is off at the winner. The WTA output devices MW_k and the new devices share one well on vc, which lifts the winner's level at slow from 0.29 V to 0.40 V. The losing node at slow now swings about 0.7 V instead of 1.24 V. The core takes 1.25 uA more. The input devices, mirrors, common-gate devices and V-to-I resistors are unchanged, so the gain under load is not affected.
+   A clamp MK_k (lvt PMOS, 0.42/2, well on vc) from v_k to vss, with its gate on vwr. vwr is set by MWR, a copy of the WTA output device at the same current density, diode-connected from vc and biased at 1.25 uA from ib (MWS). vwr sits at the winner's level, so a losing node is held about a threshold voltage above it and MK_k is off at the winner. The WTA output devices MW_k and the new devices share one well on vc, which lifts the winner's level at slow from 0.29 V to 0.40 V. The losing node at slow now swings about 0.7 V instead of 1.24 V. The core takes 1.25 uA more. The input devices, mirrors, common-gate devices and V-to-I resistors are unchanged, so the gain under load is not affected.
 
 Wide clamp lost the dummy at fast
    A clamp of W = 2 um (L = 0.5 um) with the damping capacitor halved to 1 pF, added by hand to the extraction of revision ffb1e84, gave 41.5 ns at slow in the decision testbench. At fast the losing nodes stood only 0.14 V above the winner's, the four losers shared the tail, and the dummy's current fell below half the tail, so idle stayed low at rest for the whole run. The clamp is 0.42 um wide. Halving the capacitor (1.4 ns at slow) and a 15 uA tail (0.3 ns) gave too little to keep.
@@ -407,6 +407,9 @@ Core with the loser clamp
    At both steps every hit rises once and falls once in each case, so the 2 ns dropout of the core before the clamp, seen when a channel overtakes a decaying winner, is gone at slow. A copy at fast with the 1 ns step shows the same. Hit waveforms were not written out at tt for this core.
 
    The decision takes 50.2 ns at slow, so the 45 ns aimed at is not reached. What is left is the mirror's lag and the remaining swing of about 0.7 V on the losing node.
+
+Loser clamp lost a held event after an overload
+   In the clean-clone CI run of revision a0f876b (1428 s on 8 cores) every row of the core held, but at fast the 750 e- event 5 us after a 50000 e- overload on channel 3 was named and held 6.67 mV above its own peak, over the 5 mV of recovery_named. The same testbench at fast on that revision with the core of revision ffb1e84 gave 3.34 mV and met the row, and with the bias block of revision ffb1e84 and the clamped core 7.03 mV (``signoff sim signoff/boadex.toml recovery --corner fast``, run outside CI). The event peaks only a few mV above the dummy there, because its baseline is still about 10 mV low, so a small disturbance of the multiplexer input during the decision is enough. The cause inside the core was not found in the time left, and the core without the clamp is back in this revision, at 57.3 ns at slow in the macro. Its overtake cases were not run at 1 ns and 0.5 ns steps, and its dropout is still there.
 
 Held channel
 ------------

@@ -184,9 +184,9 @@ The plan was reviewed before design by reviewers who had only the specification 
    * - F9
      - high
      - The decision took 58.3 ns at slow on the extracted core in the macro, and a hit dropped out for about 2 ns when a channel overtook a decaying winner.
-     - Each losing WTA node is clamped a threshold above a replica of the winner's level, so it swings about 0.7 V instead of 1.24 V at slow, and the core was drawn again. A core with more rest current and shorter mirrors was faster but doubled the cell offset and was not kept (design notes, Winner-take-all core).
-     - decision and wta_core at every corner, threshold with 30 samples at every corner and at three crossing corners, and the overtake cases of the decision testbench at 1 ns and 0.5 ns steps.
-     - Partly met: 44.9, 50.2 and 40.3 ns at tt, slow and fast in the macro (decision testbench on revision 55fa3fb), inside the 60 ns limit but over the 45 ns aimed at, with the dispersion at 4.13 to 4.47 mV. Each hit rises once in the overtake cases at slow and fast, and the 1 ns and 0.5 ns runs agree within 0.5 ns. The dropout at tt was not checked with the hits written out.
+     - Two faster cores were drawn and not kept. One with more rest current and shorter mirrors doubled the cell offset. One with each losing WTA node clamped a threshold above a replica of the winner's level took 50.2 ns at slow with the dispersion kept and no dropout, but at fast it held a 750 e- event after an overload 6.67 mV above its peak and lost recovery_named (design notes, Winner-take-all core).
+     - decision and wta_core at every corner, threshold with 30 samples, recovery at fast, and the overtake cases of the decision testbench at 1 ns and 0.5 ns steps.
+     - Open: the kept core takes 57.3 ns at slow in the macro (CI run of revision 9969710), inside the 60 ns limit. The 1 ns and 0.5 ns runs agreed within 0.5 ns on the clamped core and were not run on the kept one, and the dropout of the kept core is still there.
    * - F10
      - high
      - 4 us after a 50000 e- overload its channel sat 12 mV (tt) and 20 mV (fast) low, where a 750 e- event leads the dummy by 19 to 21 mV.
@@ -240,7 +240,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - With the level shifter's amplifier crossing over near 2 MHz against the channel amplifier's 10 MHz, ripple at 1 MHz moved the dummy's lead 3.6 mV against 1 mV, and a falling 20 mV step took up to 13 mV of a 28 mV lead.
      - The dummy is a second instance of boadex_amp, whose reference is VBL raised by 1/33 of vdd_in - VBL through a string of like kit resistors (boadex_level_shift). The amplifier's pair and loads grew so that the copy keeps the dispersion row.
      - supply testbench at every corner, threshold (offset_amp_mv, offset_source_mv) and stability (level_shift_pm_deg).
-     - Met in the supply testbench (CI run of revision 9969710, and make crossings on revision bf7c1fc). The dummy amplifier's own offset is 3.3 to 3.8 mV sigma against the 1.5 mV planned (threshold testbench, revision 25638b6), and with the clamped core the dispersion is 4.13 to 4.47 mV (threshold testbench, revision 55fa3fb).
+     - Met in the supply testbench (CI run of revision 9969710, and make crossings on revision bf7c1fc). The dummy amplifier's own offset is 3.3 to 3.8 mV sigma against the 1.5 mV planned (threshold testbench, revision 25638b6).
    * - R5-1
      - high
      - Ripple or steps on vdd_in reach the four channels but not the dummy: 18.7 e- per microvolt into each input with the detectors returned to ground, so a step of 19 to 28 uV puts every channel level with the dummy. With the detectors' return decoupled to vdd_in, VREF_S at 0.22 of vdd_in would move Y, and so out_k, 0.22 Cin/Cfb times.
@@ -264,7 +264,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The dummy's lead against the gain spread: a 750 e- event at the lowest gain leads a dummy at vdd_in 1.9 V by only 12 mV, and the static sigma of that margin is about 4.3 mV with the dummy amplifier's offset in it.
      - No change. The threshold testbench now holds the dummy amplifier (offset_amp_mv) and the 750 e- events of the recovery and system testbenches are named at every corner.
      - threshold, recovery and system at every corner, idle at the crossing corners.
-     - Open as a margin: dispersion 4.13 to 4.47 mV sigma with the clamped core (revision 55fa3fb), of which 3.3 to 3.8 mV is the dummy amplifier (revision 25638b6). At the crossing corners the dummy lost at rest in 12 of 20 samples at ff_rc_high and 1 of 20 at ss_hot (see F12).
+     - Open as a margin: dispersion 4.33 to 4.69 mV sigma (revision 25638b6), of which 3.3 to 3.8 mV is the dummy amplifier. At the crossing corners the dummy lost at rest in 12 of 20 samples at ff_rc_high and 1 of 20 at ss_hot (see F12).
    * - R5-5
      - medium
      - The gate-line replica charges its node with nanoamps and may not settle within 0.5 us of enable.
