@@ -193,6 +193,9 @@ Hits sampled before the peak at slow
 Held code lost after the second wake-up at slow
    With the loser clamp in the core and the bias block's wake-up phase, the system testbench at slow read held[2:0] as 0 instead of 4 at 84 us, 10 us after en rose again with clear low, and counted a miss. A copy of the testbench with the hits, raw flags and held bits measured from 77.5 us showed no hit and no raw flag other than the dummy's, and held2 falling at 78.8 us, 0.6 us after the tolerance had relaxed to 1e-3. With the tolerance tight from the second wake-up to the end, the same corner gave the right code and no miss (``signoff sim signoff/boadex.toml system --corner slow`` on revision bf7c1fc with each change, run outside CI). This is the flip of Latch pairs flipped with steady inputs, and the testbench now stays tight to the end.
 
+Model figure split after its name
+   In the clean-clone CI run of revision 099dc36 the model testbench failed at slow with ls_2 missing, although the level-shifter simulation had printed it. ngspice wrote the notes of a gmin-stepped operating point on stderr between the figure's name and its equals sign, where the earlier repair only looked after the equals sign. The model now drops every note line before it reads the figures, and a unit test holds a printout split in both places.
+
 Sign-off run over 30 minutes
    The clean-clone CI run of revision ffb1e84 took 1980 s on 8 cores. signoff starts the testbench runs in the order of the rows, so the system testbench starts only after the peaking, noise, linearity, decision and threshold runs and the 20 idle samples, about 500 to 650 s into the run, and it ends last. Time points counted in the system testbench at tt (revision ffb1e84 with rusage and point counts added to a copy, run outside CI) show where its 16 minutes go. The two wake-ups with the clock running take about 300 and 290 s, at 60 points per clock period even while powered down and up to 180 during a release, against 25 points per 0.5 us once the clock has stopped. The eight event windows take 20 to 35 s each, and the 40 us quiet stretch 58 s. Clock edges of 5 ns instead of 1 ns gave as many points and 18% more iterations, and Gear's method 42% more points, so neither is used. The small configuration of the drawn core (46 s) now runs beside the macro's in CI.
 

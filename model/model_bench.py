@@ -535,8 +535,9 @@ def check_log(path, names):
                 or "timestep too small" in lowered or "aborted" in lowered
                 or ("meas" in lowered and "fail" in lowered)):
             raise ModelError(f"{Path(path).name}: {line.strip()}")
-    # Rejoin an echoed figure that ngspice split with the notes of a gmin-stepped op.
-    text = re.sub(r"= (?:Note:[^\n]*\n)+", "= ", text)
+    # Drop the notes of a gmin-stepped op, which ngspice writes on stderr into
+    # the middle of an echoed figure, after its name or its equals sign.
+    text = re.sub(r"Note: [^\n]*\n", "", text)
     return model.read_figures(text, names)
 
 

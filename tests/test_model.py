@@ -151,6 +151,13 @@ def test_figures_are_read():
     assert figures["cin_input_pf"] == pytest.approx(0.583231)
 
 
+def test_figures_split_by_gmin_notes_are_read():
+    print("checking a printout whose figures ngspice split with gmin-stepping notes")
+    figures = model_bench.check_log(CASES / "channel_notes.log", CHANNEL)
+    assert figures["idark_pa"] == pytest.approx(601.734)
+    assert figures["cin_input_pf"] == pytest.approx(0.583231)
+
+
 def test_missing_figure_fails():
     print("checking a printout without a figure")
     with pytest.raises(model.ModelError, match="cin_input_pf"):
