@@ -153,12 +153,12 @@ Pull en low to power down. Every bias is cut at once, the sequencer is reset, th
 Supply and decoupling
 ~~~~~~~~~~~~~~~~~~~~~
 
-vdd_in feeds the CSAs, the shapers and the references, and every microvolt between vdd_in and the detectors' return electrode puts 19 e- into each input (supply testbench, vdd_in_e_per_uv). Take vdd_in from a quiet regulator of its own, keep digital supplies off it, and decouple it to the detectors' return. A flat noise density of 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (43.5 e- for each nV/rtHz, supply testbench on revision e3629d4). Steps and ripple on vdd are rejected: a 20 mV step leaves every baseline and the dummy within 1.23 mV of rest 5 us later, and ripple from 1 kHz to 1 MHz reaches out_k at most 0.243 times and the dummy's lead over a channel at most 0.072 times (CI run of revision 9969710, at tt, slow and fast).
+vdd_in feeds the CSAs, the shapers and the references, and every microvolt between vdd_in and the detectors' return electrode puts 19 e- into each input (supply testbench, vdd_in_e_per_uv). Take vdd_in from a quiet regulator of its own, keep digital supplies off it, and decouple it to the detectors' return. A flat noise density of 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (43.5 e- for each nV/rtHz, supply testbench on revision e3629d4). Steps and ripple on vdd are rejected: a 20 mV step keeps at least 0.91 of the dummy's lead at rest and leaves every baseline and the dummy within 1.25 mV of rest 5 us later, and ripple from 1 kHz to 1 MHz reaches out_k at most 0.241 times and the dummy's lead over a channel at most 0.076 times (CI run of revision c9ddf10, at tt, slow and fast).
 
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone CI run of revision 552277a (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic, and the system testbench also holds the routed sequencer with its wire capacitance. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
+Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic, and the system testbench also holds the routed sequencer with its wire capacitance. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
 
 .. list-table::
    :header-rows: 1
@@ -172,38 +172,38 @@ Every figure below is from the clean-clone CI run of revision 552277a (``bash .c
      - Netlist (testbench)
    * - Peaking time, 3000 e- (ns)
      - 190 to 330
-     - 245 to 266
-     - 293 to 313
-     - 211 to 219
+     - 250 to 272
+     - 299 to 319
+     - 208 to 226
      - extracted core (peaking)
    * - Gain at out_k under load (mV per 1000 e-)
      -
-     - 64 to 66
-     - 61 to 62
-     - 65 to 71
+     - 68 to 70
+     - 64 to 65
+     - 70 to 76
      - extracted core (peaking)
    * - ENC, 3 pF and 600 pA, estimate from .noise (e- rms)
      - 300
-     - 216 to 249
-     - 207 to 235
-     - 228 to 267
+     - 218 to 251
+     - 206 to 236
+     - 230 to 270
      - extracted core (noise)
    * - ENC at 25 C, stretch goal (e- rms)
      - 200
-     - 231
+     - 233
      -
      -
      - extracted core (noise)
    * - Held-peak nonlinearity, 750 to 5000 e- (% of full scale)
      - 2
-     - 0.41
-     - 0.32
-     - 0.30
+     - 0.45
+     - 0.43
+     - 0.34
      - extracted core (linearity)
    * - Decision time from a 20 mV lead, in the analog top (ns)
      - 60
-     - 49.5
-     - 58.3
+     - 49.0
+     - 56.5
      - 43.3
      - extracted core (decision)
    * - Decision time, core alone (ns)
@@ -214,9 +214,9 @@ Every figure below is from the clean-clone CI run of revision 552277a (``bash .c
      - extracted core (wta_core)
    * - Winner threshold dispersion, 30 samples (mV sigma)
      - 5
-     - 3.57
-     - 3.75
-     - 3.38
+     - 3.77
+     - 3.88
+     - 3.62
      - extracted core (threshold)
    * - Dummy wins at rest, 20 samples
      - every sample
@@ -226,9 +226,9 @@ Every figure below is from the clean-clone CI run of revision 552277a (``bash .c
      - extracted core (idle)
    * - Baseline error 10 us after en (mV)
      - 10
-     - 2.3
-     - 6.5
-     - 1.4
+     - 2.4
+     - 7.2
+     - 1.2
      - extracted core (system)
    * - Dummy wins and a 3000 e- event selects its channel, 10 us after en
      - yes
@@ -239,20 +239,20 @@ Every figure below is from the clean-clone CI run of revision 552277a (``bash .c
    * - ready after en, stretch goal (us)
      - 3
      - 3.67
-     - 4.13
-     - 3.98
+     - 3.67
+     - 3.91
      - extracted core (system)
    * - Active power (mW)
      - 5
-     - 3.44
-     - 3.19
-     - 3.77
+     - 3.46
+     - 3.20
+     - 3.79
      - extracted core (system)
    * - Power-down current, clk running (uA)
      - 2
      - 0.37
      - 0.47
-     - 1.91
+     - 1.64
      - extracted core (system)
    * - Hold pedestal (mV)
      - 5
@@ -262,8 +262,8 @@ Every figure below is from the clean-clone CI run of revision 552277a (``bash .c
      - schematic (hold)
    * - Clear time from the largest held peak (ns)
      - 200
-     - 80
-     - 133
+     - 81
+     - 134
      - 93
      - schematic (hold)
    * - Hold droop in 10 us (mV)
@@ -280,29 +280,47 @@ Every figure below is from the clean-clone CI run of revision 552277a (``bash .c
      - schematic (switch)
    * - Baseline shift 3 us after 5000 e- on the same channel (mV)
      - 2
+     - 7.3
      - 7.1
-     - 6.8
-     - 6.2
+     - 6.0
      - extracted core (recovery)
    * - Baseline shift 5 us after 50000 e- on the same channel (mV)
      - 5
-     - 8.4
-     - 9.0
+     - 8.0
+     - 6.1
      - 9.8
      - extracted core (recovery)
    * - Smallest phase margin of any feedback amplifier (degrees)
      - 45
-     - 58
-     - 63
      - 52
+     - 57
+     - 46
      - extracted core (stability)
+   * - Every bias output within 1 mV of its final value, after en (us)
+     - 0.5
+     - 0.34
+     - 0.40
+     - 0.33
+     - schematic (bias)
+   * - Dummy's lead through a 20 mV step on vdd, share of its lead at rest
+     - 0.5
+     - 0.92
+     - 0.92
+     - 0.93
+     - extracted core (supply)
+   * - Ripple from vdd at out_k, 1 kHz to 1 MHz (V/V)
+     - 0.3
+     - 0.23
+     - 0.21
+     - 0.24
+     - extracted core (supply)
 
-The gain has no limit of its own, and the design aims at 65 mV per 1000 e- within 15%. The ENC and wake-up stretch goals are missed. The two baseline-shift rows are the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner.
+The gain has no limit of its own, and the design aims at 65 mV per 1000 e- within 15%. At fast and 0 C it reaches 76 mV, just over that. The ENC and wake-up stretch goals are missed. The bias settling and supply rows are the design's own limits, and they are met. The two baseline-shift rows are also the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner.
 
 Model figures
 ~~~~~~~~~~~~~
 
-The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the CI run of revision 552277a. The model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
+The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the CI run of revision c9ddf10. The model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
 
 .. list-table::
    :header-rows: 1
@@ -316,17 +334,17 @@ The model of errors and noise takes its parameters from block simulations at eac
    * - ENC from the model's expression, 3 pF and 600 pA (e- rms)
      - 227
      - 202
-     - 274
+     - 275
      - model
    * - Held amplitude for 3000 e-, model and transistors (mV)
-     - 140, 138
-     - 129, 122
-     - 130, 135
+     - 146, 147
+     - 140, 136
+     - 141, 144
      - model, extracted core
    * - Difference of the two (%, limit 3 at tt)
-     - 1.2
-     - 5.2
+     - 0.6
      - 3.5
+     - 1.6
      - model
    * - Events held on the smaller pulse, 3000 e- against 3600 e- (%)
      - 2.0
@@ -334,14 +352,14 @@ The model of errors and noise takes its parameters from block simulations at eac
      - 4.0
      - model
    * - Quiet channels rising above the dummy level at rest (per us)
-     - 2.7
-     - 1.4
+     - 2.9
+     - 2.4
      - 3.5
      - model
    * - Winner threshold sigma, both cells and the level shifter (mV)
-     - 3.5
-     - 3.7
-     - 3.4
+     - 4.3
+     - 4.5
+     - 4.1
      - model
 
 At rest the dummy sits only about 1.5 to 2.3 noise sigmas above a quiet baseline, so the quiet channels' noise rises above it a few times per microsecond. The rate is an upper estimate, because the model's shaper leaves out the CSA rise and the amplifier's pole. idle can therefore drop, and a hit can rise, for tens of ns with no event. Read the hits at the instant given under Reading an event, after a timing trigger, and not as a trigger of their own.

@@ -412,7 +412,10 @@ Core with the loser clamp
    The decision takes 50.2 ns at slow, so the 45 ns aimed at is not reached. What is left is the mirror's lag and the remaining swing of about 0.7 V on the losing node.
 
 Loser clamp lost a held event after an overload
-   In the clean-clone CI run of revision a0f876b (1428 s on 8 cores) every row of the core held, but at fast the 750 e- event 5 us after a 50000 e- overload on channel 3 was named and held 6.67 mV above its own peak, over the 5 mV of recovery_named. The same testbench at fast on that revision with the core of revision ffb1e84 gave 3.34 mV and met the row, and with the bias block of revision ffb1e84 and the clamped core 7.03 mV (``signoff sim signoff/boadex.toml recovery --corner fast``, run outside CI). The event peaks only a few mV above the dummy there, because its baseline is still about 10 mV low, so a small disturbance of the multiplexer input during the decision is enough. The cause inside the core was not found in the time left, and the core without the clamp is back in this revision, at 57.3 ns at slow in the macro. Its overtake cases were not run at 1 ns and 0.5 ns steps, and its dropout is still there.
+   In the clean-clone CI run of revision a0f876b (1428 s on 8 cores) every row of the core held, but at fast the 750 e- event 5 us after a 50000 e- overload on channel 3 was named and held 6.67 mV above its own peak, over the 5 mV of recovery_named. The same testbench at fast on that revision with the core of revision ffb1e84 gave 3.34 mV and met the row, and with the bias block of revision ffb1e84 and the clamped core 7.03 mV (``signoff sim signoff/boadex.toml recovery --corner fast``, run outside CI). The event peaks only a few mV above the dummy there, because its baseline is still about 10 mV low, so a small disturbance of the multiplexer input during the decision is enough. The cause inside the core was not found in the time left, and the core without the clamp is back in this revision, at 56.5 ns at slow in the macro (CI run of revision c9ddf10).
+
+Overtake cases of the kept core at two steps
+   The decision testbench that the CI run of revision c9ddf10 wrote for slow was run again with ngspice outside CI, once as written (1 ns) and once with a 0.5 ns step, with the first valid rise of each hit measured beside the last. The overtaking pulse took 44.53 and 44.95 ns, the larger pulse 600 ns later 48.72 ns at both steps, and the one 800 ns later 54.56 and 55.02 ns, so the two steps agree within 0.5 ns. In each case the first and the last valid rise fell together at both steps, so no dropout was seen at slow. The earlier dropout of about 2 ns was seen with 2 ns steps.
 
 Held channel
 ------------

@@ -186,7 +186,7 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The decision took 58.3 ns at slow on the extracted core in the macro, and a hit dropped out for about 2 ns when a channel overtook a decaying winner.
      - Two faster cores were drawn and not kept. One with more rest current and shorter mirrors doubled the cell offset. One with each losing WTA node clamped a threshold above a replica of the winner's level took 50.2 ns at slow with the dispersion kept and no dropout, but at fast it held a 750 e- event after an overload 6.67 mV above its peak and lost recovery_named (design notes, Winner-take-all core).
      - decision and wta_core at every corner, threshold with 30 samples, recovery at fast, and the overtake cases of the decision testbench at 1 ns and 0.5 ns steps.
-     - Open: the kept core takes 57.3 ns at slow in the macro (CI run of revision 9969710), inside the 60 ns limit. The 1 ns and 0.5 ns runs agreed within 0.5 ns on the clamped core and were not run on the kept one, and the dropout of the kept core is still there.
+     - Open: the kept core takes 56.5 ns at slow in the macro (CI run of revision c9ddf10), inside the 60 ns limit but not the 45 ns aimed at. Its overtake cases at 1 ns and 0.5 ns steps agree within 0.5 ns at slow and show no dropout there (design notes, Overtake cases of the kept core at two steps). tt and fast were not run at two steps.
    * - F10
      - high
      - 4 us after a 50000 e- overload its channel sat 12 mV (tt) and 20 mV (fast) low, where a 750 e- event leads the dummy by 19 to 21 mV.

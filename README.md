@@ -15,44 +15,51 @@ The CSA resets continuously through Mf, a long PMOS that runs saturated on the d
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of revision 552277a on 2026-12-23 (`bash .ci/run`, which runs `signoff run` on both configurations, 1256 s on 8 cores), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics, and the system testbench holds the routed sequencer. Figures of the model are marked so. Rows marked open are on the pending list.
+Every figure below was printed by the clean-clone CI run of revision c9ddf10 on 2026-12-24 (`bash .ci/run`, which runs `signoff run` on both configurations, 1544 s on 8 cores), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). vdd_in equals vdd at each of these corners. The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics, and the system testbench holds the routed sequencer. Figures of the model are marked so. Rows marked open are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Peaking time | 190 to 330 ns | 245 to 266 | 293 to 313 | 211 to 219 | met |
-| Gain under load (plan: 65 within 15%) | mV per 1000 e- | 64 to 66 | 61 to 62 | 65 to 71 | within the plan |
-| ENC, estimate from .noise | at most 300 e- | 216 to 249 | 207 to 235 | 228 to 267 | met |
-| ENC at typical (stretch) | at most 200 e- | 231 | | | missed |
-| Held-peak nonlinearity | at most 2% of full scale | 0.41 | 0.32 | 0.30 | met |
-| Decision time, extracted core in the analog top | at most 60 ns | 49.5 | 58.3 | 43.3 | met |
+| Peaking time | 190 to 330 ns | 250 to 272 | 299 to 319 | 208 to 226 | met |
+| Gain under load (plan: 65 within 15%) | mV per 1000 e- | 68 to 70 | 64 to 65 | 70 to 76 | 76 at fast and 0 C is just over the plan |
+| ENC, estimate from .noise | at most 300 e- | 218 to 251 | 206 to 236 | 230 to 270 | met |
+| ENC at typical (stretch) | at most 200 e- | 233 | | | missed |
+| Held-peak nonlinearity | at most 2% of full scale | 0.45 | 0.43 | 0.34 | met |
+| Decision time, extracted core in the analog top | at most 60 ns | 49.0 | 56.5 | 43.3 | met |
 | Decision time, extracted core alone (own configuration) | at most 60 ns | 51.4 | 53.9 | 46.4 | met |
-| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.57 | 3.75 | 3.38 | met |
+| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.77 | 3.88 | 3.62 | met |
 | Dummy wins at rest, 20 samples | every sample | 20 of 20 | | | met |
-| Baseline 10 us after enable | at most 10 mV | 2.3 | 6.5 | 1.4 | met |
+| Baseline 10 us after enable | at most 10 mV | 2.4 | 7.2 | 1.2 | met |
 | Dummy wins 10 us after enable | yes | yes | yes | yes | met |
 | 3000 e- event 10 us after enable | selects its channel | yes | yes | yes | met |
-| Wake-up time (stretch) | at most 3 us | 3.67 | 4.13 | 3.98 | missed |
-| Active power | at most 5 mW | 3.44 | 3.19 | 3.77 | met |
-| Power-down current, routed sequencer | at most 2 uA | 0.37 | 0.47 | 1.91 (not judged) | met |
+| Wake-up time (stretch) | at most 3 us | 3.67 | 3.67 | 3.91 | missed |
+| Active power | at most 5 mW | 3.46 | 3.20 | 3.79 | met |
+| Power-down current, routed sequencer | at most 2 uA | 0.37 | 0.47 | 1.64 (not judged) | met |
 | Function at typical (misses) | 0 | 0 | | | met |
 | Function at every corner (misses) | 0 | 0 | 0 | 0 | met |
-| Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 97, 58, 94, 87, 70, 74 | 95, 65, 94, 89, 75, 76 | 101, 52, 95, 86, 65, 71 | met |
-| Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 78, 61, 86, 83, 64 | 80, 63, 87, 88, 67 | 76, 60, 86, 73, 63 | met |
-| Held peak for 3000 e-, model against transistors | at most 3% at tt | 1.2 | 5.2 (not judged) | 3.5 (not judged) | met |
-| ENC from the model's expression (own row, model) | at most 300 e- | 227 | 202 | 274 | met |
+| Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 97, 58, 94, 76, 57, 74 | 95, 65, 93, 78, 64, 76 | 100, 52, 95, 74, 50, 71 | met |
+| Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 78, 61, 86, 52, 64 | 80, 64, 87, 57, 66 | 76, 59, 86, 46, 63 | met |
+| Held peak for 3000 e-, model against transistors | at most 3% at tt | 0.6 | 3.5 (not judged) | 1.6 (not judged) | met |
+| ENC from the model's expression (own row, model) | at most 300 e- | 227 | 202 | 275 | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Routed sequencer: violations, worst setup and hold slack at the flow's slow and fast corners, 5% derate | 0, at least 0 ns | 0; 76.7, 0.24 (slow); 78.6, 0.14 (fast) | | | met |
-| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.003, 0.32 | 0.001, 0.12 | 0.012, 0.40 | met |
+| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.004, 0.36 | 0.002, 0.14 | 0.015, 0.41 | met |
 | Held channel named in six two-pulse cases (own row) | every case | yes | yes | yes | met |
-| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 7.1, 8.4 | 6.8, 9.0 | 6.2, 9.8 | open |
-| Hold pedestal, clear time, droop (own rows) | 5 mV, 200 ns, 1 mV | 1.8, 80, 0.14 | 1.8, 133, 0.12 | 3.3, 93, 0.17 | met |
+| 750 e- event after a large pulse named and held (own row) | every case | yes | yes | yes | met |
+| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 7.3, 8.0 | 7.1, 6.1 | 6.0, 9.8 | open |
+| Hold pedestal, clear time, droop (own rows) | 5 mV, 200 ns, 1 mV | 1.8, 81, 0.14 | 1.8, 134, 0.12 | 3.3, 93, 0.17 | met |
 | Multiplexer on-resistance (own row) | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
+| Bias outputs within 1 mV of final, after enable (own row) | at most 0.5 us | 0.34 | 0.40 | 0.33 | met |
+| Dummy's lead through a 20 mV step on vdd, share of its lead at rest (own row) | at least 0.5 | 0.92 | 0.92 | 0.93 | met |
+| Baselines and dummy 5 us after each step edge (own row) | within 2 mV | 0.58 | 1.25 | 0.24 | met |
+| Ripple from vdd at out_k and on the dummy's lead, 1 kHz to 1 MHz (own rows) | 0.3, 0.1 V/V | 0.23, 0.069 | 0.21, 0.076 | 0.24, 0.062 | met |
 
-The power-down row is judged at tt alone, as the specification states it. At fast (ff, 1.9 V, 70 C) the leakage comes to 1.91 uA, close to the 2 uA that holds at typical. The model's other figures (misidentification against the charge ratio, false wins at rest, the winner's offset spread) are in doc/model.rst and the datasheet, doc/datasheet.rst.
+The power-down row is judged at tt alone, as the specification states it. At fast (ff, 1.9 V, 70 C) the leakage comes to 1.64 uA, close to the 2 uA that holds at typical. The model's other figures (misidentification against the charge ratio, false wins at rest, the winner's offset spread) are in doc/model.rst and the datasheet, doc/datasheet.rst.
 
-This revision adds vdd_in and the supply testbench. In the clean-clone CI run of revision 9969710 a 20 mV step on vdd left the dummy at least 0.9 of its lead at rest, every output was within 1.23 mV of rest 5 us after each edge, and ripple from 1 kHz to 1 MHz reached out_k at most 0.243 times and the dummy's lead 0.072 times (rows supply_step_lead, supply_step_settle, supply_ripple_out and supply_ripple_lead, met at every corner). Each microvolt between vdd_in and the detectors' return puts 19 e- into each input, and a flat density of about 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (supply testbench on revision e3629d4). The new bias_settle row misses (the gate line takes 0.75 to 1.27 us) and is on the pending list. That CI run had 38 Cin units in the amplifier and lost recovery_named at fast and hold_names_channel at tt, and its system testbench at tt timed out on a machine shared with other runs, so the amplifier is back at 40 units and the table below is still that of revision 552277a. With 40 units, recovery at fast, decision at tt and system at tt were run again and met their rows (3.45 mW active and 0.37 uA powered down with vdd_in counted).
+vdd_in is the quiet supply of the input stage. Each microvolt between vdd_in and the detectors' return puts 19 e- into each input, and a flat density of about 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (supply testbench on revision e3629d4). The bias block now settles within 0.5 us of enable, because a second follower drives the gate-line replica after a wake-up phase of about 180 ns inside the block.
 
-The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts so far are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst, from revision bc9b64d, where the dummy lost at rest in one mismatch sample at two of the five corners. Since VBL and the hold's reference come from supply dividers, the idle testbench with 20 samples holds the dummy at both of those corners (design notes, Dummy losing in one sample at two crossing corners), but make crossings has not been run whole on that revision. The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
+Two faster winner-take-all cores were drawn and are not in this revision (doc/design_notes.rst, Winner-take-all core). The one with each losing node clamped a threshold above the winner's level took 50.2 ns at slow and held every row of the core, but at fast it held a 750 e- event after an overload 6.67 mV above its peak and lost that row, so the decision stays at 56.5 ns at slow.
+
+The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst. At ff, 70 C and 1.9 V with resistors and capacitors high the 600 pA baselines settle from above after wake-up and pass below the dummy only about 6 us after enable, so a channel wins at rest in most mismatch samples at the idle testbench's instant there (doc/design_notes.rst, Crossing corners of revision bf7c1fc). The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
