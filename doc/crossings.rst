@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-Written by scripts/crossings_table.py from the printouts of make crossings on revision bf7c1fc. Each row is judged against its limit in the sign-off configuration at a corner that CI does not run.
+Written by scripts/crossings_table.py from the printouts of make crossings on revision c9ddf10. Each row is judged against its limit in the sign-off configuration at a corner that CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -44,12 +44,12 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_cold
      - idle
      - mux_ringing
-     - 0.3204 mV
+     - 0.3206 mV
      - met
    * - ff_cold
      - peaking
      - peaking_time
-     - 209.13 ns
+     - 208.04 ns
      - met
    * - ff_cold
      - stability
@@ -99,7 +99,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_cold
      - stability
      - level_shift_stability
-     - 46.9131 deg
+     - 46.9137 deg
      - met
    * - ff_cold
      - stability
@@ -109,7 +109,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_cold
      - supply
      - supply_step_lead
-     - 0.935967
+     - 0.935968
      - met
    * - ff_cold
      - supply
@@ -119,12 +119,12 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_cold
      - supply
      - supply_ripple_out
-     - 0.256278 V/V
+     - 0.256279 V/V
      - met
    * - ff_cold
      - supply
      - supply_ripple_lead
-     - 0.0646495 V/V
+     - 0.0646491 V/V
      - met
    * - ff_cold
      - switch
@@ -134,7 +134,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_cold
      - threshold
      - dispersion
-     - 3.638941 mV
+     - 3.632209 mV
      - met
    * - ff_hot_low
      - bias
@@ -169,12 +169,12 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_hot_low
      - idle
      - mux_ringing
-     - 0.3665 mV
+     - 0.3666 mV
      - met
    * - ff_hot_low
      - peaking
      - peaking_time
-     - 219.15 ns
+     - 216.2 ns
      - met
    * - ff_hot_low
      - stability
@@ -224,7 +224,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_hot_low
      - stability
      - level_shift_stability
-     - 45.6368 deg
+     - 45.637 deg
      - met
    * - ff_hot_low
      - stability
@@ -234,22 +234,22 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_hot_low
      - supply
      - supply_step_lead
-     - 0.914118
+     - 0.91365
      - met
    * - ff_hot_low
      - supply
      - supply_step_settle
-     - 0.259 mV
+     - 0.2598 mV
      - met
    * - ff_hot_low
      - supply
      - supply_ripple_out
-     - 0.260759 V/V
+     - 0.260761 V/V
      - met
    * - ff_hot_low
      - supply
      - supply_ripple_lead
-     - 0.0836066 V/V
+     - 0.0836059 V/V
      - met
    * - ff_hot_low
      - switch
@@ -259,7 +259,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_hot_low
      - threshold
      - dispersion
-     - 3.606815 mV
+     - 3.632077 mV
      - met
    * - ff_in_low
      - bias
@@ -294,12 +294,12 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_in_low
      - idle
      - mux_ringing
-     - 0.343 mV
+     - 0.3431 mV
      - met
    * - ff_in_low
      - peaking
      - peaking_time
-     - 211.07 ns
+     - 217.04 ns
      - met
    * - ff_in_low
      - stability
@@ -349,7 +349,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_in_low
      - stability
      - level_shift_stability
-     - 46.0532 deg
+     - 46.0534 deg
      - met
    * - ff_in_low
      - stability
@@ -359,22 +359,22 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_in_low
      - supply
      - supply_step_lead
-     - 0.917535
+     - 0.916993
      - met
    * - ff_in_low
      - supply
      - supply_step_settle
-     - 0.2746 mV
+     - 0.2755 mV
      - met
    * - ff_in_low
      - supply
      - supply_ripple_out
-     - 0.247301 V/V
+     - 0.247303 V/V
      - met
    * - ff_in_low
      - supply
      - supply_ripple_lead
-     - 0.0700856 V/V
+     - 0.0700849 V/V
      - met
    * - ff_in_low
      - switch
@@ -384,7 +384,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_in_low
      - threshold
      - dispersion
-     - 3.629329 mV
+     - 3.61748 mV
      - met
    * - ff_rc_high
      - bias
@@ -414,17 +414,17 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_rc_high
      - idle
      - wta_ringing
-     - 2.711 mV
+     - 2.288 mV
      - met
    * - ff_rc_high
      - idle
      - mux_ringing
-     - 35.3839 mV
+     - 59.7965 mV
      - missed
    * - ff_rc_high
      - peaking
      - peaking_time
-     - 318.18 ns
+     - 314.19 ns
      - met
    * - ff_rc_high
      - stability
@@ -474,7 +474,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_rc_high
      - stability
      - level_shift_stability
-     - 58.1252 deg
+     - 58.124 deg
      - met
    * - ff_rc_high
      - stability
@@ -484,22 +484,22 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_rc_high
      - supply
      - supply_step_lead
-     - 0.910201
+     - 0.910844
      - met
    * - ff_rc_high
      - supply
      - supply_step_settle
-     - 0.3571 mV
+     - 0.2946 mV
      - met
    * - ff_rc_high
      - supply
      - supply_ripple_out
-     - 0.178749 V/V
+     - 0.178757 V/V
      - met
    * - ff_rc_high
      - supply
      - supply_ripple_lead
-     - 0.0611083 V/V
+     - 0.0611224 V/V
      - met
    * - ff_rc_high
      - switch
@@ -509,7 +509,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ff_rc_high
      - threshold
      - dispersion
-     - 3.72003 mV
+     - 3.666892 mV
      - met
    * - ss_hot
      - bias
@@ -549,7 +549,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - peaking
      - peaking_time
-     - 319.38 ns
+     - 319.49 ns
      - met
    * - ss_hot
      - stability
@@ -599,7 +599,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - stability
      - level_shift_stability
-     - 54.7341 deg
+     - 54.7347 deg
      - met
    * - ss_hot
      - stability
@@ -609,12 +609,12 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - supply
      - supply_step_lead
-     - 0.90298
+     - 0.909963
      - met
    * - ss_hot
      - supply
      - supply_step_settle
-     - 1.3322 mV
+     - 1.3877 mV
      - met
    * - ss_hot
      - supply
@@ -624,7 +624,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - supply
      - supply_ripple_lead
-     - 0.0806879 V/V
+     - 0.0806878 V/V
      - met
    * - ss_hot
      - switch
@@ -634,7 +634,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_hot
      - threshold
      - dispersion
-     - 3.795592 mV
+     - 3.89997 mV
      - met
    * - ss_in_high
      - bias
@@ -659,8 +659,8 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_in_high
      - idle
      - idle_mismatch
-     - 1
-     - met
+     - 0
+     - missed
    * - ss_in_high
      - idle
      - wta_ringing
@@ -674,7 +674,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_in_high
      - peaking
      - peaking_time
-     - 314.61 ns
+     - 308.74 ns
      - met
    * - ss_in_high
      - stability
@@ -724,7 +724,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_in_high
      - stability
      - level_shift_stability
-     - 57.2964 deg
+     - 57.2973 deg
      - met
    * - ss_in_high
      - stability
@@ -739,7 +739,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_in_high
      - supply
      - supply_step_settle
-     - 1.1082 mV
+     - 1.1083 mV
      - met
    * - ss_in_high
      - supply
@@ -749,7 +749,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_in_high
      - supply
      - supply_ripple_lead
-     - 0.0737658 V/V
+     - 0.0737656 V/V
      - met
    * - ss_in_high
      - switch
@@ -759,7 +759,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_in_high
      - threshold
      - dispersion
-     - 3.822707 mV
+     - 3.895513 mV
      - met
    * - ss_rc_low
      - bias
@@ -784,8 +784,8 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_rc_low
      - idle
      - idle_mismatch
-     - 1
-     - met
+     - 0
+     - missed
    * - ss_rc_low
      - idle
      - wta_ringing
@@ -794,12 +794,12 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_rc_low
      - idle
      - mux_ringing
-     - 0.1967 mV
+     - 0.1963 mV
      - met
    * - ss_rc_low
      - peaking
      - peaking_time
-     - 223.96 ns
+     - 219.42 ns
      - met
    * - ss_rc_low
      - stability
@@ -849,7 +849,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_rc_low
      - stability
      - level_shift_stability
-     - 44.6804 deg
+     - 44.6801 deg
      - missed
    * - ss_rc_low
      - stability
@@ -859,7 +859,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_rc_low
      - supply
      - supply_step_lead
-     - 0.925847
+     - 0.925852
      - met
    * - ss_rc_low
      - supply
@@ -874,7 +874,7 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_rc_low
      - supply
      - supply_ripple_lead
-     - 0.0923795 V/V
+     - 0.0923793 V/V
      - met
    * - ss_rc_low
      - switch
@@ -884,5 +884,5 @@ Written by scripts/crossings_table.py from the printouts of make crossings on re
    * - ss_rc_low
      - threshold
      - dispersion
-     - 3.746988 mV
+     - 3.844704 mV
      - met

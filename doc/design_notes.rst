@@ -238,6 +238,8 @@ Crossing corners of revision bf7c1fc
 
    At ss, 70 C and 1.7 V (ss_hot) the dummy lost at rest in mismatch sample 3, which also loses at slow (see Bias settling to 1 mV). In that sample the dummy sits 17.7 mV lower than in sample 1, and the four baselines spread over 32 mV, so one channel stands 4.5 mV above it. At ss, 0 C and 1.7 V with resistors and capacitors low (ss_rc_low) the level shifter's margin is 44.7 degrees against 45.
 
+   make crossings was run again on revision c9ddf10, whose core has no loser clamp (doc/crossings.rst). Six rows missed there. At ff_rc_high a channel won at rest in 14 of 20 samples and the multiplexer output stepped 59.8 mV, for the cause above. Mismatch sample 3 lost the dummy at ss_rc_low and ss_in_high, and samples 3 and two others at ss_hot. The level shifter's margin at ss_rc_low is 44.7 degrees. The dispersion is 3.62 to 3.90 mV, bias_settle at most 0.463 us (ss_in_high), and every supply row holds at every crossing corner.
+
    None of these corners is run in CI, and the rows are not changed. The next step is the baseline settling after wake-up at 70 C, together with the recovery rows (see Baseline recovery).
 
 Supply rejection

@@ -59,7 +59,7 @@ vdd_in is the quiet supply of the input stage. Each microvolt between vdd_in and
 
 Two faster winner-take-all cores were drawn and are not in this revision (doc/design_notes.rst, Winner-take-all core). The one with each losing node clamped a threshold above the winner's level took 50.2 ns at slow and held every row of the core, but at fast it held a 750 e- event after an overload 6.67 mV above its peak and lost that row, so the decision stays at 56.5 ns at slow.
 
-The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst. At ff, 70 C and 1.9 V with resistors and capacitors high the 600 pA baselines settle from above after wake-up and pass below the dummy only about 6 us after enable, so a channel wins at rest in most mismatch samples at the idle testbench's instant there (doc/design_notes.rst, Crossing corners of revision bf7c1fc). The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
+The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst. At ff, 70 C and 1.9 V with resistors and capacitors high the 600 pA baselines settle from above after wake-up and pass below the dummy only about 6 us after enable, so a channel wins at rest in 14 of 20 mismatch samples at the idle testbench's instant there, and one mismatch sample loses the dummy at three ss corners (make crossings on revision c9ddf10, doc/design_notes.rst, Crossing corners of revision bf7c1fc). The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
 ## Getting started
 
