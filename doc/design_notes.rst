@@ -369,7 +369,7 @@ Faster core with more rest current
    A core whose common-gate devices run at 10 uA at rest from a replica at a quarter of a cell's current (four replica resistor units at a quarter of the current), with shorter mirrors and the WTA output devices' well on the common node, was drawn again by the layout script (revision 3e01a28 of a trial branch). In the threshold testbench at the crossing corners (make crossings with that core, stopped part-way) the cell part of the offset rose from 2.6 mV to 4.8 to 5.1 mV sigma, because the shorter mirrors give more current error for the same lead, and the dispersion was 6.8, 6.9 and 7.4 mV at ff and 70 C with 1.7 V, ff and 0 C, and ss and 70 C, over the 5 mV limit. That core was not kept. The core before the loser clamp below took 57.3 ns at slow in the macro (CI run of revision 9969710).
 
 Where the decision time goes
-   With the core nodes saved in a copy of the decision testbench (revision ffb1e84, slow, run outside CI), the event alone against the dummy reached its 20 mV lead at 6075.6 ns. The losing cell's v0 sat at 1.53 V and the dummy's v4 at 0.29 V, because MA sources the winner's current into a cell that sinks less and runs into its triode region. At the 20 mV lead the mirror gate n0 was only 3 mV above n4, since about 0.75 pF of mirror gate on 1.35 uA lags by 10 to 20 ns. v0 then took 44 ns to come down to the dummy's level. Only then did MW0 take the tail, vc fall and v4 rise. hit0 rose 48.8 ns and idle fell 56.5 ns after the lead, so the comparator and the inverters take about 2 ns and the time is in the swing of the losing WTA node. The same swing is 1.02 V at tt and 0.68 V at fast, where the winner's node sits at 0.67 V and 1.12 V.
+   With the core nodes saved in a copy of the decision testbench (revision ffb1e84, slow, run outside CI), the event alone against the dummy reached its 20 mV lead at 6075.6 ns. The losing cell's v0 sat at 1.53 V and the dummy's v4 at 0.29 V, because MA sources the winner's current into a cell that sinks less and runs into its triode region. At the 20 mV lead the mirror gate n0 was only 3 mV above n4, since about 0.75 pF of mirror gate on 1.35 uA lags by 10 to 20 ns. v0 then took 44 ns to come down to the dummy's level. Only then did MW0 take the tail, vc fall and v4 rise. hit0 rose 48.8 ns and idle fell 56.5 ns after the 20 mV lead was reached, so the comparator and the inverters take about 2 ns and the time is in the swing of the losing WTA node. The same swing is 1.02 V at tt and 0.68 V at fast, where the winner's node sits at 0.67 V and 1.12 V.
 
 Loser clamp
    A clamp MK_k (lvt PMOS, 0.42/2, well on vc) from v_k to vss, with its gate on vwr. vwr is set by MWR, a copy of the WTA output device at the same current density, diode-connected from vc and biased at 1.25 uA from ib (MWS). vwr sits at the winner's level, so a losing node is held about a threshold voltage above it and MK_k is off at the winner. The WTA output devices MW_k and the new devices share one well on vc, which lifts the winner's level at slow from 0.29 V to 0.40 V. The losing node at slow now swings about 0.7 V instead of 1.24 V. The core takes 1.25 uA more. The input devices, mirrors, common-gate devices and V-to-I resistors are unchanged, so the gain under load is not affected.
