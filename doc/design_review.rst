@@ -252,13 +252,13 @@ The plan was reviewed before design by reviewers who had only the specification 
      - PMOS biases that come from vdd into blocks on vdd_in see Vsg change by vdd_in - vdd, up to 0.2 V, and 27 to 59% of tail current per 20 mV step.
      - Built so before the finding: the shaper makes its PMOS tail bias from its own NMOS diode and a PMOS diode on vdd_in, the CSA its loads from its own diode, and the gate-line follower and the VREF_S buffer take their tails from vdd_in diodes fed by iref copies.
      - make crossings at ss, 0 C, vdd 1.7 V, vdd_in 1.9 V and at ff, 70 C, vdd 1.9 V, vdd_in 1.7 V.
-     - Met: every row of the crossings holds at both corners (make crossings on revision c9ddf10).
+     - Partly met: every row of the crossings holds at both corners except idle_mismatch at ss_in_high, where mismatch sample 3 loses the dummy at rest (make crossings on revision c9ddf10, see F12).
    * - R5-3
      - medium
      - No corner separates vdd and vdd_in. At ss, 0 C, vdd 1.7 V and vdd_in 1.9 V, VBL is 0.95 V and out_k reaches 1.32 V, and the mux must pass 0.85 to 1.32 V.
      - Two crossing corners (ss_in_high and ff_in_low) in crossings/boadex_crossings.toml.
      - make crossings. The switch testbench still sweeps 0.9 to 1.3 V.
-     - Met at both corners, with the supply rows too (make crossings on revision c9ddf10).
+     - Every supply, switch and stability row holds at both corners (make crossings on revision c9ddf10). idle_mismatch misses in sample 3 at ss_in_high (see F12).
    * - R5-4
      - medium
      - The dummy's lead against the gain spread: a 750 e- event at the lowest gain leads a dummy at vdd_in 1.9 V by only 12 mV, and the static sigma of that margin is about 4.3 mV with the dummy amplifier's offset in it.
