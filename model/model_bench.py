@@ -32,6 +32,8 @@ Q_LARGE = 5000
 Q_MAIN = 3000
 RATIOS = [1.02, 1.05, 1.10, 1.20, 1.50, 2.00]
 MAX_RUNS = 2
+RISE_S = 1e-9
+DECAY_S = 40e-9
 
 
 def log(message):
@@ -150,6 +152,15 @@ def kit_cells(netlist):
 
 
 # Decks
+
+def detector_pulse(charge, onset_us):
+    """exp() source arguments of an LSO pulse of a given charge in electrons.
+
+    The pulse is the difference of the 40 ns decay and the 1 ns rise, so its area
+    is the peak current times 39 ns, not 40 ns."""
+    peak = charge * QE_PC / (DECAY_S - RISE_S)
+    return f"exp(0 {peak:.6e} {onset_us}u {RISE_S * 1e9:g}n {onset_us}u {DECAY_S * 1e9:g}n)"
+
 
 def deck_head(title, setup):
     return (f"{title}\n.include {setup['header']}\n.include {setup['netlist']}\n"
@@ -475,7 +486,6 @@ echo "win_idle = $&win_idle"
 
 
 def top_deck(setup):
-    qe = QE_PC
     return deck_head("Boadex model: held peak of 3000 e- on the analog top", setup) + f"""
 .include {ROOT}/spice/boadex_channel.spice
 .include {ROOT}/spice/boadex_analog.spice
@@ -491,7 +501,7 @@ vunmask_b unmask_b 0 pwl(0 {{vdd}} 3.5u {{vdd}} 3.501u 0)
 vclear_b clear_b 0 pwl(0 0 4u 0 4.001u {{vdd}} 5.7u {{vdd}} 5.701u 0 6.02u 0 6.021u {{vdd}})
 
 * 3000 e- on the 600 pA channel
-iev0 in0 0 exp(0 {Q_MAIN * qe / 40e-9:.6e} 6.0u 1n 6.0u 40n)
+iev0 in0 0 {detector_pulse(Q_MAIN, 6.0)}
 
 .save v(peak_out) v(xdut.out0) v(xdut.dummy) v(xdut.vbl) v(xdut.hold)
 .option klu

@@ -190,6 +190,22 @@ def test_fingers_are_joined_and_dummies_left_out():
         model_bench.resistor_instance(netlist, "in1", "s1")
 
 
+@pytest.mark.parametrize("charge", [750, 3000, 5000])
+def test_detector_pulse_carries_its_charge(charge):
+    print(f"checking the charge of the model testbench's {charge} e- pulse")
+    text = model_bench.detector_pulse(charge, 6.0)
+    arguments = text[len("exp("):-1].split()
+    scale = {"u": 1e-6, "n": 1e-9}
+    v1, v2 = float(arguments[0]), float(arguments[1])
+    td1, tau1, td2, tau2 = (float(a[:-1]) * scale[a[-1]] for a in arguments[2:])
+    assert v1 == 0 and td1 == pytest.approx(6e-6) and td2 == pytest.approx(6e-6)
+    time = np.linspace(td1, td1 + 2e-6, 400001)
+    # ngspice's exp(): a rise from td1 with tau1 and a fall from td2 with tau2
+    current = v2 * (1 - np.exp(-(time - td1) / tau1)) - v2 * (1 - np.exp(-(time - td2) / tau2))
+    electrons = model._integrate(current, time) / model_bench.QE_PC
+    assert electrons == pytest.approx(charge, rel=1e-3)
+
+
 def test_bench_without_signoff_fails(tmp_path):
     print("checking the testbench outside signoff")
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
