@@ -233,7 +233,6 @@ def channel_deck(setup, netlist):
         for total, flicker in names:
             sums.append(f"let {label}_all = {label}_all + {total}^2")
             sums.append(f"let {label}_flk = {label}_flk + {flicker}^2")
-    qe = QE_PC
     return deck_head("Boadex model: channel transient and noise", setup) + f"""
 .include {ROOT}/spice/boadex_channel.spice
 
@@ -259,8 +258,8 @@ vdet vdet 0 -1
 ddark0 vdet kd0 ddark600 temp=27
 vdk0 in0 kd0 0
 cdet0 in0 0 3p
-isig0 in0 0 dc 0 exp(0 {Q_SMALL * qe / 40e-9:.6e} 12u 1n 12u 40n) ac 1
-isig1 in0 0 dc 0 exp(0 {Q_LARGE * qe / 40e-9:.6e} 15u 1n 15u 40n)
+isig0 in0 0 dc 0 {detector_pulse(Q_SMALL, 12)} ac 1
+isig1 in0 0 dc 0 {detector_pulse(Q_LARGE, 15)}
 
 xch in0 out0 rst_csa rst_amp vref_s vbl vgmf ib_csa0 ib_shp0 ib_amp0 vdd_in vdd 0 boadex_channel
 
