@@ -320,7 +320,7 @@ The gain has no limit of its own, and the design aims at 65 mV per 1000 e- withi
 Model figures
 ~~~~~~~~~~~~~
 
-The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from the CI run of revision c9ddf10. The model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
+The model of errors and noise takes its parameters from block simulations at each corner and runs event records that are too long for the transistors. The figures below come from ``signoff sim signoff/boadex.toml model`` at each corner on revision 709b3db. The model guide (doc/model.rst) gives its equations. The held peak for 3000 e- is compared with the transistors of the analog top as the held amplitude above the level that the hold keeps with no event.
 
 .. list-table::
    :header-rows: 1
@@ -332,19 +332,19 @@ The model of errors and noise takes its parameters from block simulations at eac
      - fast
      - Source
    * - ENC from the model's expression, 3 pF and 600 pA (e- rms)
-     - 227
+     - 226
      - 202
-     - 275
+     - 274
      - model
    * - Held amplitude for 3000 e-, model and transistors (mV)
-     - 146, 147
-     - 140, 136
-     - 141, 144
+     - 152, 152
+     - 145, 140
+     - 146, 148
      - model, extracted core
    * - Difference of the two (%, limit 3 at tt)
-     - 0.6
-     - 3.5
-     - 1.6
+     - 0.04
+     - 3.9
+     - 1.1
      - model
    * - Events held on the smaller pulse, 3000 e- against 3600 e- (%)
      - 2.0
@@ -352,7 +352,7 @@ The model of errors and noise takes its parameters from block simulations at eac
      - 4.0
      - model
    * - Quiet channels rising above the dummy level at rest (per us)
-     - 2.9
+     - 3.0
      - 2.4
      - 3.5
      - model
@@ -366,7 +366,7 @@ At rest the dummy sits only about 1.5 to 2.3 noise sigmas above a quiet baseline
 
 .. figure:: img/misid.png
 
-   Events whose held peak and code belong to the smaller of two simultaneous pulses, against the larger pulse's excess charge over 3000 e-, from the model's records of 20000 pairs at each corner. The text gives the false wins per microsecond at rest at 100 and 600 pA of dark current. Made by ``make plot-misid``, with the model runs on revision 5a3078d (before VBL came from a supply divider) and the drawing of revision 384d5ac.
+   Events whose held peak and code belong to the smaller of two simultaneous pulses, against the larger pulse's excess charge over 3000 e-, from the model's records of 20000 pairs at each corner. The text gives the false wins per microsecond at rest at 100 and 600 pA of dark current. Drawn by ``scripts/datasheet_plots.py misid``, the drawing step of ``make plot-misid``, from the model runs of the table above on revision 709b3db.
 
 Area
 ----

@@ -199,6 +199,9 @@ Model figure split after its name
 Sign-off run over 30 minutes
    The clean-clone CI run of revision ffb1e84 took 1980 s on 8 cores. signoff starts the testbench runs in the order of the rows, so the system testbench starts only after the peaking, noise, linearity, decision and threshold runs and the 20 idle samples, about 500 to 650 s into the run, and it ends last. Time points counted in the system testbench at tt (revision ffb1e84 with rusage and point counts added to a copy, run outside CI) show where its 16 minutes go. The two wake-ups with the clock running take about 300 and 290 s, at 60 points per clock period even while powered down and up to 180 during a release, against 25 points per 0.5 us once the clock has stopped. The eight event windows take 20 to 35 s each, and the 40 us quiet stretch 58 s. Clock edges of 5 ns instead of 1 ns gave as many points and 18% more iterations, and Gear's method 42% more points, so neither is used. The small configuration of the drawn core (46 s) now runs beside the macro's in CI.
 
+Model pulses short of their charge
+   The model testbench gave each detector pulse a peak current of its charge over 40 ns. A pulse of 1 ns rise and 40 ns decay has the area of its peak current times 39 ns, so every pulse carried 39/40 of its charge, in the channel run that gives the model its gain and in the analog-top run that it was compared with. Both were 2.5% low and agreed within 0.6%. With exactly 3000 e- on the analog top, it held 151.8 mV against the model's 146.4 mV, 3.58% at tt (revision 36d6246). With the channel run's charges exact too, the model holds 151.8 mV, 0.04% from the top (revision 709b3db). The pulses now come from one function, and a unit test integrates them.
+
 Comparisons in control scripts
    A comparison written with > in an ngspice let command is taken as output redirection and writes a file instead of a value. The benches use gt and lt in let commands.
 

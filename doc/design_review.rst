@@ -241,6 +241,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - The dummy is a second instance of boadex_amp, whose reference is VBL raised by 1/33 of vdd_in - VBL through a string of like kit resistors (boadex_level_shift). The amplifier's pair and loads grew so that the copy keeps the dispersion row.
      - supply testbench at every corner, threshold (offset_amp_mv, offset_source_mv) and stability (level_shift_pm_deg).
      - Met in the supply testbench (CI run of revision 9969710, and make crossings on revision c9ddf10). The dummy amplifier's own offset is 3.3 to 3.8 mV sigma against the 1.5 mV planned (threshold testbench, revision 25638b6).
+   * - F15
+     - medium
+     - The model testbench's pulses carried 39/40 of their charge. With 3000 e- the top held 3.6% above the model.
+     - Exact charges.
+     - model at tt.
+     - Met: 0.04% (revision 709b3db).
    * - R5-1
      - high
      - Ripple or steps on vdd_in reach the four channels but not the dummy: 18.7 e- per microvolt into each input with the detectors returned to ground, so a step of 19 to 28 uV puts every channel level with the dummy. With the detectors' return decoupled to vdd_in, VREF_S at 0.22 of vdd_in would move Y, and so out_k, 0.22 Cin/Cfb times.

@@ -10,7 +10,7 @@ The printout is in ``build/model_tt/spec/model/tt/command.log``, and the decks, 
 Block simulations
 -----------------
 
-Each deck includes the models, corner and seed from signoff, the cells from signoff and the project's levels above them. Four decks are run, two at a time, each on one ngspice thread.
+Each deck includes the models, corner and seed from signoff, the cells from signoff and the project's levels above them. Four decks are run, two at a time, each on one ngspice thread. Every detector pulse rises in 1 ns and decays with the 40 ns of LSO, and its peak current is its charge over 39 ns, which is the area of that shape.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,7 @@ Event records
 Results
 -------
 
-The figures below are from ``signoff sim signoff/boadex.toml model --corner CORNER`` on revision 8881271, one corner after the other on a shared machine. Every figure is from the model, except held3000_tran_mv, which is from the transistors of the analog top (schematics, with the extracted winner-take-all core). The CPU time counts the four ngspice runs of one corner. With signoff and Python the command took 99, 122 and 95 s of CPU time at tt, slow and fast.
+The figures below are from ``signoff sim signoff/boadex.toml model --corner CORNER`` on revision 709b3db, the three corners at once. Every figure is from the model, except held3000_tran_mv, which is from the transistors of the analog top (schematics, with the extracted winner-take-all core). The CPU time counts the four ngspice runs of one corner.
 
 .. list-table::
    :header-rows: 1
@@ -77,93 +77,93 @@ The figures below are from ``signoff sim signoff/boadex.toml model --corner CORN
      - slow
      - fast
    * - held3000_model_mv
-     - 139
-     - 129
-     - 133
+     - 152
+     - 145
+     - 146
    * - held3000_tran_mv
-     - 138
-     - 122
-     - 135
+     - 152
+     - 140
+     - 148
    * - agree_pct
-     - 1.01
-     - 5.79
-     - 1.22
+     - 0.04
+     - 3.92
+     - 1.14
    * - enc_e
-     - 227
+     - 226
      - 202
-     - 273
+     - 274
    * - enc_white_e
-     - 205
-     - 175
-     - 255
+     - 204
+     - 174
+     - 256
    * - enc_flicker_e
      - 50.2
-     - 49.4
-     - 53.4
+     - 49.5
+     - 52.6
    * - enc_parallel_e
-     - 85.1
-     - 89.3
-     - 81.6
+     - 85.6
+     - 89.6
+     - 82.9
    * - enc_later_e
-     - 51.5
-     - 52.8
-     - 60.1
+     - 67.4
+     - 61.8
+     - 80.4
    * - gain_mv_per_ke
-     - 63.8
-     - 60.6
-     - 62.1
+     - 68.2
+     - 65.1
+     - 67.7
    * - tau_ns
-     - 178
-     - 224
-     - 142
+     - 180
+     - 227
+     - 140
    * - tpeak_model_ns
-     - 252
-     - 295
-     - 219
+     - 257
+     - 300
+     - 220
    * - wta_offset_sigma_mv
      - 1.95
-     - 2.01
-     - 1.91
+     - 1.98
+     - 1.93
    * - level_shift_sigma_mv
-     - 2.21
-     - 2.41
-     - 2.04
+     - 3.28
+     - 3.48
+     - 3.07
    * - threshold_sigma_mv
-     - 3.54
-     - 3.72
-     - 3.39
+     - 4.28
+     - 4.47
+     - 4.10
    * - dummy_offset_mv
-     - 28.2
-     - 30.9
-     - 26.2
+     - 27.9
+     - 26.1
+     - 30.1
    * - baseline_offset_mv
-     - 2.52
-     - 2.71
-     - 0.93
+     - 3.56
+     - 4.70
+     - 1.68
    * - pedestal_mv
      - 2.00
-     - 2.09
-     - 3.57
+     - 1.99
+     - 3.66
    * - model_nl_pct
-     - 1.02
-     - 0.26
-     - 1.61
+     - 1.00
+     - 0.61
+     - 1.43
    * - misid_pct_r102
-     - 42.0
+     - 41.9
      - 41.4
-     - 43.2
+     - 43.1
    * - misid_pct_r105
-     - 30.4
-     - 28.8
-     - 33.6
+     - 30.5
+     - 28.7
+     - 33.7
    * - misid_pct_r110
-     - 15.5
-     - 13.1
+     - 15.4
+     - 13.0
      - 19.4
    * - misid_pct_r120
-     - 1.98
-     - 1.21
-     - 3.94
+     - 1.96
+     - 1.16
+     - 4.01
    * - misid_pct_r150
      - 0.00
      - 0.00
@@ -173,28 +173,28 @@ The figures below are from ``signoff sim signoff/boadex.toml model --corner CORN
      - 0.00
      - 0.00
    * - false_wins_per_us_100pa
-     - 2.69
-     - 1.09
-     - 3.51
-   * - false_wins_per_us_600pa
-     - 2.70
-     - 1.15
+     - 2.97
+     - 2.43
      - 3.49
+   * - false_wins_per_us_600pa
+     - 2.95
+     - 2.42
+     - 3.46
    * - ngspice CPU time (s)
-     - 93
-     - 114
-     - 89
+     - 103
+     - 118
+     - 100
 
-The noise testbench gives 231, 204 to 235 and 226 to 265 e- at tt, slow and fast (README), against enc_e of 227, 202 and 273 e-. The model's enc_e leaves out the stages after the CSA (enc_later_e) but takes the parallel and series spectra through the model's CR-RC shaper, so the two agree only to within several per cent. threshold_sigma_mv (3.5, 3.7 and 3.4 mV) is 10 to 16% below the sigma of the threshold testbench's 30 mismatch samples (4.15, 4.41 and 3.90 mV). Thirty samples give a sigma only to about 13%, and that testbench reads the crossing of the two hits, while the model reads the balance of the two comparator nodes.
+The noise testbench gives 218 to 251, 206 to 236 and 230 to 270 e- at tt, slow and fast over 0 to 70 C (CI run of revision c9ddf10), against enc_e of 226, 202 and 274 e-. The model's enc_e leaves out the stages after the CSA (enc_later_e) but takes the parallel and series spectra through the model's CR-RC shaper, so the two agree only to within several per cent. threshold_sigma_mv (4.3, 4.5 and 4.1 mV) is 13 to 15% above the sigma of the threshold testbench's 30 mismatch samples (3.77, 3.88 and 3.62 mV in the CI run of revision c9ddf10). Thirty samples give a sigma only to about 13%, and that testbench reads the crossing of the two hits, while the model reads the balance of the two comparator nodes.
 
-Quiet channels rise above the dummy level 1.1 to 3.5 times a microsecond. The dummy sits only 1.5 (fast) to 2.3 (slow) noise sigmas above a quiet baseline, and the white series noise, which the CR-RC shaper does not band-limit above its peak, gives the shaped noise many crossings in each microsecond. The rate hardly depends on the dark current, because the parallel noise is the smallest term. The real channel has further poles (the CSA rise and the amplifier's bandwidth) that the model leaves out, so the rate is an upper estimate. The idle testbench cannot show this, because ngspice devices are silent in transient. Misidentification falls from 42% at a ratio of 1.02 to 2% at 1.2 and none at 1.5 and above.
+Quiet channels rise above the dummy level 2.4 to 3.5 times a microsecond. The dummy sits only 1.5 (fast) to 2.3 (slow) noise sigmas above a quiet baseline, and the white series noise, which the CR-RC shaper does not band-limit above its peak, gives the shaped noise many crossings in each microsecond. The rate hardly depends on the dark current, because the parallel noise is the smallest term. The real channel has further poles (the CSA rise and the amplifier's bandwidth) that the model leaves out, so the rate is an upper estimate. The idle testbench cannot show this, because ngspice devices are silent in transient. Misidentification falls from 42% at a ratio of 1.02 to 2% at 1.2 and none at 1.5 and above.
 
 Agreement with the transistors
 ------------------------------
 
-The row model_agreement compares held3000_model_mv with held3000_tran_mv at typical. The analog top reads its event 3 us after the amplifier restore opens, while the block simulations are settled. The top's own levels are printed as top_baseline_offset_mv, top_dummy_offset_mv, top_amplitude_mv and top_hold_rise_mv, so that each part of the difference can be seen. At slow the top's baseline and dummy level are still 1.5 and 1.9 mV from their settled values, and the hold's rise falls 5.5 mV short of the winner's rise in the top, against 3.6 mV in the model's hold simulation, which together give the larger difference there (agree_pct of 5.8, a figure that the row does not judge at slow).
+The row model_agreement compares held3000_model_mv with held3000_tran_mv at typical. The analog top reads its event 3 us after the amplifier restore opens, while the block simulations are settled. The top's own levels are printed as top_baseline_offset_mv, top_dummy_offset_mv, top_amplitude_mv and top_hold_rise_mv, so that each part of the difference can be seen. At slow the model's amplitude for 3000 e- is 195.4 mV against 192.5 mV in the top, and its baseline and dummy level sit 4.7 and 26.1 mV above VBL against the top's 4.1 and 27.9 mV. Together they give the larger difference there (agree_pct of 3.9, a figure that the row does not judge at slow).
 
-The gain model matters at the level of the limit. A straight line with an offset through the same two amplitudes predicts 195.5 mV for 3000 e- at typical, against 191.5 mV from the quadratic through the origin and 192.9 mV in the analog top. Computed from the same typical run, it would give a held peak of 142.7 mV and agree_pct of 3.5, and a model_nl_pct of 0.22. The quadratic is the testbench's model, and model_nl_pct from it reads higher than the transistors' 0.41% at typical for the same reason.
+The gain model matters at the level of the limit. A straight line with an offset through the same two amplitudes predicts 208.8 mV for 3000 e- at typical, against 204.7 mV from the quadratic through the origin and 208.0 mV in the analog top. Computed from the same typical run, it would give a held peak of 155.3 mV and agree_pct of 2.3, and a model_nl_pct of 0.22. The quadratic is the testbench's model, and model_nl_pct from it (1.0) reads higher than the transistors' 0.45% at typical for the same reason.
 
 Planted fault
 -------------

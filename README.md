@@ -38,8 +38,8 @@ Every figure below was printed by the clean-clone CI run of revision c9ddf10 on 
 | Function at every corner (misses) | 0 | 0 | 0 | 0 | met |
 | Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 97, 58, 94, 76, 57, 74 | 95, 65, 93, 78, 64, 76 | 100, 52, 95, 74, 50, 71 | met |
 | Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 78, 61, 86, 52, 64 | 80, 64, 87, 57, 66 | 76, 59, 86, 46, 63 | met |
-| Held peak for 3000 e-, model against transistors | at most 3% at tt | 0.6 | 3.5 (not judged) | 1.6 (not judged) | met |
-| ENC from the model's expression (own row, model) | at most 300 e- | 227 | 202 | 275 | met |
+| Held peak for 3000 e-, model against transistors (model testbench on revision 709b3db) | at most 3% at tt | 0.04 | 3.9 (not judged) | 1.1 (not judged) | met |
+| ENC from the model's expression (own row, model testbench on revision 709b3db) | at most 300 e- | 226 | 202 | 274 | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Routed sequencer: violations, worst setup and hold slack at the flow's slow and fast corners, 5% derate | 0, at least 0 ns | 0; 76.7, 0.24 (slow); 78.6, 0.14 (fast) | | | met |
 | WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.004, 0.36 | 0.002, 0.14 | 0.015, 0.41 | met |
