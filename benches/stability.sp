@@ -67,7 +67,7 @@ cwire0 out0 0 0.3p
 * every loop closes inside a cell, so channel 1 is built from copies of the cells in which one
 * input gate (M1, MI1B, MI3B, M3) comes out on a port. The build writes them from the cells.
 xpc px_csa csa1 px_ota1 rst_csa vgmf ib_csa1 vdd_in 0 py_csa probe_csa
-xps px_ota1 px_ota3 rst_csa vref_s ib_shp1 vdd_in 0 py_ota1 py_ota3 probe_shaper
+xps px_ota1 px_ota3 rst_csa rst_amp vref_s ib_shp1 vdd_in 0 py_ota1 py_ota3 probe_shaper
 xpa px_ota3 out1 rst_amp vbl ib_amp1 vdd 0 py_amp px_amp probe_amp
 * wire estimates, as in boadex_channel, and the out1 load as on out0
 cwx1 px_ota1 0 10f

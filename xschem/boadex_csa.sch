@@ -65,10 +65,10 @@ C {devices/lab_pin.sym} 240 200 0 0 {name=l37 lab=vcp}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l38 lab=vcp}
 C {devices/lab_pin.sym} 240 140 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 440 170 0 0 {name=M11 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-T {5 uA to fold cascode bias} 470 120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 170 0 0 {name=M11 L=1.5 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fold cascode bias from the vcp mirror, so that M3 is on before the load M4 at wake-up} 470 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l41 lab=vcn}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l42 lab=pbf}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l42 lab=vcp}
 C {devices/lab_pin.sym} 460 140 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l44 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 660 170 0 0 {name=M12 L=4 W=0.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

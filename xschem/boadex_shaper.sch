@@ -193,14 +193,15 @@ T {filter corner below the amp servo corner} 250 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 220 650 0 0 {name=l118 lab=vrf}
 C {devices/lab_pin.sym} 220 710 0 0 {name=l119 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 440 680 0 0 {name=MSVR L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {filter bypass while restoring} 470 630 0 0 0.15 0.15 {}
+T {filter bypass until the amplifier restore opens} 470 630 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 650 0 0 {name=l120 lab=vref_s}
-C {devices/lab_pin.sym} 420 680 0 0 {name=l121 lab=rst}
+C {devices/lab_pin.sym} 420 680 0 0 {name=l121 lab=rst_ref}
 C {devices/lab_pin.sym} 460 710 0 0 {name=l122 lab=vrf}
 C {devices/lab_pin.sym} 460 680 0 0 {name=l123 lab=vss}
 C {devices/ipin.sym} -400 0 0 0 {name=l124 lab=x}
 C {devices/opin.sym} -400 40 0 0 {name=l125 lab=y}
 C {devices/ipin.sym} -400 80 0 0 {name=l126 lab=rst}
+C {devices/ipin.sym} -400 100 0 0 {name=l131 lab=rst_ref}
 C {devices/ipin.sym} -400 120 0 0 {name=l127 lab=vref_s}
 C {devices/ipin.sym} -400 160 0 0 {name=l128 lab=ib}
 C {devices/iopin.sym} -400 200 0 0 {name=l129 lab=vdd}
