@@ -130,7 +130,9 @@ Raise en with clk running. The rise is synchronised by two clock edges, after wh
      - ready rises
      - The count clock is gated from then on.
 
-rst_csa, rst_amp and unmask are internal. While unmask is low, the hold is cleared and held[2:0] reads 4, whatever clear does. The baselines settle within 10 mV of their final value by 10 us after en rises, at which time the dummy holds the win and a 3000 e- event selects its channel. Start acquiring events from then on.
+rst_csa, rst_amp and unmask are internal. While unmask is low, the hold is cleared and held[2:0] reads 4, whatever clear does. The baselines settle within 10 mV of their final value by 10 us after en rises, at which time the dummy holds the win and a 3000 e- event selects its channel. Start acquiring events from then on. The wake, powerup and powerdown testbenches show this at every corner with the CSA release 2.00 to 2.03 us after en, with 100 and with 600 pA on every input, after a power-down of 2 ms, from the settled power-down state, and on the first enable 2, 60 or 150 us after the supplies come up.
+
+Hold en low while vdd and vdd_in rise. If en was high during the ramp, pull it low and raise it again.
 
 .. figure:: img/wakeup.png
 

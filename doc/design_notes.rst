@@ -136,6 +136,17 @@ VREF_S offset of 22 mV
 VREF_S disturbed by the CSA at wake-up
    The CSA wakes late and its output overshoots to 1.5 V, so Mz drives tens of uA into X and through the shaper's clamp into VREF_S, which rises 35 to 50 mV. It recovers before the CSA restore opens at 2 us.
 
+Baseline off after a power-down or a supply ramp
+   The wake, powerup and powerdown testbenches wake the analog top with the sequencer's edges: from the powered-down operating point with 100 pA on every input and the CSA release 2.00, 2.02 or 2.03 us after en, after a ramp of the supplies from 0 V with en raised 2, 60 or 150 us later, and after a power-down of 2 ms from the awake state. On the circuit of revision 713f1dd the wake testbench at slow gave 31.2 mV at en+10 us with the release at 2.00 us, and the dummy lost the win (``signoff sim signoff/boadex.toml wake --corner slow``, first case). There were two causes.
+
+   VREF_S was still about 5 mV high from the CSA's wake-up when the CSA restore opened (see VREF_S disturbed by the CSA at wake-up), and the shaper's filtered reference vrf kept that value and relaxed behind its 12 us filter. X and Y followed it, and the amplifier carried the drift of Y to out_k about 40 times over. The filter bypass MSVR now closes on rst_amp through a new shaper port, rst_ref, so vrf follows VREF_S until the amplifier restore opens. With this alone the same runs gave 9.8, 6.6 and 5.5 mV.
+
+   The CSA was also not settled when its restore opened. Its bias wakes in series: the 7 pF filter on the fold sink's gate charged at the 10 uA of ib, then the load gate pbf fell at 5 uA, and only then did the cascode gate vcnf rise, because M11 was fed from pbf. Until then the load M4 pulled the output to the rail with the cascode M3 off, the diode MRD pumped in_k above its balance, and in_k could return only through the 0.8 MOhm restore resistor. After a supply ramp in_k starts below 0 V and vcnf at 0 V, and at the release the CSA output was still 0.2 V below in_k. It then climbed on the dark current alone, and out_k was 88.6 mV off at en+10 us (powerup testbench at slow with the vrf change and the boost below). The bias block now adds 40 uA to each CSA bias line during its wake-up phase of about 180 ns (MPBC_k and MSBC_k, switched by p1b), so the sink filter is charged 0.2 us after en. M11 now copies the vcp diode M10 (W = 0.63 um against 0.42 um, which keeps vcnf at 1.05 V at slow), so the cascode gate rises with the sink's gate, before the load. The CSA now settles about 1.5 us after en from each of these states.
+
+   On revision d49295a the three testbenches meet every wake-up row at tt, slow and fast, and the wake testbench also at 0, 25 and 70 C at each corner: at most 4.1 mV at slow (70 C), 4.9 mV after a supply ramp and 4.8 mV after 2 ms with 600 pA (``signoff sim signoff/boadex.toml wake,powerup,powerdown``, run outside CI). Held until the amplifier restore opens, vrf is settled when a pulse arrives, and the gain in the peaking testbench at tt and 0 C rose from 70.8 to 71.4 mV per 1000 e- with the vrf change (copies of that testbench run outside CI). The bias testbench now gives 0.476 us at slow against 0.40 us, for vgmf, which the CSAs' faster wake-up disturbs through their Mf and Mz gates.
+
+   With en held high while the supplies ramp, the sequencer can finish before the supplies are up. This case is not run, and the datasheet asks for en low through the ramp.
+
 Peak-detect-and-hold
 --------------------
 

@@ -247,6 +247,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - Exact charges.
      - model at tt.
      - Met: 0.04% (revision 709b3db).
+   * - F16
+     - high
+     - Wake-ups after a supply ramp, a 2 ms power-down or at 100 pA left out_k 89 mV off at en+10 us.
+     - vrf bypass until the amplifier release; CSA bias boost; cascode gate from vcp.
+     - wake, powerup, powerdown.
+     - Met: 4.9 mV.
    * - R5-1
      - high
      - Ripple or steps on vdd_in reach the four channels but not the dummy: 18.7 e- per microvolt into each input with the detectors returned to ground, so a step of 19 to 28 uV puts every channel level with the dummy. With the detectors' return decoupled to vdd_in, VREF_S at 0.22 of vdd_in would move Y, and so out_k, 0.22 Cin/Cfb times.
