@@ -44,7 +44,7 @@ Ports
      - High returns the hold to its reference and stops its charging device.
    * - iref
      - analog input
-     - Reference current into the pin. Every bias current is derived from it. The baseline VBL, the shaper reference VREF_S and the hold's reference are 0.5, 0.22 and 0.48 of vdd_in.
+     - Reference current into the pin. Every bias current is derived from it. The baseline VBL, the shaper reference VREF_S and the hold's reference are 0.5, 0.22 and 0.48 of vdd_in. Stop it while en is low.
    * - vdd_in
      - supply
      - Quiet supply of the CSAs, the shapers, the gate-line replica and its follower, the VREF_S buffer and the reference dividers.
@@ -151,6 +151,8 @@ Power-down
 ~~~~~~~~~~
 
 Pull en low to power down. Every bias is cut at once, the sequencer is reset, the hits and idle are masked, ready falls, held[2:0] reads 4 and the restores close. clk may keep running, and the power-down current is given with it running. While the macro is powered down nothing holds the inputs, and the dark current pulls them down. The next wake-up restores them, so run the full wake-up after every rise of en.
+
+Stop the iref current while en is low. The power-down current counts vdd and vdd_in, and a reference left running adds its 10 uA.
 
 Supply and decoupling
 ~~~~~~~~~~~~~~~~~~~~~
@@ -292,7 +294,7 @@ Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .c
      - 6.1
      - 9.8
      - extracted core (recovery)
-   * - Smallest phase margin of any feedback amplifier (degrees)
+   * - Smallest phase margin of the amplifiers in the stability testbench (degrees)
      - 45
      - 52
      - 57
@@ -316,6 +318,8 @@ Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .c
      - 0.21
      - 0.24
      - extracted core (supply)
+
+The stability testbench does not include the bias block's gate-line replica amplifier (MPG1, MPG2, MNG1 and MNG2 driving the copies' gates through MSGF), so the phase-margin row does not cover it.
 
 The gain has no limit of its own, and the design aims at 65 mV per 1000 e- within 15%. At fast and 0 C it reaches 76 mV, just over that. The ENC and wake-up stretch goals are missed. The bias settling and supply rows are the design's own limits, and they are met. The two baseline-shift rows are also the design's own limits, not the specification's, and they are missed. A small event shortly after a large one on the same channel therefore has less margin over the dummy, although the system testbench still names and holds a 750 e- event 3 us after a 2400 e- event on the same channel at every corner.
 

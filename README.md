@@ -90,7 +90,7 @@ make area       # the area estimate of doc/datasheet.rst
 | en | digital input | Enable. Low powers every bias down and resets the sequencer at once. Its rise is synchronised to clk. |
 | clk | digital input | Sequencer clock, 10 MHz. |
 | clear | digital input | High returns the hold node to its own reference and stops the charging device. Release it at the PMT timing trigger, before the shaped pulse peaks. |
-| iref | analog input | 10 uA reference current into the pin. Every bias current derives from it. |
+| iref | analog input | 10 uA reference current into the pin. Every bias current derives from it. Stop it while en is low. |
 | vdd_in | supply | 1.8 V (1.7 to 1.9 V), quiet supply of the CSAs, the shapers, the gate-line replica and follower, the VREF_S buffer and the dividers of VBL, VREF_S and the hold's reference, about 1.3 mA. Decouple it to the detectors' return electrode, because every microvolt between the two puts 19 e- into each input. |
 | vdd, vss | supply | 1.8 V (1.7 to 1.9 V) for the channel and dummy amplifiers, the WTA core, the mux, the hold, the bias mirrors and the logic, and ground. |
 
