@@ -29,9 +29,10 @@ vunmask_b unmask_b 0 pwl(0 0 {toff} 0 {toff + 1n} {vdd} {t3} {vdd} {t3 + 1n} 0)
 ia in0 0 exp(0 {3000*qe} {tev} 1n {tev} 40n)
 vclear_b clear_b 0 pwl(0 0 {tev + 20n} 0 {tev + 21n} {vdd} {tev + 2u} {vdd} {tev + 2.001u} 0)
 
-* Step pacing: edges every 20 ns from en to 41 us after it, and free steps
-* while the macro is powered down
-vpace pace 0 pulse(0 1 {ten - 20n} 20n 20n 20n 80n 520)
+* Step pacing: edges every 20 ns from en until the event's code is read, and
+* free steps of up to 0.5 us while the macro is powered down and while it
+* rests after the event
+vpace pace 0 pulse(0 1 {ten - 20n} 20n 20n 20n 80n 150)
 rpace pace 0 1meg
 
 .save v(hit0) v(hit1) v(hit2) v(hit3) v(idle) v(held0) v(held1) v(held2)

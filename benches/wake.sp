@@ -33,7 +33,12 @@ vclear_b clear_b 0 pwl(0 0 {tev + 20n} 0 {tev + 21n} {vdd} {tev + 2u} {vdd} {tev
 .save v(xdut.out0) v(xdut.out1) v(xdut.out2) v(xdut.out3) v(xdut.dummy)
 .save v(rout1) v(rdummy) i(vdet0) i(vdet1) i(vdet2) i(vdet3) i(vrdet1)
 
-.tran 10n 42u 0 20n
+* Step pacing: edges every 20 ns from en until the event's code is read, and
+* free steps of up to 0.5 us before en and while the macro rests after the event
+vpace pace 0 pulse(0 1 {ten - 20n} 20n 20n 20n 80n 150)
+rpace pace 0 1meg
+
+.tran 10n 42u 0 0.5u
 
 .control
 let settle_worst = 0
