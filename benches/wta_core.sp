@@ -8,7 +8,7 @@ vlow low 0 0
 xinv_unmask low 0 0 vdd vdd unmask sky130_fd_sc_hd__inv_1
 
 * core bias current, as the bias block delivers it
-iib vdd ib_wta dc 5u
+iib vdd ib_wta dc 6u
 cib ib_wta 0 1p
 
 * channel baseline and the dummy level 28 mV above it

@@ -253,6 +253,12 @@ The plan was reviewed before design by reviewers who had only the specification 
      - vrf bypass until the amplifier release; CSA bias boost; cascode gate from vcp.
      - wake, powerup, powerdown.
      - Met: 4.9 mV.
+   * - F17
+     - medium
+     - Single events of 1500 to 2000 e- took up to 62 ns to decide at slow.
+     - WTA bias 6 uA instead of 5 uA.
+     - decision_single at every corner, 0 and 70 C.
+     - Met: 55.6 ns at slow.
    * - R5-1
      - high
      - Ripple or steps on vdd_in reach the four channels but not the dummy: 18.7 e- per microvolt into each input with the detectors returned to ground, so a step of 19 to 28 uV puts every channel level with the dummy. With the detectors' return decoupled to vdd_in, VREF_S at 0.22 of vdd_in would move Y, and so out_k, 0.22 Cin/Cfb times.
