@@ -136,7 +136,7 @@ Hold en low while vdd and vdd_in rise. If en was high during the ramp, pull it l
 
 .. figure:: img/wakeup.png
 
-   Baselines at out0 to out3, the dummy level and the sequencer's outputs after en rises, at tt, with no event. The middle traces are each level against its value 13 us after en, and the dotted lines are the 10 mV limit. Made by the wake-up testbench, which runs the whole macro with the sequencer's gate netlist and a 10 MHz clock (``signoff sim plots/boadex_plots.toml wakeup --corner tt`` at revision 24cdbcf, drawn as ``make plot-wakeup`` draws it).
+   Baselines at out0 to out3, the dummy level and the sequencer's outputs after en rises, at tt, with no event. The middle traces are each level against its value 13 us after en, and the dotted lines are the 10 mV limit. Made by the wake-up testbench, which runs the whole macro with the sequencer's gate netlist and a 10 MHz clock (``signoff sim plots/boadex_plots.toml wakeup --corner tt`` at revision 38d8d65, drawn as ``make plot-wakeup`` draws it).
 
 Reading an event
 ~~~~~~~~~~~~~~~~
@@ -157,12 +157,12 @@ Stop the iref current while en is low. The power-down current counts vdd and vdd
 Supply and decoupling
 ~~~~~~~~~~~~~~~~~~~~~
 
-vdd_in feeds the CSAs, the shapers and the references, and every microvolt between vdd_in and the detectors' return electrode puts 19 e- into each input (supply testbench, vdd_in_e_per_uv). Take vdd_in from a quiet regulator of its own, keep digital supplies off it, and decouple it to the detectors' return. A flat noise density of 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (43.5 e- for each nV/rtHz, supply testbench on revision e3629d4). Steps and ripple on vdd are rejected: a 20 mV step keeps at least 0.91 of the dummy's lead at rest and leaves every baseline and the dummy within 1.25 mV of rest 5 us later, and ripple from 1 kHz to 1 MHz reaches out_k at most 0.241 times and the dummy's lead over a channel at most 0.076 times (CI run of revision c9ddf10, at tt, slow and fast).
+vdd_in feeds the CSAs, the shapers and the references, and every microvolt between vdd_in and the detectors' return electrode puts 19 e- into each input (supply testbench, vdd_in_e_per_uv). Take vdd_in from a quiet regulator of its own, keep digital supplies off it, and decouple it to the detectors' return. A flat noise density of 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (43.5 e- for each nV/rtHz, supply testbench on revision e3629d4). Steps and ripple on vdd are rejected: a 20 mV step keeps at least 0.91 of the dummy's lead at rest and leaves every baseline and the dummy within 1.25 mV of rest 5 us later, and ripple from 1 kHz to 1 MHz reaches out_k at most 0.249 times and the dummy's lead over a channel at most 0.076 times (CI run of revision 38d8d65, at tt, slow and fast).
 
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C. The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic, and the system testbench also holds the routed sequencer with its wire capacitance. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
+Every figure below is from the clean-clone CI run of revision 38d8d65 (``bash .ci/run``, which runs ``signoff run`` on both sign-off configurations), at the corners tt (1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). Where a row gives a range, the testbench also ran each corner at 0 and 70 C (the wake-up release row at 0, 25 and 70 C). The last column says which netlists were simulated. "Extracted core" means the extracted winner-take-all layout with every other block as its schematic, and the system testbench also holds the routed sequencer with its wire capacitance. The noise figure is an estimate from .noise, because ngspice has no noise in transient.
 
 .. list-table::
    :header-rows: 1
@@ -176,51 +176,57 @@ Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .c
      - Netlist (testbench)
    * - Peaking time, 3000 e- (ns)
      - 190 to 330
-     - 250 to 272
-     - 299 to 319
-     - 208 to 226
+     - 253 to 272
+     - 298 to 321
+     - 207 to 226
      - extracted core (peaking)
    * - Gain at out_k under load (mV per 1000 e-)
      -
-     - 68 to 70
+     - 68 to 71
      - 64 to 65
-     - 70 to 76
+     - 69 to 76
      - extracted core (peaking)
    * - ENC, 3 pF and 600 pA, estimate from .noise (e- rms)
      - 300
-     - 218 to 251
+     - 214 to 253
      - 206 to 236
-     - 230 to 270
+     - 231 to 275
      - extracted core (noise)
    * - ENC at 25 C, stretch goal (e- rms)
      - 200
-     - 233
-     -
-     -
+     - 228
+     - 
+     - 
      - extracted core (noise)
    * - Held-peak nonlinearity, 750 to 5000 e- (% of full scale)
      - 2
-     - 0.45
-     - 0.43
-     - 0.34
+     - 0.50
+     - 0.53
+     - 0.44
      - extracted core (linearity)
    * - Decision time from a 20 mV lead, in the analog top (ns)
      - 60
-     - 49.0
-     - 56.5
-     - 43.3
+     - 45.6
+     - 51.9
+     - 39.4
      - extracted core (decision)
    * - Decision time, core alone (ns)
      - 60
-     - 51.4
-     - 53.9
-     - 46.4
+     - 46.2
+     - 47.6
+     - 42.6
      - extracted core (wta_core)
+   * - Decision time for single events of 1000 to 5000 e- (ns)
+     - 60
+     - 47.7 to 48.4
+     - 55.4 to 55.6
+     - 41.5 to 51.4
+     - extracted core (decision_single)
    * - Winner threshold dispersion, 30 samples (mV sigma)
      - 5
-     - 3.77
-     - 3.88
-     - 3.62
+     - 2.78
+     - 2.86
+     - 2.69
      - extracted core (threshold)
    * - Dummy wins at rest, 20 samples
      - every sample
@@ -230,9 +236,9 @@ Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .c
      - extracted core (idle)
    * - Baseline error 10 us after en (mV)
      - 10
-     - 2.4
-     - 7.2
-     - 1.2
+     - 1.3
+     - 2.7
+     - 1.5
      - extracted core (system)
    * - Dummy wins and a 3000 e- event selects its channel, 10 us after en
      - yes
@@ -240,17 +246,41 @@ Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .c
      - yes
      - yes
      - extracted core (system)
+   * - Baseline error 10 us after en, CSA release 2.00 to 2.03 us after en, 100 pA on every input (mV)
+     - 10
+     - 0.31 to 0.46
+     - 0.93 to 4.10
+     - 0.80 to 1.51
+     - extracted core (wake)
+   * - Baseline error 10 us after en, first enable 2, 60 and 150 us after a supply ramp from 0 V, 600 pA (mV)
+     - 10
+     - 1.38
+     - 4.93
+     - 0.29
+     - extracted core (powerup)
+   * - Baseline error 10 us after en, after 2 ms of power-down, 600 and 100 pA (mV)
+     - 10
+     - 1.37
+     - 4.77
+     - 1.51
+     - extracted core (powerdown)
+   * - Dummy alone in the win from 10 to 40 us after en, and a 3000 e- event selects its channel, in each of these wake-ups
+     - yes
+     - yes
+     - yes
+     - yes
+     - extracted core (wake, powerup, powerdown)
    * - ready after en, stretch goal (us)
      - 3
      - 3.67
-     - 3.67
-     - 3.91
+     - 4.81
+     - 4.12
      - extracted core (system)
    * - Active power (mW)
      - 5
-     - 3.46
-     - 3.20
-     - 3.79
+     - 3.49
+     - 3.21
+     - 3.84
      - extracted core (system)
    * - Power-down current, clk running (uA)
      - 2
@@ -273,7 +303,7 @@ Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .c
    * - Hold droop in 10 us (mV)
      - 1
      - 0.14
-     - 0.12
+     - 0.13
      - 0.17
      - schematic (hold)
    * - Multiplexer on-resistance, 0.9 to 1.3 V (kOhm)
@@ -284,39 +314,39 @@ Every figure below is from the clean-clone CI run of revision c9ddf10 (``bash .c
      - schematic (switch)
    * - Baseline shift 3 us after 5000 e- on the same channel (mV)
      - 2
-     - 7.3
-     - 7.1
-     - 6.0
+     - 7.2
+     - 7.0
+     - 5.8
      - extracted core (recovery)
    * - Baseline shift 5 us after 50000 e- on the same channel (mV)
      - 5
-     - 8.0
-     - 6.1
-     - 9.8
+     - 7.5
+     - 5.6
+     - 9.1
      - extracted core (recovery)
    * - Smallest phase margin of the amplifiers in the stability testbench (degrees)
      - 45
-     - 52
+     - 51
      - 57
      - 46
      - extracted core (stability)
    * - Every bias output within 1 mV of its final value, after en (us)
      - 0.5
-     - 0.34
-     - 0.40
      - 0.33
+     - 0.48
+     - 0.34
      - schematic (bias)
    * - Dummy's lead through a 20 mV step on vdd, share of its lead at rest
      - 0.5
      - 0.92
-     - 0.92
+     - 0.91
      - 0.93
      - extracted core (supply)
    * - Ripple from vdd at out_k, 1 kHz to 1 MHz (V/V)
      - 0.3
      - 0.23
      - 0.21
-     - 0.24
+     - 0.25
      - extracted core (supply)
 
 The stability testbench does not include the bias block's gate-line replica amplifier (MPG1, MPG2, MNG1 and MNG2 driving the copies' gates through MSGF), so the phase-margin row does not cover it.

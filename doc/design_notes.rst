@@ -147,6 +147,8 @@ Baseline off after a power-down or a supply ramp
 
    With en held high while the supplies ramp, the sequencer can finish before the supplies are up. This case is not run, and the datasheet asks for en low through the ramp.
 
+   In the clean-clone CI run of revision 38d8d65 every wake-up row holds: at most 4.10 mV in the wake testbench (slow, 70 C), 4.93 mV after a supply ramp and 4.77 mV after 2 ms of power-down (slow), and 2.7 mV in the system testbench at slow. The wake-up stretch goal moved from 3.67 to 4.81 us at slow and from 3.91 to 4.12 us at fast: the system testbench's 100 pA channels are now last within 10 mV of their final value 4.81 us after en at slow, after the amplifier release, where before they settled before ready. The same figure, 4.81 us, comes from the system testbench at slow on revision f1b46ba, before the core's bias change (``signoff sim``, run outside CI), so it belongs to this change. The row is a stretch goal and was missed before.
+
 Peak-detect-and-hold
 --------------------
 
@@ -437,6 +439,8 @@ Late decision for single events of 1500 to 2000 e-
    A pulse of 1500 to 2000 e- reaches its 20 mV lead over the dummy late on its rising edge, where the lead grows slowly, so the core answers a small, nearly steady overdrive. The decision_single testbench (single events of 1000 to 5000 e- on a 100 pA and a 600 pA channel, 0.5 ns steps, at 0 and 70 C at each corner) gave 61.84 and 61.98 ns at slow at 0 and 70 C on the circuit of revision 1d73bad, the worst for 1750 e- on the 100 pA channel, and 50 to 55 ns for 1000 and 5000 e-.
 
    Shorter V-to-I resistors (4 um instead of 5 um), set by hand in the extraction, gave 60.87 ns at slow and 70 C, because the common gate's 1/gm (about 11 kOhm at rest) is twice the resistor and sets most of the input resistance. That change was not kept. The bias block now feeds the core 6 uA instead of 5 uA (MPWTA and MCWTA), which raises the common gates' rest current, their transconductance and the tail together: 55.58 ns on the same copy, and 55.43 and 55.58 ns at 0 and 70 C in the testbench (``signoff sim signoff/boadex.toml decision_single --corner slow``, run outside CI). The dispersion at slow with 30 samples is 2.86 mV against 2.80 mV (threshold testbench, run outside CI, and the CI run of revision 1d73bad). The core itself is not changed, so its layout and extraction stay, and the core's own testbench now feeds it 6 uA as the bias block does.
+
+   In the clean-clone CI run of revision 38d8d65 the single events take at most 48.4, 55.6 and 51.4 ns at tt, slow and fast, the decision testbench 45.6, 51.9 and 39.4 ns, the core alone 46.2, 47.6 and 42.6 ns, and the dispersion is 2.78, 2.86 and 2.69 mV. The recovery rows, which stay open, read 7.2, 7.0 and 5.8 mV and 7.5, 5.6 and 9.1 mV against 7.3, 7.1 and 6.0 mV and 8.0, 6.1 and 9.8 mV in the CI run of revision c9ddf10, and the ENC at typical is 228 e- against 233 e-, so no listed miss grew.
 
 Held channel
 ------------

@@ -15,49 +15,54 @@ The CSA resets continuously through Mf, a long PMOS that runs saturated on the d
 
 ## Results
 
-Every figure below was printed by the clean-clone CI run of revision c9ddf10 on 2026-12-24 (`bash .ci/run`, which runs `signoff run` on both configurations, 1544 s on 8 cores), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). vdd_in equals vdd at each of these corners. The peaking and noise rows also run each corner at 0 and 70 C, and the range is given. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics, and the system testbench holds the routed sequencer. Figures of the model are marked so. Rows marked open are on the pending list.
+Every figure below was printed by the clean-clone CI run of revision 38d8d65 on 2026-12-24 (`bash .ci/run`, which runs `signoff run` on both configurations, 2536 s on 8 cores), at the typical corner (tt, 1.8 V, 25 C), slow (ss, 1.7 V, 0 C, resistors and capacitors high) and fast (ff, 1.9 V, 70 C, resistors and capacitors low). vdd_in equals vdd at each of these corners. The peaking, noise and single-event decision rows also run each corner at 0 and 70 C, and the wake-up release row at 0, 25 and 70 C, and the range is given. The wake-up rows marked own run the analog top with the sequencer's edges: from the powered-down operating point with 100 pA on every input and the CSA released 2.00, 2.02 and 2.03 us after en, on the first enable 2, 60 and 150 us after the supplies rise from 0 V in 1 us, and after a power-down of 2 ms from the awake state. The wake-up stretch time at slow counts until the last baseline is within 10 mV, 4.81 us after en. Every testbench that holds the winner-take-all core simulates its extraction, with the other blocks as schematics, and the system testbench holds the routed sequencer. Figures of the model are marked so. Rows marked open are on the pending list.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Peaking time | 190 to 330 ns | 250 to 272 | 299 to 319 | 208 to 226 | met |
-| Gain under load (plan: 65 within 15%) | mV per 1000 e- | 68 to 70 | 64 to 65 | 70 to 76 | 76 at fast and 0 C is just over the plan |
-| ENC, estimate from .noise | at most 300 e- | 218 to 251 | 206 to 236 | 230 to 270 | met |
-| ENC at typical (stretch) | at most 200 e- | 233 | | | missed |
-| Held-peak nonlinearity | at most 2% of full scale | 0.45 | 0.43 | 0.34 | met |
-| Decision time, extracted core in the analog top | at most 60 ns | 49.0 | 56.5 | 43.3 | met |
-| Decision time, extracted core alone (own configuration) | at most 60 ns | 51.4 | 53.9 | 46.4 | met |
-| Threshold dispersion, 30 samples | at most 5 mV sigma | 3.77 | 3.88 | 3.62 | met |
+| Peaking time | 190 to 330 ns | 253 to 272 | 298 to 321 | 207 to 226 | met |
+| Gain under load (plan: 65 within 15%) | mV per 1000 e- | 68 to 71 | 64 to 65 | 69 to 76 | 76 at fast and 0 C is just over the plan |
+| ENC, estimate from .noise | at most 300 e- | 214 to 253 | 206 to 236 | 231 to 275 | met |
+| ENC at typical (stretch) | at most 200 e- | 228 | | | missed |
+| Held-peak nonlinearity | at most 2% of full scale | 0.50 | 0.53 | 0.44 | met |
+| Decision time, extracted core in the analog top | at most 60 ns | 45.6 | 51.9 | 39.4 | met |
+| Decision time for single events of 1000 to 5000 e-, extracted core in the analog top, 0 and 70 C (own row) | at most 60 ns | 47.7 to 48.4 | 55.4 to 55.6 | 41.5 to 51.4 | met |
+| Decision time, extracted core alone at 6 uA (own configuration) | at most 60 ns | 46.2 | 47.6 | 42.6 | met |
+| Threshold dispersion, 30 samples | at most 5 mV sigma | 2.78 | 2.86 | 2.69 | met |
 | Dummy wins at rest, 20 samples | every sample | 20 of 20 | | | met |
-| Baseline 10 us after enable | at most 10 mV | 2.4 | 7.2 | 1.2 | met |
+| Baseline 10 us after enable | at most 10 mV | 1.3 | 2.7 | 1.5 | met |
 | Dummy wins 10 us after enable | yes | yes | yes | yes | met |
 | 3000 e- event 10 us after enable | selects its channel | yes | yes | yes | met |
-| Wake-up time (stretch) | at most 3 us | 3.67 | 3.67 | 3.91 | missed |
-| Active power | at most 5 mW | 3.46 | 3.20 | 3.79 | met |
+| Baseline 10 us after enable, CSA release 2.00 to 2.03 us after en, 100 pA on every input, 0 to 70 C (own row) | at most 10 mV | 0.31 to 0.46 | 0.93 to 4.10 | 0.80 to 1.51 | met |
+| Baseline 10 us after enable, first enable 2, 60 and 150 us after a supply ramp from 0 V, 600 pA (own row) | at most 10 mV | 1.38 | 4.93 | 0.29 | met |
+| Baseline 10 us after enable, after 2 ms of power-down, 600 and 100 pA (own row) | at most 10 mV | 1.37 | 4.77 | 1.51 | met |
+| Dummy alone from 10 to 40 us after enable, and a 3000 e- event selects its channel, in each of these wake-ups (own rows) | yes | yes | yes | yes | met |
+| Wake-up time (stretch) | at most 3 us | 3.67 | 4.81 | 4.12 | missed |
+| Active power | at most 5 mW | 3.49 | 3.21 | 3.84 | met |
 | Power-down current, routed sequencer | at most 2 uA | 0.37 | 0.47 | 1.64 (not judged) | met |
 | Function at typical (misses) | 0 | 0 | | | met |
 | Function at every corner (misses) | 0 | 0 | 0 | 0 | met |
-| Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 97, 58, 94, 76, 57, 74 | 95, 65, 93, 78, 64, 76 | 100, 52, 95, 74, 50, 71 | met |
-| Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 78, 61, 86, 52, 64 | 80, 64, 87, 57, 66 | 76, 59, 86, 46, 63 | met |
-| Held peak for 3000 e-, model against transistors (model testbench on revision 709b3db) | at most 3% at tt | 0.04 | 3.9 (not judged) | 1.1 (not judged) | met |
-| ENC from the model's expression (own row, model testbench on revision 709b3db) | at most 300 e- | 226 | 202 | 274 | met |
+| Phase margins: CSA, CSA with restore, shaper, amplifier, amplifier with restore, PDH | at least 45 deg | 96, 58, 94, 76, 57, 74 | 95, 65, 93, 78, 64, 76 | 99, 52, 95, 74, 50, 71 | met |
+| Phase margins: VBL, VREF_S and gate-line buffers, level shifter, PDH reference | at least 45 deg | 78, 61, 86, 51, 64 | 80, 64, 87, 57, 66 | 76, 59, 86, 46, 63 | met |
+| Held peak for 3000 e-, model against transistors | at most 3% at tt | 2.47 | 2.3 (not judged) | 1.7 (not judged) | met |
+| ENC from the model's expression (own row) | at most 300 e- | 223 | 202 | 267 | met |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | met |
 | Routed sequencer: violations, worst setup and hold slack at the flow's slow and fast corners, 5% derate | 0, at least 0 ns | 0; 76.7, 0.24 (slow); 78.6, 0.14 (fast) | | | met |
-| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.004, 0.36 | 0.002, 0.14 | 0.015, 0.41 | met |
+| WTA common node and mux output ringing at rest (own rows) | 5 mV, 2 mV | 0.007, 0.38 | 0.004, 0.14 | 0.016, 0.53 | met |
 | Held channel named in six two-pulse cases (own row) | every case | yes | yes | yes | met |
 | 750 e- event after a large pulse named and held (own row) | every case | yes | yes | yes | met |
-| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 7.3, 8.0 | 7.1, 6.1 | 6.0, 9.8 | open |
+| Baseline 3 us after 5000 e-, 5 us after 50000 e- (own rows) | 2 mV, 5 mV | 7.2, 7.5 | 7.0, 5.6 | 5.8, 9.1 | open |
 | Hold pedestal, clear time, droop (own rows) | 5 mV, 200 ns, 1 mV | 1.8, 81, 0.14 | 1.8, 134, 0.12 | 3.3, 93, 0.17 | met |
 | Multiplexer on-resistance (own row) | at most 20 kOhm | 3.9 | 7.6 | 2.7 | met |
-| Bias outputs within 1 mV of final, after enable (own row) | at most 0.5 us | 0.34 | 0.40 | 0.33 | met |
-| Dummy's lead through a 20 mV step on vdd, share of its lead at rest (own row) | at least 0.5 | 0.92 | 0.92 | 0.93 | met |
-| Baselines and dummy 5 us after each step edge (own row) | within 2 mV | 0.58 | 1.25 | 0.24 | met |
-| Ripple from vdd at out_k and on the dummy's lead, 1 kHz to 1 MHz (own rows) | 0.3, 0.1 V/V | 0.23, 0.069 | 0.21, 0.076 | 0.24, 0.062 | met |
+| Bias outputs within 1 mV of final, after enable (own row) | at most 0.5 us | 0.33 | 0.48 | 0.34 | met |
+| Dummy's lead through a 20 mV step on vdd, share of its lead at rest (own row) | at least 0.5 | 0.92 | 0.91 | 0.93 | met |
+| Baselines and dummy 5 us after each step edge (own row) | within 2 mV | 0.63 | 1.24 | 0.24 | met |
+| Ripple from vdd at out_k and on the dummy's lead, 1 kHz to 1 MHz (own rows) | 0.3, 0.1 V/V | 0.23, 0.071 | 0.21, 0.076 | 0.25, 0.070 | met |
 
 The power-down row is judged at tt alone, as the specification states it. At fast (ff, 1.9 V, 70 C) the leakage comes to 1.64 uA, close to the 2 uA that holds at typical. The model's other figures (misidentification against the charge ratio, false wins at rest, the winner's offset spread) are in doc/model.rst and the datasheet, doc/datasheet.rst.
 
 vdd_in is the quiet supply of the input stage. Each microvolt between vdd_in and the detectors' return puts 19 e- into each input, and a flat density of about 2.4 nV/rtHz on vdd_in adds 10% to the ENC at tt (supply testbench on revision e3629d4). The bias block now settles within 0.5 us of enable, because a second follower drives the gate-line replica after a wake-up phase of about 180 ns inside the block.
 
-Two faster winner-take-all cores were drawn and are not in this revision (doc/design_notes.rst, Winner-take-all core). The one with each losing node clamped a threshold above the winner's level took 50.2 ns at slow and held every row of the core, but at fast it held a 750 e- event after an overload 6.67 mV above its peak and lost that row, so the decision stays at 56.5 ns at slow.
+Two faster winner-take-all cores were drawn and are not in this revision (doc/design_notes.rst, Winner-take-all core). The one with each losing node clamped a threshold above the winner's level took 50.2 ns at slow and held every row of the core, but at fast it held a 750 e- event after an overload 6.67 mV above its peak and lost that row, The kept core now runs on 6 uA instead of 5 uA from the bias block, which brings single events of 1500 to 2000 e- within 55.6 ns at slow.
 
 The system testbench names every event's channel on the hits and on held[2:0] and holds its peak at every corner, among them a 750 e- event 3 us after a 2400 e- event on the same channel. A large pulse still leaves its own channel low for microseconds (the two recovery rows), and the attempts are recorded in doc/design_notes.rst. The crossing corners are in doc/crossings.rst. At ff, 70 C and 1.9 V with resistors and capacitors high the 600 pA baselines settle from above after wake-up and pass below the dummy only about 6 us after enable, so a channel wins at rest in 14 of 20 mismatch samples at the idle testbench's instant there, and one mismatch sample loses the dummy at three ss corners (make crossings on revision c9ddf10, doc/design_notes.rst, Crossing corners of revision bf7c1fc). The dark-current source's noise agrees with 2qI (noise testbench, dark_noise_ratio = 1.00 at every corner).
 
