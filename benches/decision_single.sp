@@ -13,9 +13,9 @@ vrst_amp_b rst_amp_b 0 pwl(0 0 3u 0 3.001u {vdd})
 vunmask_b unmask_b 0 pwl(0 {vdd} 3.5u {vdd} 3.501u 0)
 
 * One event alone every 3 us, the others quiet: on channel 1 (100 pA) and on
-* channel 0 (600 pA). A pulse of 1500 to 2000 e- reaches its 20 mV lead over
-* the dummy late on its rising edge, where the lead grows slowly. clear is
-* released 20 ns after each onset and raised 2 us later.
+* channel 0 (600 pA). A pulse of 1500 to 2000 e- passes the dummy by 20 mV
+* late on its rising edge, where its margin grows slowly. clear is released
+* 20 ns after each onset and raised 2 us later.
 .param t1 = 6u
 .param t2 = 9u
 .param t3 = 12u

@@ -436,7 +436,7 @@ Overtake cases of the kept core at two steps
    The decision testbench that the CI run of revision c9ddf10 wrote for slow was run again with ngspice outside CI, once as written (1 ns) and once with a 0.5 ns step, with the first valid rise of each hit measured beside the last. The overtaking pulse took 44.53 and 44.95 ns, the larger pulse 600 ns later 48.72 ns at both steps, and the one 800 ns later 54.56 and 55.02 ns, so the two steps agree within 0.5 ns. In each case the first and the last valid rise fell together at both steps, so no dropout was seen at slow. The earlier dropout of about 2 ns was seen with 2 ns steps.
 
 Late decision for single events of 1500 to 2000 e-
-   A pulse of 1500 to 2000 e- reaches its 20 mV lead over the dummy late on its rising edge, where the lead grows slowly, so the core answers a small, nearly steady overdrive. The decision_single testbench (single events of 1000 to 5000 e- on a 100 pA and a 600 pA channel, 0.5 ns steps, at 0 and 70 C at each corner) gave 61.84 and 61.98 ns at slow at 0 and 70 C on the circuit of revision 1d73bad, the worst for 1750 e- on the 100 pA channel, and 50 to 55 ns for 1000 and 5000 e-.
+   A pulse of 1500 to 2000 e- passes the dummy by 20 mV late on its rising edge, where its margin grows slowly, so the core answers a small, nearly steady overdrive. The decision_single testbench (single events of 1000 to 5000 e- on a 100 pA and a 600 pA channel, 0.5 ns steps, at 0 and 70 C at each corner) gave 61.84 and 61.98 ns at slow at 0 and 70 C on the circuit of revision 1d73bad, the worst for 1750 e- on the 100 pA channel, and 50 to 55 ns for 1000 and 5000 e-.
 
    Shorter V-to-I resistors (4 um instead of 5 um), set by hand in the extraction, gave 60.87 ns at slow and 70 C, because the common gate's 1/gm (about 11 kOhm at rest) is twice the resistor and sets most of the input resistance. That change was not kept. The bias block now feeds the core 6 uA instead of 5 uA (MPWTA and MCWTA), which raises the common gates' rest current, their transconductance and the tail together: 55.58 ns on the same copy, and 55.43 and 55.58 ns at 0 and 70 C in the testbench (``signoff sim signoff/boadex.toml decision_single --corner slow``, run outside CI). The dispersion at slow with 30 samples is 2.86 mV against 2.80 mV (threshold testbench, run outside CI, and the CI run of revision 1d73bad). The core itself is not changed, so its layout and extraction stay, and the core's own testbench now feeds it 6 uA as the bias block does.
 

@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 200 170 0 0 {name=l38 lab=vcp}
 C {devices/lab_pin.sym} 240 140 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 240 170 0 0 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 440 170 0 0 {name=M11 L=1.5 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {fold cascode bias from the vcp mirror, so that M3 is on before the load M4 at wake-up} 470 120 0 0 0.15 0.15 {}
+T {fold cascode bias from the vcp mirror, so that M3 is on before the load M4 at wake-up; W 1.5 times M10 keeps vcnf at 1.05 V at slow} 470 120 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 460 200 0 0 {name=l41 lab=vcn}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l42 lab=vcp}
 C {devices/lab_pin.sym} 460 140 0 0 {name=l43 lab=vdd}
